@@ -1,0 +1,60 @@
+subring clock into a divide-by-two flip-flop, from the operating point
+
+.include ../cells/subring.spice
+.include reference.spice
+.param vdd=1.8
+.param release=2u
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vload vdd_load 0 {vdd}
+
+* REFERENCE
+Vhold hold 0 0
+Vgate_held gate_held 0 0
+Vcomp_held comp_held 0 0
+Xref ref_in hold gate_held comp_held 0 bench_reference
+
+* CONTROLS
+* The bypass stays on until the ring has run for a while, so the starving gates take
+* their running charge from the diode and vbn starts its measurement settled.
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vbyp byp_drive 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
+Rbyp byp_drive byp 1k
+
+Xdut ref_in en byp clk vdd 0 subring
+
+* FLIP-FLOP LOAD
+Xdivide clk d 0 0 vdd_load vdd_load q sky130_fd_sc_hd__dfxtp_1
+Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
+
+* KICK
+.ic v(xdut.xcore.xring.n1)=0
+
+.save v(clk) v(q) v(vdd) i(vdd) i(v.xref.vpin) v(ref_in) v(xdut.vbn) v(xref.gate) v(xref.track)
+
+.control
+set num_threads=1
+
+op
+let iref_ua = i(v.xref.vpin)*1e6
+let vbn_offset_mv = (v(ref_in) - v(xdut.vbn))*1e3
+print iref_ua vbn_offset_mv
+let gate = v(xref.gate)
+let track = v(xref.track)
+alter vgate_held dc = gate
+alter vcomp_held dc = track
+alter vhold dc = 1
+
+tran 0.1n 8u 3u
+let divided = v(q)
+let supply = v(vdd)
+let idd = -i(vdd)
+let iref = i(v.xref.vpin)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata clock.txt clk divided supply idd iref
+.endc
+.end

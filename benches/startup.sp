@@ -1,0 +1,67 @@
+subring cold enable against a run from the operating point
+
+.include ../cells/subring.spice
+.include reference.spice
+.param vdd=1.8
+.param cold=0 enable=0.5u bypass=5.5u
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vload vdd_load 0 {vdd}
+
+* REFERENCE
+.param hold=0 gate_held=0 comp_held=0
+Vhold hold 0 {hold}
+Vgate_held gate_held 0 {gate_held}
+Vcomp_held comp_held 0 {comp_held}
+Xref ref_in hold gate_held comp_held 0 bench_reference
+
+* CONTROLS
+* cold = 1: en rises at 'enable' and byp falls 5 us later.
+* cold = 0: en and byp stay high, the run starts from the operating point.
+Ven en_drive 0 pwl(0 {vdd*(1 - cold)} {enable} {vdd*(1 - cold)} {enable + 1n} {vdd})
+Ren en_drive en 1k
+Vbyp byp_drive 0 pwl(0 {vdd} {bypass} {vdd} {bypass + 1n} {vdd*(1 - cold)})
+Rbyp byp_drive byp 1k
+
+Xdut ref_in en byp clk vdd 0 subring
+
+* FLIP-FLOP LOAD
+Xdivide clk d 0 0 vdd_load vdd_load q sky130_fd_sc_hd__dfxtp_1
+Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
+
+* KICK
+.ic v(xdut.xcore.xring.n1)=0
+
+.save v(clk) v(en) v(vdd) i(v.xref.vpin) v(ref_in) v(xdut.vbn) v(xref.gate) v(xref.track)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+
+* operating point with en high, held for both runs
+op
+let iref_ua = i(v.xref.vpin)*1e6
+let vbn_offset_mv = (v(ref_in) - v(xdut.vbn))*1e3
+print iref_ua vbn_offset_mv
+let gate = v(xref.gate)
+let track = v(xref.track)
+alterparam gate_held = $&gate
+alterparam comp_held = $&track
+alterparam hold = 1
+
+alterparam cold = 1
+reset
+tran 0.1n 12.8u
+let supply = v(vdd)
+wrdata cold.txt clk supply en
+
+alterparam cold = 0
+reset
+tran 0.1n 12.4u
+let supply = v(vdd)
+wrdata reference.txt clk supply
+.endc
+.end

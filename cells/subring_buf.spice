@@ -1,0 +1,46 @@
+.subckt subring_buf in vbn vbp en clk enq vdd vss
+
+* INPUT STAGE
+* The pull-up is starved at half the pull-down's current, so front falls as soon as the
+* lvt input device turns on, as in a ring stage. The threshold then sits well inside the
+* ring's swing, whose top follows the ring's own switches and not the supply. s bypasses
+* the pull-down's starving device once front moves, which snaps it low.
+XPSTARVE tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half a unit of vbp, 0.5 uA
+XPIN front in tail_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while in is high
+XNIN front in tail_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same device as the ring's pull-down switch
+XNSTARVE tail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ one unit of vbn, 1 uA
+XNBYPASS tail_n s bypass_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+XNBYPASSEN bypass_n enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+
+* DISABLED HOLD
+* With enq low the starving bias is gone. XPHOLD then holds front high and so s low, and
+* XNBYPASSEN opens the one strong path that could pull front down, so the two never
+* fight at power-up.
+XPHOLD front enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+
+* SQUARED SIGNAL
+XPS s front vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
+XNS s front vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
+
+* ENABLE LATCH
+* enq_b = !(en | s & enq): transparent while s is low, holding a high enq while s is high.
+XNLATCHEN enq_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+XNLATCHS enq_b s hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, s load
+XNLATCHQ hold_n enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPLATCHS hold_p s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, s load
+XPLATCHQ hold_p enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPLATCHEN enq_b en hold_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+XPENQ enq enq_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, enq switches only on enable
+XNENQ enq enq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, enq switches only on enable
+
+* CLOCK GATE
+XPGATES clk_b s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, s load
+XPGATEQ clk_b enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XNGATES clk_b s gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, s load
+XNGATEQ gate_n enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* OUTPUT
+XPOUT clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drives one dfxtp_1 CLK pin in under 0.1 ns
+XNOUT clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drives one dfxtp_1 CLK pin in under 0.1 ns
+
+.ends

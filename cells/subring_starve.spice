@@ -1,0 +1,39 @@
+.subckt subring_starve vbn vbp vcn vcp en vdd vss
+
+* NMOS SINK
+* Two series by two parallel units: the unit's W/L, four times its area for noise.
+XMsink1a sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ 1 uA at gm/ID 13.5, 67 um2 in all
+XMsink1b sink vbn sink1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ series half
+XMsink2a sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ parallel pair
+XMsink2b sink vbn sink2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ series half
+XMsinkc vbp vcn sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring cascode density, weak inversion
+
+* CASCODED PMOS DIODE
+XMdiode1a diode1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS unit, 1 uA at gm/ID 8.7, 144 um2 in all
+XMdiode1b diode vbp diode1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series half
+XMdiode2a diode2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ parallel pair
+XMdiode2b diode vbp diode2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series half
+XMdiodec vbp vcp diode vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ring cascode density, weak inversion
+
+* CASCODE BIAS
+* Each diode runs a quarter of the unit current at a higher density than the starving device,
+* which leaves that device about 0.23 V (NMOS) and 0.25 V (PMOS) of VDS at every corner.
+* Both branches hang from vbn alone. Feeding vcn from vbp closes a loop through the sink
+* cascode that stays off from a cold enable.
+XMbiasp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=6 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ quarter NMOS unit, 0.25 uA
+XMcasp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets vcp
+XMbiasn vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copies the vcp branch, 0.25 uA
+XMcasn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets vcn, long for the VDS margin
+
+* POWER-DOWN
+XMoffbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+XMoffcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+XMoffcn vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+
+* ESTIMATED WIRE LOADS
+Cw_vbp vbp vss 5f $ estimate
+Cw_vcn vcn vss 3f $ estimate
+Cw_vcp vcp vss 3f $ estimate
+.ends subring_starve

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again by reading the plan against the
+specification. The table keeps each finding that held, its failing case, severity, the fix and
+the run or part that covers it. Figures are from the schematic at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Cold enable with the bench reference solved at ``en`` low: the 1 MOhm moves the diode
+       current to 0.3 to 0.45 uA, a start-up error of 40 to 70 %.
+     - serious
+     - The reference's gate and its resistor current are solved at an operating point with
+       ``en`` high and held in every transient.
+     - ``startup`` row at every corner; ``diode_current_clock`` and ``diode_current_startup``
+       rows (1.000 uA).
+   * - 2
+     - Biased junctions and ngspice's gmin leak onto ``vbn`` behind gigaohms, an offset of
+       millivolts.
+     - serious
+     - Pseudo-resistors, bypass switch and dummy bodied on ``iref``; NMOS-only bypass;
+       power-down on ``iref``.
+     - ``vbn_offset_clock``, ``vbn_offset_startup`` and ``vbn_offset_noise`` rows (within
+       0.1 mV).
+   * - 3
+     - Start-up budget used up by injection and leakage at an assumed 2.5 %/mV.
+     - serious
+     - One budget in percent (injection 0.5, leakage 0.3, settling 0.5); sensitivity taken from
+       the gm/ID tables (gm/ID 12.5 to 14.2 for the NMOS unit, so 1.3 to 1.4 %/mV).
+     - ``startup`` row; the split by corner is in ``doc/design_notes.md``.
+   * - 4
+     - At the ring's balance point one starving path leaves saturation, so a single
+       ``vddr`` measurement sees only one path.
+     - serious
+     - Ring nets held by bench sources where both paths are saturated; ``vddr`` and ``vssr``
+       sensed apart; the worse path is the figure.
+     - ``noise_reduction`` row, both paths printed.
+   * - 5
+     - The pseudo-resistor's noise was left out and the margin was 1 dB.
+     - serious
+     - About 2.5 pF on ``vbn``; sink and PMOS diode as two-by-two arrays of unit devices
+       (67 and 144 um2).
+     - ``noise_reduction`` row: 15.5 to 16.3 dB, a margin of 5.5 dB or more.
+   * - 6
+     - Phase-noise estimate referred to the pin current of three stages, 15.6 dB high.
+     - serious
+     - Spectra referred to the mean stage current of each path.
+     - Not built yet (``phase_noise`` on the pending list).
+   * - 7
+     - A timed-out measurement is never cleared from the ring domain (300 + 500 counts read as
+       800).
+     - serious
+     - Request toggle with parity, counter cleared on each request.
+     - Not built yet (``logic`` on the pending list).
+   * - 8
+     - Headroom at ``ss_cold``: gm/ID 10 starving devices and cascodes leave 0.82 V to the
+       inverters.
+     - serious
+     - Starving devices at gm/ID 12.5 to 14 (NMOS) with weak-inversion cascodes about 0.23 V
+       of VDS each; only the pull-down is switched, by an lvt device.
+     - ``freq_corners`` and ``function_corners`` rows at ``ss_cold``.
+   * - 9
+     - ``sky130_fd_sc_hd__dfxtp_1`` has no QN, so it cannot divide by two alone.
+     - minor
+     - An ``inv_1`` from Q to D, both on the load's own supply.
+     - ``function_typ`` and ``function_corners`` rows.
+   * - 10
+     - Two time-outs in a row restore the old parity, so a ring that stalls and restarts
+       passes with 300 + 500 counts.
+     - serious
+     - Each time-out must reset the ``rclk`` domain and the request, parity and return bits
+       asynchronously before the next ``start``.
+     - Not built yet; the rule is in the ``logic`` row of the pending list.
+   * - 11
+     - A run from the operating point with ``byp`` released at once leaves ``vbn`` low, because
+       the running ring's starving gates take charge that the diode supplies only in a cold
+       enable.
+     - serious
+     - Runs from the operating point keep ``byp`` high while the ring settles (2 us in
+       ``clock``) and all through the start-up reference run.
+     - ``startup`` row; the effect is shown in ``doc/design_notes.md``.
+   * - 12
+     - ``en`` falling while ``clk`` is high either cuts the pulse short or removes the bias
+       mid-phase.
+     - serious
+     - A latch in the buffer passes ``en`` only while the squared ring signal is low, and
+       its output ``enq`` gates ``clk`` and powers the core down.
+     - ``enable_no_runt``, ``enable_stops_clock`` and ``enable_restarts_clock`` rows
+       (``buffer`` bench, eight phases).
+   * - 13
+     - The 1 MOhm from ``iref`` to ``vss`` makes the reference nfet carry 1.55 uA, which raises
+       its noise and eases the noise row by 1.9 dB.
+     - serious
+     - The resistor's DC current comes from a noiseless bench source that tracks ``V(iref)``
+       below a microhertz, so the nfet carries the servoed 1.000 uA.
+     - ``reference_nfet_current`` row (1.000 uA).
+   * - 14
+     - The model's supply coefficient can have the wrong sign and still pass, since the fresh
+       runs stay at the corner's supply.
+     - serious
+     - Fresh runs at the corner's supply plus and minus 0.1 V enter the worst error.
+     - Not built yet; the rule is in the ``model`` row of the pending list.

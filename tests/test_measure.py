@@ -1,0 +1,323 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+SUPPLY = 1.8
+PERIOD = 1 / 16e6
+EDGE = 1e-9
+STEPS = np.array([0.3, 0.7, 1.9, 0.45, 1.1]) * 1e-9  # uneven filler steps, like a simulator's
+
+
+# WAVEFORM BUILDERS
+
+def pulse_starts(first, stop, period):
+    count = int((stop - first) // period)
+    return first + period * np.arange(count)
+
+
+def pulses(starts, widths, low=0.0, high=SUPPLY, dip=None):
+    # Widths are taken at mid-level. A dip is a 4 ns notch down to that level in the
+    # middle of every high phase.
+    times, values = [], []
+    for start, width in zip(starts, np.broadcast_to(widths, len(starts))):
+        times += [start, start + EDGE]
+        values += [low, high]
+        if dip is not None:
+            middle = start + EDGE / 2 + width / 2
+            times += [middle - 2e-9, middle, middle + 2e-9]
+            values += [high, dip, high]
+        times += [start + width, start + width + EDGE]
+        values += [high, low]
+    return np.array(times), np.array(values)
+
+
+def time_grid(first, stop, *waves):
+    filler = first + np.cumsum(np.resize(STEPS, int((stop - first) / STEPS.mean()) + 10))
+    points = [[first, stop], filler[filler < stop]] + [wave[0] for wave in waves]
+    grid = np.unique(np.round(np.concatenate(points) / 1e-15)) * 1e-15
+    return grid[(grid >= first) & (grid <= stop)]
+
+
+def sample(grid, wave):
+    return np.interp(grid, *wave)
+
+
+def write_wrdata(path, time, **columns):
+    names = ["time", *columns]
+    lines = [" " + "".join(f"{name:<23}" for name in names)]
+    for row in zip(time, *columns.values()):
+        lines.append("".join(f" {value: .15e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def clock_file(path, stop=10e-6, clock=None, divided=None, idd=5e-6, iref=1e-6):
+    if clock is None:
+        clock = pulses(pulse_starts(20e-9, stop, PERIOD), PERIOD / 2)
+    if divided is None:
+        divided = pulses(pulse_starts(23e-9, stop, 2 * PERIOD), PERIOD)
+    waves = [clock, divided] + [wave for wave in (idd, iref) if isinstance(wave, tuple)]
+    time = time_grid(0.0, stop, *waves)
+
+    def column(value):
+        return sample(time, value) if isinstance(value, tuple) else np.full_like(time, value)
+
+    return write_wrdata(path, time, clk=sample(time, clock), divided=sample(time, divided),
+                        supply=np.full_like(time, SUPPLY), idd=column(idd), iref=column(iref))
+
+
+def clock_with_switch(first, switch, stop, slow_hz, fast_hz):
+    starts = list(pulse_starts(first, switch, 1 / slow_hz))
+    starts += list(pulse_starts(starts[-1] + 1 / slow_hz, stop, 1 / fast_hz))
+    widths = [0.5 / slow_hz if start < switch else 0.5 / fast_hz for start in starts]
+    return pulses(np.array(starts), np.array(widths))
+
+
+ENABLE_START = 1.3e-6
+ENABLE = ENABLE_START + EDGE / 2  # mid-level crossing of en
+REFERENCE_START = 0.5e-6
+
+
+def cold_file(path, cold_hz, stop=14.5e-6):
+    clock = clock_with_switch(0.2e-6, ENABLE + 9e-6, stop, 10e6, cold_hz)
+    enable = pulses(np.array([ENABLE_START]), 1.0)
+    time = time_grid(0.0, stop, clock, enable)
+    return write_wrdata(path, time, clk=sample(time, clock), supply=np.full_like(time, SUPPLY),
+                        en=sample(time, enable))
+
+
+def reference_file(path, stop=13.5e-6):
+    clock = clock_with_switch(REFERENCE_START + 10e-9, REFERENCE_START + 9.8e-6, stop, 12e6, 16e6)
+    time = time_grid(REFERENCE_START, stop, clock)
+    return write_wrdata(path, time, clk=sample(time, clock), supply=np.full_like(time, SUPPLY))
+
+
+# COMMAND LINE
+
+def run(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.split()
+        assert equals == "="
+        values[name] = float(number)
+    return values
+
+
+def assert_failed(result):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+# CROSSINGS AND FREQUENCY
+
+def test_crossings_fall_on_rising_edges():
+    starts = pulse_starts(20e-9, 2e-6, PERIOD)
+    clock = pulses(starts, PERIOD / 4)
+    time = time_grid(0.0, 2e-6, clock)
+    crossings = measure.rising_crossings(time, sample(time, clock), SUPPLY)
+    assert crossings == pytest.approx(starts + EDGE / 2, rel=0, abs=1e-15)
+
+
+def test_clock_frequency(tmp_path):
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt"))
+    assert result["freq_mhz"] == pytest.approx(16.0, rel=1e-6)
+    assert result["clk_cycles"] == len(pulse_starts(20e-9, 10e-6, PERIOD)) - 1
+
+
+def test_clock_command_line(tmp_path):
+    result = run("clock", clock_file(tmp_path / "clock.txt"))
+    assert result.stderr == ""
+    values = figures(result)
+    assert list(values) == ["freq_mhz", "power_uw", "divide_ratio", "clk_cycles"]
+    assert values["freq_mhz"] == pytest.approx(16.0, rel=1e-6)
+    assert values["power_uw"] == pytest.approx(10.8, rel=1e-6)
+    assert values["divide_ratio"] == pytest.approx(2.0, rel=1e-6)
+    assert values["clk_cycles"] == len(pulse_starts(20e-9, 10e-6, PERIOD)) - 1
+
+
+def test_glitch_inside_high_band_is_ignored(tmp_path):
+    clock = pulses(pulse_starts(20e-9, 10e-6, PERIOD), PERIOD / 2, dip=0.4 * SUPPLY)
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", clock=clock))
+    assert result["freq_mhz"] == pytest.approx(16.0, rel=1e-6)
+    assert result["clk_cycles"] == len(pulse_starts(20e-9, 10e-6, PERIOD)) - 1
+
+
+def test_glitch_below_low_band_counts(tmp_path):
+    clock = pulses(pulse_starts(20e-9, 10e-6, PERIOD), PERIOD / 2, dip=0.25 * SUPPLY)
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", clock=clock))
+    assert result["clk_cycles"] == 2 * len(pulse_starts(20e-9, 10e-6, PERIOD)) - 1
+
+
+# POWER
+
+def test_average_interpolates_window_ends():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    values = np.array([0.0, 0.0, 10.0, 10.0])
+    assert measure.time_average(time, values, 1.5, 3.0) == pytest.approx(13.75 / 1.5, rel=1e-12)
+
+
+def test_power_constant_currents(tmp_path):
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", idd=5e-6, iref=1e-6))
+    assert result["power_uw"] == pytest.approx(1.8 * 6.0, rel=1e-9)
+
+
+def test_power_square_current_over_whole_cycles(tmp_path):
+    # Current pulses sit only inside the measured clock cycles, so averaging over the
+    # whole file instead of whole cycles would read low.
+    starts = pulse_starts(20e-9, 10e-6, PERIOD)
+    idd = pulses(starts[:-1] + 7e-9, PERIOD / 4, low=2e-6, high=10e-6)
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", idd=idd, iref=1e-6))
+    assert result["power_uw"] == pytest.approx(1.8 * (2.0 + 8.0 / 4 + 1.0), rel=1e-9)
+
+
+# DIVIDE RATIO
+
+@pytest.mark.parametrize("ratio", [2, 3])
+def test_divide_ratio(tmp_path, ratio):
+    divided = pulses(pulse_starts(23e-9, 10e-6, ratio * PERIOD), ratio * PERIOD / 2)
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", divided=divided))
+    assert result["divide_ratio"] == pytest.approx(ratio, rel=1e-9)
+
+
+# START-UP
+
+@pytest.mark.parametrize("cold_hz", [16e6 * 1.01, 16e6 * 0.99])
+def test_startup_error(tmp_path, cold_hz):
+    result = measure.measure_startup(cold_file(tmp_path / "cold.txt", cold_hz),
+                                     reference_file(tmp_path / "reference.txt"))
+    assert result["freq_cold_mhz"] == pytest.approx(cold_hz / 1e6, rel=1e-6)
+    assert result["freq_reference_mhz"] == pytest.approx(16.0, rel=1e-6)
+    assert result["error_pct"] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_startup_window_options(tmp_path):
+    # Both files run their slow clock from 2 to 8 us after their origins.
+    result = run("startup", cold_file(tmp_path / "cold.txt", 16e6), reference_file(tmp_path / "reference.txt"),
+                 "--from", "2e-6", "--to", "8e-6")
+    values = figures(result)
+    assert list(values) == ["freq_cold_mhz", "freq_reference_mhz", "error_pct"]
+    assert values["freq_cold_mhz"] == pytest.approx(10.0, rel=1e-6)
+    assert values["freq_reference_mhz"] == pytest.approx(12.0, rel=1e-6)
+    assert values["error_pct"] == pytest.approx(100 * (1 - 10 / 12), rel=1e-6)
+
+
+def test_startup_without_enable_fails(tmp_path):
+    time = np.linspace(0.0, 14e-6, 2001)
+    path = write_wrdata(tmp_path / "cold.txt", time, clk=np.zeros_like(time),
+                        supply=np.full_like(time, SUPPLY), en=np.zeros_like(time))
+    assert_failed(run("startup", path, reference_file(tmp_path / "reference.txt")))
+
+
+def test_startup_short_window_fails(tmp_path):
+    result = run("startup", cold_file(tmp_path / "cold.txt", 16e6), reference_file(tmp_path / "reference.txt"),
+                 "--from", "10e-6", "--to", "10.1e-6")
+    assert_failed(result)
+
+
+# FAILURES
+
+def missing_file(tmp_path):
+    return tmp_path / "absent.txt"
+
+
+def empty_file(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    return path
+
+
+def garbled_field(tmp_path):
+    return CASES / "measure_garbled.txt"
+
+
+def short_row(tmp_path):
+    return CASES / "measure_short_row.txt"
+
+
+def missing_column(tmp_path):
+    source = clock_file(tmp_path / "full.txt").read_text().splitlines()
+    kept = [" ".join(line.split()[:-1]) for line in source]  # drops iref
+    path = tmp_path / "clock.txt"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def repeated_time(tmp_path):
+    lines = clock_file(tmp_path / "full.txt").read_text().splitlines()
+    lines[200] = lines[199]
+    path = tmp_path / "clock.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def two_clock_edges(tmp_path):
+    clock = pulses(pulse_starts(20e-9, 20e-9 + 2.5 * PERIOD, PERIOD), PERIOD / 2)
+    return clock_file(tmp_path / "clock.txt", clock=clock)
+
+
+def two_divided_edges(tmp_path):
+    divided = pulses(pulse_starts(23e-9, 23e-9 + 5 * PERIOD, 2 * PERIOD), PERIOD)
+    return clock_file(tmp_path / "clock.txt", divided=divided)
+
+
+BROKEN = [missing_file, empty_file, garbled_field, short_row, missing_column,
+          repeated_time, two_clock_edges, two_divided_edges]
+
+
+@pytest.mark.parametrize("broken", BROKEN, ids=lambda case: case.__name__)
+def test_broken_input_fails_on_command_line(tmp_path, broken):
+    assert_failed(run("clock", broken(tmp_path)))
+
+
+@pytest.mark.parametrize("broken", BROKEN, ids=lambda case: case.__name__)
+def test_broken_input_raises(tmp_path, broken):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_clock(broken(tmp_path))
+
+
+@pytest.mark.parametrize("name, repair", [
+    ("measure_garbled.txt", lambda text: text.replace("1.8OOOOOOOe+00", "1.80000000e+00")),
+    ("measure_short_row.txt", lambda text: "".join(text.splitlines(keepends=True)[:-1])),
+])
+def test_repaired_cases_measure(tmp_path, name, repair):
+    path = tmp_path / name
+    path.write_text(repair((CASES / name).read_text()))
+    result = measure.measure_clock(path)
+    assert result["freq_mhz"] == pytest.approx(16.0, rel=1e-6)
+    assert result["divide_ratio"] == pytest.approx(2.0, rel=1e-6)
+
+
+# NGSPICE
+
+def test_ngspice_pulses(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    deck = CASES / "measure_pulses.sp"
+    simulation = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                             timeout=300)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+    output = tmp_path / "measure_pulses.txt"
+
+    # 23 whole cycles of a 62.5 ns clock, idd of 2 uA plus 8 uA for 21 ns in 62.5 ns, iref of 1 uA
+    expected = {"freq_mhz": 16.0, "power_uw": 1.8 * (2.0 + 8.0 * 21 / 62.5 + 1.0),
+                "divide_ratio": 2.0, "clk_cycles": 23}
+    assert measure.measure_clock(output) == pytest.approx(expected, rel=1e-6)
+    assert figures(run("clock", output)) == pytest.approx(expected, rel=1e-6)
