@@ -75,5 +75,6 @@ The project needs `ngspice` (45), the PDK under `$PDK_ROOT` (sky130A), Python 3 
 
 - `make` runs the whole circuit at tt and prints its frequency, power and divide ratio.
 - `make check` installs the Python packages, builds the sizing tables, runs the tests, runs `signoff run` on `signoff/subring.toml` and prints `signoff/pending`. `.ci/run` calls it.
+- `make crossings` runs the clock, noise and buffer benches at the corner crossings. It is not part of CI, and its last results are in `doc/crossings.md`.
 
 The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits.
