@@ -1,7 +1,7 @@
 CONFIG := signoff/subring.toml
 PYTHON ?= python3
 
-.PHONY: all typical deps sizing test signoff check crossings clean
+.PHONY: all typical deps sizing test layout layout-png signoff check crossings clean
 
 all: typical
 
@@ -20,29 +20,42 @@ sizing: deps
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: sizing
+# drawn core, built by Magic's device generators
+layout: build/layout/subring_core.gds
+
+build/layout/subring_core.gds: layout/core.py
+	$(PYTHON) layout/core.py build/layout
+
+# picture of the drawn core for the docs, outside CI
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/subring_core.gds -rd png=doc/layout.png
+
+signoff: sizing layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 check: deps sizing test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# block benches at the corner crossings, outside CI
-# signoff sim exits 1 here because the rows bound at tt alone (freq_typ, power_typ,
-# function_typ) are judged at the crossing too. They are left out of the missed list.
-# A failed run, or a bench that prints no figures, stops the target.
-CROSSINGS := ff_hot:vdd=1.62 ss_cold:temp=70 ff_hot:temp=0 ss_cold:vdd=1.98
-TT_ROWS := freq_typ|power_typ|function_typ
-crossings: deps
+# benches at the corner crossings, outside CI, on crossings/crossings.toml
+# The schematic by default, the drawn core with CROSSINGS_VIEW=extracted. A run that fails
+# or prints no figures, or a missed row, fails the target. The last results are recorded
+# in doc/crossings.md.
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_BENCHES := clock noise leakage startup enable
+CROSSINGS_VIEW ?= schematic
+crossings: deps $(if $(filter extracted,$(CROSSINGS_VIEW)),layout)
+	$(if $(filter schematic extracted,$(CROSSINGS_VIEW)),,$(error CROSSINGS_VIEW is schematic or extracted))
 	mkdir -p build/crossings
-	for crossing in $(CROSSINGS); do \
-	  corner=$${crossing%%:*}; condition=$${crossing#*:}; log=build/crossings/$$corner-$$condition.log; \
-	  signoff sim $(CONFIG) clock noise buffer --corner $$corner --at $$condition --samples 0 > $$log 2>&1; \
-	  ! grep -E 'runs failed|failed:|no line' $$log || exit 1; \
-	  test $$(grep -cE '^(clock|noise|buffer) ' $$log) = 3 || { echo "$$log: a bench printed no figures"; exit 1; }; \
-	  grep -E '^(clock|noise|buffer) ' $$log; \
-	  grep -E '^row ' $$log | grep -vE '^row ($(TT_ROWS)),' | grep -E ', missed' || true; \
-	done
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) $(if $(filter schematic,$(CROSSINGS_VIEW)),--schematic) \
+	  --samples 0 -j 3 --out build/crossings/$(CROSSINGS_VIEW) > build/crossings/$(CROSSINGS_VIEW).log 2>&1; status=$$?; \
+	cat build/crossings/$(CROSSINGS_VIEW).log; \
+	pattern=$$(echo $(CROSSINGS_BENCHES) | tr ' ' '|'); \
+	runs=$$(( $(words $(CROSSINGS_BENCHES)) * $$(grep -c '^\[\[corner\]\]' $(CROSSINGS_CONFIG)) )); \
+	measured=$$(grep -cE "^($$pattern) [a-z_]+: [a-z_]+=" build/crossings/$(CROSSINGS_VIEW).log); \
+	test $$measured = $$runs || { echo "crossings: $$measured of $$runs runs printed figures"; exit 1; }; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -4,6 +4,8 @@ subring clock into a divide-by-two flip-flop, from the operating point
 .include reference.spice
 .param vdd=1.8
 .param release=2u
+.param stop=8u
+.csparam stop={stop}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -30,7 +32,7 @@ Xdivide clk d 0 0 vdd_load vdd_load q sky130_fd_sc_hd__dfxtp_1
 Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 
 * KICK
-.ic v(xdut.xcore.xring.n1)=0
+.ic v(xdut.n1)=0
 
 .save v(clk) v(q) v(vdd) i(vdd) i(v.xref.vpin) v(ref_in) v(xdut.vbn) v(xref.gate) v(xref.track)
 
@@ -47,7 +49,16 @@ alter vgate_held dc = gate
 alter vcomp_held dc = track
 alter vhold dc = 1
 
-tran 0.1n 8u 3u
+tran 0.1n $&stop 3u
+let vbn_pp = -1
+meas tran vbn_pp pp v(xdut.vbn) from=3u to=$&stop > /dev/null
+if vbn_pp lt 0
+  echo "vbn_ripple_mv = failed"
+else
+  let vbn_ripple_mv = vbn_pp*1e3
+  print vbn_ripple_mv
+end
+
 let divided = v(q)
 let supply = v(vdd)
 let idd = -i(vdd)

@@ -8,6 +8,13 @@ LOW_FRACTION = 0.3  # a clock must fall below this share of the supply to re-arm
 CLOCK_COLUMNS = ("clk", "divided", "supply", "idd", "iref")
 COLD_COLUMNS = ("clk", "supply", "en")
 REFERENCE_COLUMNS = ("clk", "supply")
+ENABLE_COLUMNS = ("clk", "en", "byp", "supply", "idd")
+EDGE_LOW = 0.1  # rise time, stopped level and runt floor, as shares of the supply
+EDGE_HIGH = 0.9
+BYPASS_HOLD = 5e-6  # byp stays high this long after every rise of en
+LOOK_BACK = 3  # periods timed before each fall of en
+RESTART_PULSES = 10  # pulses timed after each rise of en
+STANDBY_LOW = 10e-6  # least low of en for the standby current
 
 
 class MeasureError(Exception):
@@ -113,6 +120,73 @@ def time_average(time, values, start, stop):
     return area / (stop - start)
 
 
+def level_crossings(time, signal, level, rising):
+    if rising:
+        index = np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
+    else:
+        index = np.flatnonzero((signal[:-1] >= level) & (signal[1:] < level))
+    before, after = signal[index], signal[index + 1]
+    return time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
+
+
+def high_pulses(time, signal, level):
+    # Plain mid-level crossings with no hysteresis, so a dip through mid-level splits a
+    # pulse in two. Pulses cut by the file's ends are dropped.
+    rises = level_crossings(time, signal, 0.5 * level, True)
+    falls = level_crossings(time, signal, 0.5 * level, False)
+    falls = falls[falls > rises[0]] if len(rises) else falls[:0]
+    count = min(len(rises), len(falls))
+    return rises[:count], falls[:count]
+
+
+def runt_starts(time, signal, level):
+    # Runs of samples above the low band that never reach the high band. Runs cut by the
+    # file's ends are left out.
+    above = signal >= EDGE_LOW * level
+    change = np.diff(above.astype(np.int8))
+    starts = np.flatnonzero(change == 1) + 1
+    stops = np.flatnonzero(change == -1) + 1
+    stops = stops[stops > starts[0]] if len(starts) else stops[:0]
+    count = min(len(starts), len(stops))
+    starts, stops = starts[:count], stops[:count]
+    if count == 0:
+        return np.array([])
+    peaks = np.maximum.reduceat(signal, np.ravel(np.column_stack((starts, stops))))[::2]
+    return time[starts[peaks < EDGE_HIGH * level]]
+
+
+def rise_times(time, signal, level, mid_rises):
+    lows = level_crossings(time, signal, EDGE_LOW * level, True)
+    highs = level_crossings(time, signal, EDGE_HIGH * level, True)
+    times = []
+    for mid in mid_rises:
+        before, after = lows[lows <= mid], highs[highs >= mid]
+        if len(before) and len(after):
+            times.append(after[0] - before[-1])
+    return np.array(times)
+
+
+def enable_events(time, enable, level, path):
+    if not (enable[0] > 0.5 * level and enable[-1] > 0.5 * level):
+        raise MeasureError(f"{path}: en must start and end high")
+    falls = level_crossings(time, enable, 0.5 * level, False)
+    rises = level_crossings(time, enable, 0.5 * level, True)
+    if len(falls) == 0:
+        raise MeasureError(f"{path}: en never falls")
+    if len(falls) != len(rises) or np.any(rises <= falls) or np.any(falls[1:] <= rises[:-1]):
+        raise MeasureError(f"{path}: en does not fall and rise in turn")
+    return falls, rises
+
+
+def check_bypass(time, bypass, level, falls, rises, path):
+    if np.interp(falls[0], time, bypass) > EDGE_LOW * level:
+        raise MeasureError(f"{path}: byp is not low at the first fall of en, so the ring is not running filtered")
+    for rise in rises:
+        held = (time >= rise) & (time <= rise + BYPASS_HOLD)
+        if np.any(bypass[held] < EDGE_HIGH * level):
+            raise MeasureError(f"{path}: byp falls within {BYPASS_HOLD * 1e6:g} us of the rise of en at {rise:.9g} s")
+
+
 def check_finite(figures, source):
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -170,10 +244,108 @@ def measure_startup(cold_path, reference_path, start=10e-6, stop=12e-6):
     }, cold_path)
 
 
+def measure_enable(path):
+    waves = read_wrdata(path, ENABLE_COLUMNS)
+    time, clock = waves["time"], waves["clk"]
+    level = supply_level(waves, path)
+    falls, rises = enable_events(time, waves["en"], level, path)
+    check_bypass(time, waves["byp"], level, falls, rises, path)
+
+    # running clock before the first fall
+    starts, ends = high_pulses(time, clock, level)
+    running = starts < falls[0]
+    if np.count_nonzero(running) < 6:
+        raise MeasureError(f"{path}: {np.count_nonzero(running)} clk pulses before the first fall of en, "
+                           "at least 6 are needed")
+    period = float(np.median(np.diff(starts[running])))
+    whole = running & (ends < falls[0])
+    high = float(np.mean(ends[whole] - starts[whole]))
+    rising = rise_times(time, clock, level, starts[whole])
+    if len(rising) == 0:
+        raise MeasureError(f"{path}: no clk rising edge before the first fall of en spans 10 to 90 %")
+
+    runts = runt_starts(time, clock, level)
+    narrowest = math.inf
+    stopped = restarted = 1
+    wakes, phases, taken = [], [], []
+    glitches = 0
+    for number, (fall, rise) in enumerate(zip(falls, rises)):
+        following = falls[number + 1] if number + 1 < len(falls) else time[-1]
+        after = starts[(starts > rise) & (starts < following)]
+
+        # A drop must leave clk low once the pulse in progress has ended. A glitch is too
+        # short for that, and counts as taken when clk misses two periods after it.
+        if rise - fall >= 2 * period:
+            before = starts[starts < fall]
+            phases.append(((fall - before[-1]) / period) % 1)
+            quiet = (time >= fall + period) & (time <= rise)
+            if np.any(clock[quiet] >= EDGE_LOW * level):
+                stopped = 0
+                print(f"measure: clk is not stopped low from {fall + period:.9g} to {rise:.9g} s", file=sys.stderr)
+        else:
+            glitches += 1
+            if len(after) == 0 or after[0] - rise > 2 * period:
+                taken.append(rise - fall)
+
+        if len(after) < RESTART_PULSES:
+            restarted = 0
+            print(f"measure: {len(after)} clk pulses from the rise of en at {rise:.9g} s to {following:.9g} s, "
+                  f"{RESTART_PULSES} are needed", file=sys.stderr)
+        if len(after):
+            wakes.append(after[0] - rise)
+
+        # window: three periods before the fall to the tenth pulse after the rise
+        first = fall - LOOK_BACK * period
+        last = after[RESTART_PULSES - 1] if len(after) >= RESTART_PULSES else following
+        timed = (starts >= first) & (starts <= last)
+        if np.any(timed):
+            narrowest = min(narrowest, float(np.min(ends[timed] - starts[timed])))
+        if np.any((runts >= first) & (runts <= last)):
+            narrowest = 0.0
+            print(f"measure: clk makes a pulse that misses the high band near the fall of en at {fall:.9g} s",
+                  file=sys.stderr)
+    if not math.isfinite(narrowest):
+        raise MeasureError(f"{path}: no clk pulse to time around any fall of en")
+
+    # standby current over the last quarter of the longest low
+    # Once en falls the supply current decays for tens of microseconds, roughly as 1/t, so
+    # the low must be long and only its end is averaged.
+    longest = int(np.argmax(rises - falls))
+    if rises[longest] - falls[longest] < STANDBY_LOW:
+        raise MeasureError(f"{path}: no low of en lasts {STANDBY_LOW * 1e6:g} us, so the standby current is not settled")
+    standby = time_average(time, waves["idd"], rises[longest] - 0.25 * (rises[longest] - falls[longest]), rises[longest])
+
+    # largest gap between the drops' phases around the clock cycle
+    ordered = np.sort(phases)
+    gap = float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1]))))) if phases else 1.0
+
+    figures = {
+        "min_high_ns": narrowest * 1e9,
+        "min_high_pct": 100 * narrowest / high,
+        "stopped": stopped,
+        "restarted": restarted,
+        "standby_na": standby * 1e9,
+        "duty_pct": 100 * high / period,
+        "clk_rise_ns": float(np.mean(rising)) * 1e9,
+        "period_ns": period * 1e9,
+        "drops": len(phases),
+        "glitches": glitches,
+        "glitches_taken": len(taken),
+        "phase_gap_pct": 100 * gap,
+    }
+    if taken:
+        figures["glitch_taken_ns"] = min(taken) * 1e9
+    if len(wakes) == len(rises):
+        figures["wake_us"] = max(wakes) * 1e6
+    else:
+        print("measure: wake_us is not printed, since en rose at least once without a restart", file=sys.stderr)
+    return check_finite(figures, path)
+
+
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Clock and start-up figures from wrdata waveforms.")
+    parser = argparse.ArgumentParser(description="Clock, start-up and enable figures from wrdata waveforms.")
     commands = parser.add_subparsers(dest="command", required=True)
     clock = commands.add_parser("clock", help="frequency, power and divide ratio")
     clock.add_argument("file")
@@ -182,11 +354,15 @@ def main(argv=None):
     startup.add_argument("reference")
     startup.add_argument("--from", dest="start", type=float, default=10e-6, help="window start after enable, s")
     startup.add_argument("--to", dest="stop", type=float, default=12e-6, help="window end after enable, s")
+    enable = commands.add_parser("enable", help="clk pulses, stop and restart around each fall of en")
+    enable.add_argument("file")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "clock":
             figures = measure_clock(args.file)
+        elif args.command == "enable":
+            figures = measure_enable(args.file)
         else:
             figures = measure_startup(args.cold, args.reference, args.start, args.stop)
     except MeasureError as error:

@@ -25,13 +25,13 @@ Ren en_drive en 1k
 Vbyp byp_drive 0 0
 Rbyp byp_drive byp 1k
 
-Xdut ref_in en byp out vbn vbp vddr vssr vdd 0 subring_core
+Xdut ref_in en byp out n1 n2 vbn vbp vddr vssr vdd 0 subring_core
 
 * RING HOLD
 * Bias fixture: the ring nets sit where both starving paths are saturated, so each
 * path's current noise reaches its own supply pin.
-Vring1 xdut.xring.n1 0 {vdd - 0.6}
-Vring2 xdut.xring.n2 0 {vdd - 0.6}
+Vring1 n1 0 {vdd - 0.6}
+Vring2 n2 0 {vdd - 0.6}
 Vring3 out 0 {vdd - 0.6}
 
 .control

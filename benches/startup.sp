@@ -31,7 +31,7 @@ Xdivide clk d 0 0 vdd_load vdd_load q sky130_fd_sc_hd__dfxtp_1
 Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 
 * KICK
-.ic v(xdut.xcore.xring.n1)=0
+.ic v(xdut.n1)=0
 
 .save v(clk) v(en) v(vdd) i(v.xref.vpin) v(ref_in) v(xdut.vbn) v(xref.gate) v(xref.track)
 

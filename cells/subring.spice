@@ -2,6 +2,6 @@
 .include subring_buf.spice
 
 .subckt subring iref en byp clk vdd vss
-Xcore iref enq byp out vbn vbp vdd vss vdd vss subring_core
+Xcore iref enq byp out n1 n2 vbn vbp vdd vss vdd vss subring_core
 Xbuf out vbn vbp en clk enq vdd vss subring_buf
 .ends subring

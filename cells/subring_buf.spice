@@ -1,13 +1,15 @@
 .subckt subring_buf in vbn vbp en clk enq vdd vss
 
 * INPUT STAGE
-* The pull-up is starved at half the pull-down's current, so front falls as soon as the
-* lvt input device turns on, as in a ring stage. The threshold then sits well inside the
+* The pull-up is starved at a quarter of the pull-down's current, so front falls as soon as
+* the lvt input device turns on, as in a ring stage. The threshold then sits well inside the
 * ring's swing, whose top follows the ring's own switches and not the supply. s bypasses
 * the pull-down's starving device once front moves, which snaps it low.
-XPSTARVE tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half a unit of vbp, 0.5 uA
+* A weak pull-up also lowers the threshold and slows front's rise, which keeps clk high for
+* over half the period. At half a unit the high time was 23 ns at ff_hot (20 MHz).
+XPSTARVE tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit of vbp, 0.25 uA
 XPIN front in tail_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while in is high
-XNIN front in tail_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same device as the ring's pull-down switch
+XNIN front in tail_n vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.45 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ same device as the ring's pull-down switch
 XNSTARVE tail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ one unit of vbn, 1 uA
 XNBYPASS tail_n s bypass_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
 XNBYPASSEN bypass_n enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum

@@ -4,9 +4,10 @@
 XMdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ NMOS unit, 1 uA at gm/ID 13.5, 17 um2 for mismatch
 
 * PSEUDO-RESISTOR
-* Body on iref (isolated p-well), so no junction on vbn or rmid is biased.
-XMres1 iref iref rmid iref sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 40 GOhm each at ff_hot, zero DC current
-XMres2 rmid rmid vbn iref sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second in series halves the swing across each
+* Body on iref (isolated p-well), so no junction on vbn is biased. The channel is nearly
+* off at ss_cold, so the device is wide and lvt to hold 1 fA of gate leakage to 0.13 mV
+* there. At ff_hot it falls to 0.5 GOhm, which the noise row still allows.
+XMres iref iref vbn iref sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 126 GOhm at ss_cold, 9 GOhm at tt, zero DC current
 
 * FILTER CAPACITOR
 XMcf vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 pF, lvt keeps it inverted at vbn = 0.63 V
@@ -14,6 +15,11 @@ XMcf vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24
 * BYPASS SWITCH AND DUMMY
 XMbypass iref bypass_on vbn iref sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NMOS only, twice the dummy
 XMdummy vbn dummy_gate vbn iref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half size, absorbs the switch's injected charge
+
+* DEEP N-WELL TIE
+* Both ends are on supplies. The diode sits in the n-well ring of the deep n-well, so
+* that LVS of the drawn core sees the ring tied to vdd.
+XDtie vss vdd sky130_fd_pr__diode_pd2nw_05v5 area=0.2116 perim=1.84 $ reverse biased, pA of leakage
 
 * POWER-DOWN ON IREF
 XMpd iref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks the reference, vbn follows through the forced bypass
@@ -31,8 +37,4 @@ XMonn bypass_on bypass_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XMonp bypass_on bypass_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 XMdgn dummy_gate bypass_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 XMdgp dummy_gate bypass_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
-
-* ESTIMATED WIRE LOADS
-Cw_vbn vbn vss 5f $ estimate
-Cw_iref iref vss 5f $ estimate
 .ends subring_inmirror

@@ -16,8 +16,11 @@ XMdiode2b diode vbp diode2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.
 XMdiodec vbp vcp diode vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ring cascode density, weak inversion
 
 * CASCODE BIAS
-* Each diode runs a quarter of the unit current at a higher density than the starving device,
-* which leaves that device about 0.23 V (NMOS) and 0.25 V (PMOS) of VDS at every corner.
+* Each diode runs a quarter of the unit current at a higher density than the starving device.
+* With a ring node held at mid-supply the sizing tables give the NMOS pair 0.23 to 0.24 V of
+* VDS and the PMOS unit 0.22 V (ss_cold) to 0.28 V (ff_hot). The PMOS side is thinnest at
+* ss_cold and falls further near the top of each ramp, yet frequency moves only 1.7 % from
+* 1.62 to 1.98 V there.
 * Both branches hang from vbn alone. Feeding vcn from vbp closes a loop through the sink
 * cascode that stays off from a cold enable.
 XMbiasp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=6 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ quarter NMOS unit, 0.25 uA
@@ -31,9 +34,4 @@ XMoffcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XMoffcn vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
-
-* ESTIMATED WIRE LOADS
-Cw_vbp vbp vss 5f $ estimate
-Cw_vcn vcn vss 3f $ estimate
-Cw_vcp vcp vss 3f $ estimate
 .ends subring_starve

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work, and again by reading the plan against the
-specification. The table keeps each finding that held, its failing case, severity, the fix and
-the run or part that covers it. Figures are from the schematic at the corner named.
+specification. The first circuit was reviewed once more as netlists and waveforms after it
+worked at every corner on the schematic (rows C1 to C5). The table keeps each finding that
+held, its failing case, severity, the fix and the run or part that covers it. Figures in the
+failing cases are from the schematic at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +110,44 @@ the run or part that covers it. Figures are from the schematic at the corner nam
      - serious
      - Fresh runs at the corner's supply plus and minus 0.1 V enter the worst error.
      - Not built yet; the rule is in the ``model`` row of the pending list.
+   * - C1
+     - Frequency under mismatch at ``ff_hot``: 30 samples spread from 21.67 to 24.08 MHz
+       (sigma 0.575 MHz), so mean plus three sigma was 24.35 MHz.
+     - serious
+     - Ring switches and the buffer's input device at 1.26 by 0.45 um, nine times the area;
+       frequency kept between the corners with the wiring of the drawn core.
+     - ``freq_mismatch_slow`` and ``freq_mismatch_fast`` rows (30 samples, mean less and plus
+       three sigma within 10 to 24 MHz); ``freq_sigma`` at ``tt``.
+   * - C2
+     - Enable rows judged on ideal stand-ins of the core and ring; on the whole circuit a 3 ns
+       low on ``en`` pulls ``vbn`` from 0.668 to 0.42 V and the first edge comes 495 ns later.
+     - serious
+     - ``benches/enable.sp`` on the top cell with the flip-flop load: ``en`` dropped at eight
+       phases and in 3 ns and 10 ns glitches, ``byp`` held 5 us after every rise, every pulse
+       timed; the buffer bench and its stand-ins removed.
+     - ``enable_no_runt``, ``enable_stops_clock`` and ``enable_restarts_clock`` rows on the
+       enable bench at every corner, and the planted fault ``clock_gate_raw_enable``;
+       ``wake_us`` and ``standby_na`` printed. Glitch phase coverage is still open
+       (``enable_glitch_phase`` on the pending list).
+   * - C3
+     - Filter resistance unbounded at cold: 9.8 TOhm at ``ss_cold``, so 1 fA of gate leakage,
+       which the kit's models leave out, would move ``vbn`` by 9.8 mV.
+     - serious
+     - One ``nfet_01v8_lvt`` pseudo-resistor of 6 by 0.5 um (126 GOhm at ``ss_cold``,
+       0.48 GOhm at ``ff_hot``); the leakage bench adds an assumed 1 fA out of ``vbn`` and
+       prints the filter's resistance.
+     - ``leakage_offset`` row (at most 0.2 mV) at every corner; ``noise_reduction`` row.
+   * - C4
+     - At ``fs``, 70 C, 1.98 V the bench reference servo drove the nfet's gate to 10 V.
+     - minor
+     - The servo's gate is clamped to the nfet's 0 to 1.98 V, so source stepping completes
+       and a shortfall shows in the diode current.
+     - ``tests/test_reference.py``; ``diode_current_*`` rows; every bench at ``fs`` and
+       ``sf`` in ``doc/crossings.md``.
+   * - C5
+     - Headroom comments claimed 0.25 V on the PMOS starving device at every corner, against
+       0.195 V at the operating point at ``ss_cold``.
+     - minor
+     - The comments give the sizing tables' figures (0.22 to 0.28 V with the node at
+       mid-supply) and the supply sensitivity at ``ss_cold`` (1.7 % from 1.62 to 1.98 V).
+     - Reading; ``make -C sizing``.

@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "measure.py"
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+from measure_cli import assert_failed, figures, run  # noqa: E402
 
 SUPPLY = 1.8
 PERIOD = 1 / 16e6
@@ -101,29 +101,6 @@ def reference_file(path, stop=13.5e-6):
     clock = clock_with_switch(REFERENCE_START + 10e-9, REFERENCE_START + 9.8e-6, stop, 12e6, 16e6)
     time = time_grid(REFERENCE_START, stop, clock)
     return write_wrdata(path, time, clk=sample(time, clock), supply=np.full_like(time, SUPPLY))
-
-
-# COMMAND LINE
-
-def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.split()
-        assert equals == "="
-        values[name] = float(number)
-    return values
-
-
-def assert_failed(result):
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
 
 
 # CROSSINGS AND FREQUENCY

@@ -1,0 +1,564 @@
+import os
+import subprocess
+import sys
+
+# DEVICE SIZES (um)
+W_NUNIT, L_NUNIT = 2.8, 6        # nfet_01v8 unit on vbn
+W_BIASP, L_BIASP = 0.7, 6        # quarter unit
+W_PUNIT, L_PUNIT = 6, 6          # pfet_01v8_lvt unit on vbp
+W_RES, L_RES = 6, 0.5            # pseudo-resistor
+W_CF, L_CF = 12, 15              # MOS filter capacitor
+W_BYPASS, L_BYPASS = 0.84, 0.15
+W_DUMMY, L_DUMMY = 0.42, 0.15
+W_SINKC, L_SINKC = 2, 0.5
+W_DIODEC, L_DIODEC = 4, 0.5
+W_CASP, L_CASP = 0.84, 6
+W_BIASN, L_BIASN = 0.84, 6
+W_CASN, L_CASN = 0.42, 10
+W_PCASC, L_PCASC = 2, 0.5
+W_NCASC, L_NCASC = 4, 0.5
+W_NSWITCH, L_NSWITCH = 1.26, 0.45
+W_MIN, L_MIN = 0.42, 0.15        # logic and switches
+W_NOR_P, L_NOR_P = 0.84, 0.15    # series pull-ups of the NOR
+W_CLOAD, L_CLOAD = 2.5, 2.5      # ring load MIM
+W_TIE = 0.46                     # deep n-well tie diode, square
+
+# WIRING RULES (um)
+PITCH = 0.5          # m2 track pitch
+COLUMN = 0.8         # m3 column pitch
+STRAP = 0.26         # m1 strap and via1 size
+GAP = 0.6            # between devices in a row
+MARGIN = 0.7         # device core to the nearest track
+HOLE_MARGIN = 0.5    # devices to the n-well ring of the deep n-well
+RING_NWELL = 1.03    # n-well ring inside the deep n-well edge, 0.4 outside it
+GUARD = 1.3          # guard ring centre outside the deep n-well edge
+TIE_RING = 1.2       # extra n-well ring width on the left, for the tie diode
+MIM_CLEAR = 1.5      # MIM plate to unrelated m3 (capm.11 asks 1.34)
+HALF_STEP = 0.665    # half the pitch of minimum devices
+
+NFET, NLVT = "nfet_01v8", "nfet_01v8_lvt"
+PFET, PLVT = "pfet_01v8", "pfet_01v8_lvt"
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+class Fet:
+    """A kit transistor from Magic's generator, nf = 1, gate contact on one side."""
+
+    def __init__(self, name, model, w, l, d, g, s, up=True):
+        self.name, self.model, self.w, self.l = name, model, w, l
+        self.d, self.g, self.s, self.up = d, g, s, up
+        # Offsets of the generator's drawing from its origin, taken from its output.
+        p = model.startswith("pfet")
+        self.dy = -0.18 if p else -0.155
+        self.gate0 = w / 2 + (0.025 if p else 0.005)
+        self.top = w / 2 + (0.305 if p else 0.285)
+        self.bottom = self.dy - w / 2 - 0.13
+        self.half = l / 2 + 0.29
+        self.sdx = l / 2 + 0.145
+        self.x = self.y = 0.0
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    def place(self, left, base, ceiling):
+        self.x = snap(left + self.half)
+        self.y = snap(base - self.bottom) if self.up else snap(ceiling + self.bottom)
+
+    def flip(self, y):
+        return self.y + y if self.up else self.y - y
+
+    def terminals(self):
+        """(net, x, y where the strap starts, direction) for drain, gate and source."""
+        sd_end = self.flip(self.dy - self.w / 2 + 0.2)
+        gate = self.flip(self.gate0 + 0.1)
+        away = -1 if self.up else 1
+        return [(self.d, self.x - self.sdx, sd_end, away),
+                (self.g, self.x, gate, -away),
+                (self.s, self.x + self.sdx, sd_end, away)]
+
+
+# DEVICES BY ROW
+# Rows run bottom to top. A device with up=True has its gate contact on top, so its
+# source and drain reach the channel below it and its gate the channel above.
+def unit(name, d, g, s, up=False):
+    return Fet(name, NFET, W_NUNIT, L_NUNIT, d, g, s, up)
+
+
+def punit(name, d, g, s):
+    return Fet(name, PLVT, W_PUNIT, L_PUNIT, d, g, s)
+
+
+def logic(name, model, d, g, s, up, w=W_MIN):
+    return Fet(name, model, w, L_MIN, d, g, s, up)
+
+
+ROW_INMIRROR_P = [
+    logic("Menp_i", PFET, "en_b_i", "en", "vdd", True),
+    logic("Mnorp1", PFET, "nor_mid", "byp", "vdd", True, W_NOR_P),
+    logic("Mnorp2", PFET, "bypass_off", "en_b_i", "nor_mid", True, W_NOR_P),
+    logic("Monp", PFET, "bypass_on", "bypass_off", "vdd", True),
+    logic("Mdgp", PFET, "dummy_gate", "bypass_on", "vdd", True),
+]
+
+ROW_INMIRROR_N = [
+    logic("Mpd", NFET, "iref", "en_b_i", "vss", False),
+    logic("Menn_i", NFET, "en_b_i", "en", "vss", False),
+    logic("Mnorn1", NFET, "bypass_off", "byp", "vss", False),
+    logic("Mnorn2", NFET, "bypass_off", "en_b_i", "vss", False),
+    logic("Monn", NFET, "bypass_on", "bypass_off", "vss", False),
+    logic("Mdgn", NFET, "dummy_gate", "bypass_on", "vss", False),
+]
+
+FILTER = [
+    Fet("Mres", NLVT, W_RES, L_RES, "iref", "iref", "vbn", False),
+    Fet("Mbypass", NFET, W_BYPASS, L_BYPASS, "iref", "bypass_on", "vbn", False),
+    Fet("Mdummy", NFET, W_DUMMY, L_DUMMY, "vbn", "dummy_gate", "vbn", False),
+]
+
+CAPACITOR = Fet("Mcf", NLVT, W_CF, L_CF, "vss", "vbn", "vss", True)
+
+# Common centroid about the input diode, with the quarter unit at the end.
+ROW_NARRAY = [
+    unit("Mndummy1", "vss", "vss", "vss"),
+    unit("Mnstarve1a", "nstarve1", "vbn", "vssr"),
+    unit("Mnstarve2a", "nstarve2", "vbn", "vssr"),
+    unit("Msink1a", "sink1", "vbn", "vss"),
+    unit("Mnstarve3a", "nstarve3", "vbn", "vssr"),
+    unit("Msink2a", "sink2", "vbn", "vss"),
+    unit("Mdiode", "iref", "iref", "vss"),
+    unit("Msink2b", "sink", "vbn", "sink2"),
+    unit("Mnstarve3b", "nstarve3", "vbn", "vssr"),
+    unit("Msink1b", "sink", "vbn", "sink1"),
+    unit("Mnstarve2b", "nstarve2", "vbn", "vssr"),
+    unit("Mnstarve1b", "nstarve1", "vbn", "vssr"),
+    Fet("Mbiasp", NFET, W_BIASP, L_BIASP, "vcp", "vbn", "vss", False),
+    unit("Mndummy2", "vss", "vss", "vss"),
+]
+
+STAGE_INPUT = {1: "out", 2: "n1", 3: "n2"}
+STAGE_OUTPUT = {1: "n1", 2: "n2", 3: "out"}
+
+
+# Every stage has a stop slot in each row. Stage 1 stops on a PMOS in the upper row,
+# stages 2 and 3 on an NMOS in the lower row, and the other slot stays empty.
+STOP_SLOT = {
+    1: (None, logic("Mstop1", PFET, "n1", "en", "vddr", False)),
+    2: (logic("Mstop2", NFET, "n2", "en_b_r", "vssr", True), None),
+    3: (logic("Mstop3", NFET, "out", "en_b_r", "vssr", True), None),
+}
+
+
+def stage_n(i):
+    return [Fet(f"Mncasc{i}", NLVT, W_NCASC, L_NCASC, f"nstarve{i}", "vcn", f"nswitch{i}"),
+            Fet(f"Mnswitch{i}", NLVT, W_NSWITCH, L_NSWITCH, f"nswitch{i}", STAGE_INPUT[i], STAGE_OUTPUT[i])]
+
+
+def stage_p(i):
+    return [Fet(f"Mpcasc{i}", PLVT, W_PCASC, L_PCASC, STAGE_OUTPUT[i], "vcp", f"pstarve{i}", False)]
+
+
+STOP_N = [logic("Menn_r", NFET, "en_b_r", "en", "vssr", True)]
+STOP_P = [logic("Menp_r", PFET, "en_b_r", "en", "vddr", False)]
+STAGES_N = [d for i in (1, 2, 3) for d in stage_n(i)]
+STAGES_P = [d for i in (1, 2, 3) for d in stage_p(i)]
+SLOTS_N = [STOP_SLOT[i][0] for i in (1, 2, 3) if STOP_SLOT[i][0]]
+SLOTS_P = [STOP_SLOT[i][1] for i in (1, 2, 3) if STOP_SLOT[i][1]]
+
+STARVE_N = [
+    Fet("Msinkc", NLVT, W_SINKC, L_SINKC, "sink", "vcn", "vbp"),
+    Fet("Mcasn", NFET, W_CASN, L_CASN, "vcn", "vcn", "vss"),
+    logic("Moffcn", NFET, "vcn", "en_b_s", "vss", True),
+    logic("Menn_s", NFET, "en_b_s", "en", "vss", True),
+]
+
+STARVE_P = [
+    Fet("Mdiodec", PLVT, W_DIODEC, L_DIODEC, "diode", "vcp", "vbp", False),
+    Fet("Mcasp", PLVT, W_CASP, L_CASP, "vcp", "vcp", "vdd", False),
+    Fet("Mbiasn", PLVT, W_BIASN, L_BIASN, "vdd", "vcp", "vcn", False),
+    logic("Moffbp", PFET, "vbp", "en", "vdd", False),
+    logic("Moffcp", PFET, "vcp", "en", "vdd", False),
+    logic("Menp_s", PFET, "en_b_s", "en", "vdd", False),
+]
+
+ROW_PARRAY = [
+    punit("Mpdummy1", "vdd", "vdd", "vdd"),
+    punit("Mpstarve1", "pstarve1", "vbp", "vddr"),
+    punit("Mdiode1a", "diode1", "vbp", "vdd"),
+    punit("Mdiode2a", "diode2", "vbp", "vdd"),
+    punit("Mpstarve2", "pstarve2", "vbp", "vddr"),
+    punit("Mdiode1b", "diode", "vbp", "diode1"),
+    punit("Mdiode2b", "diode", "vbp", "diode2"),
+    punit("Mpstarve3", "pstarve3", "vbp", "vddr"),
+    punit("Mpdummy2", "vdd", "vdd", "vdd"),
+]
+
+# CHANNELS
+# Tracks bottom to top. Nets on one track must not overlap in x. "vss*" and "vdd*"
+# put a substrate or well tap under that track. The ring's gate tracks have an empty
+# track on each side, which takes a third off their coupling.
+CHANNELS = [
+    ["vdd*", "en_b_i", "nor_mid", "bypass_off", "bypass_on", "dummy_gate"],
+    ["vss", "en", "byp", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref", "vdd"],
+    ["vss*", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref", "vss", "vbn"],
+    ["vss*", "vssr", "sink1", "sink2", "vcp", "sink", "nstarve1", "nstarve2", "nstarve3",
+     "vbp", "vcn", "en_b_s", "en_b_r", "vssr", "vss", "nswitch1 nswitch2 nswitch3", "n1 n2 out"],
+    ["vss*", "en", "", "n1", "", "en_b_r", "", "n2", "", "en_b_s", "", "out", "", "vcn", "vcp"],
+    ["n1 n2 out", "vdd", "vddr", "en_b_s", "en_b_r", "vcn", "vcp", "vbp",
+     "pstarve3", "pstarve2", "pstarve1", "diode", "diode1", "diode2", "vddr", "vdd*"],
+    ["vdd*", "vbp"],
+]
+
+LEFT_COLUMNS = ["vss", "vdd", "en", "byp", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref",
+                "en_b_r", "vddr"]
+RIGHT_COLUMNS = ["vcn", "vcp", "vbp", "en_b_s"]
+
+# Each distinct device is generated once and then placed by its origin.
+PLACE = """
+proc device {name generator parameters orient x y} {
+    global generated
+    set key "$generator $parameters"
+    if {![info exists generated($key)]} {
+        box 0 0 0 0
+        magic::gencell $generator $name {*}$parameters
+        select cell $name
+        set generated($key) [instance list celldef]
+        delete
+        writeall force $generated($key)
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    set instance [getcell $generated($key) {*}$orient child 0 0]
+    select cell $instance
+    identify $name
+    select clear
+}
+"""
+
+PORTS = "iref en byp out n1 n2 vbn vbp vddr vssr vdd vss".split()
+
+
+class Layout:
+    def __init__(self):
+        self.tcl = []
+        self.m1 = []        # (net, x0, y0, x1, y1) of straps, to catch shorts in channels
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.tcl.append(f"box {x0}um {y0}um {x1}um {y1}um; paint {layer}")
+
+    def via1(self, x, y):
+        h = STRAP / 2
+        self.rect("m1", x - h, y - 0.16, x + h, y + 0.16)
+        self.rect("m2", x - 0.16, y - h, x + 0.16, y + h)
+        self.rect("via1", x - h, y - h, x + h, y + h)
+
+    def via2(self, x, y):
+        self.rect("m2", x - 0.19, y - 0.14, x + 0.19, y + 0.14)
+        self.rect("m3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.rect("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
+
+    def via3(self, x, y):
+        self.rect("m3", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.rect("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def mcon(self, x, y):
+        self.rect("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.rect("m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+    def strap(self, net, x, y0, y1):
+        h = STRAP / 2
+        top = max(y0, y1) + (0.16 if y1 > y0 else 0)
+        bottom = min(y0, y1) - (0.16 if y1 < y0 else 0)
+        self.rect("m1", x - h, bottom, x + h, top)
+        self.m1.append((net, x - h, bottom, x + h, top))
+
+    def tap(self, kind, x0, x1, y):
+        contact, diffusion = ("psc", "psd") if kind == "p" else ("nsc", "nsd")
+        self.rect(contact, x0, y - 0.085, x1, y + 0.085)
+        self.rect("li", x0 - 0.08, y - 0.085, x1 + 0.08, y + 0.085)
+        self.rect(diffusion, x0 - 0.12, y - 0.145, x1 + 0.12, y + 0.145)
+
+    def ring(self, kind, x0, y0, x1, y1):
+        for xa, ya, xb, yb in ((x0, y0, x1, y0), (x0, y1, x1, y1), (x0, y0, x0, y1), (x1, y0, x1, y1)):
+            if ya == yb:
+                self.tap(kind, xa, xb, ya)
+            else:
+                contact, diffusion = ("psc", "psd") if kind == "p" else ("nsc", "nsd")
+                self.rect(contact, xa - 0.085, ya, xa + 0.085, yb)
+                self.rect("li", xa - 0.085, ya - 0.08, xa + 0.085, yb + 0.08)
+                self.rect(diffusion, xa - 0.145, ya - 0.12, xa + 0.145, yb + 0.12)
+
+    def fet(self, device):
+        orient = "" if device.up else "v"
+        self.tcl.append(f"device {device.name} sky130::sky130_fd_pr__{device.model} "
+                        f"{{w {device.w} l {device.l} nf 1 guard 0 topc 1 botc 0 full_metal 1}} "
+                        f"{{{orient}}} {device.x} {device.y}")
+
+    def mim(self, name, x, y):
+        self.tcl.append(f"device {name} sky130::sky130_fd_pr__cap_mim_m3_1 "
+                        f"{{w {W_CLOAD} l {L_CLOAD}}} {{}} {snap(x)} {snap(y)}")
+
+    def label(self, net, layer, x, y):
+        self.tcl.append(f"box {snap(x)}um {snap(y)}um {snap(x)}um {snap(y)}um; label {net} c {layer}")
+
+    def check_straps(self):
+        shorts = []
+        for i, (net, x0, y0, x1, y1) in enumerate(self.m1):
+            for other, a0, b0, a1, b1 in self.m1[i + 1:]:
+                if net != other and x0 < a1 + 0.14 and a0 < x1 + 0.14 and y0 < b1 + 0.14 and b0 < y1 + 0.14:
+                    shorts.append(f"m1 straps of {net} and {other} collide at x = {x0:.2f}, "
+                                  f"y = {max(y0, b0):.2f} to {min(y1, b1):.2f}")
+        if shorts:
+            sys.exit("\n".join(shorts))
+
+
+def row_place(devices, left, base, height):
+    x = left
+    for device in devices:
+        device.place(x, base, base + height)
+        x += 2 * device.half + GAP
+    return x - GAP
+
+
+def build(out_dir):
+    lay = Layout()
+    spine_left = 0.6
+    left_x = {net: spine_left + COLUMN * k for k, net in enumerate(LEFT_COLUMNS)}
+    x_start = spine_left + COLUMN * len(LEFT_COLUMNS) + 0.8
+
+    # FLOORPLAN
+    channel_height = [MARGIN * 2 + PITCH * (len(tracks) - 1) for tracks in CHANNELS]
+    rows = [ROW_INMIRROR_P, ROW_INMIRROR_N + FILTER + [CAPACITOR], ROW_NARRAY,
+            STOP_N + STAGES_N + SLOTS_N + STARVE_N, STOP_P + STAGES_P + SLOTS_P + STARVE_P, ROW_PARRAY]
+    guard_margin = HOLE_MARGIN + RING_NWELL + GUARD + 0.3
+    row_height = [max(d.height for d in row) for row in rows]
+    row_height[1] = max(row_height[1], max(d.height for d in FILTER) + 2 * guard_margin)
+
+    y = 0.0
+    channel_base, row_base = [], []
+    for k in range(len(CHANNELS)):
+        channel_base.append(y)
+        y += channel_height[k]
+        if k < len(rows):
+            row_base.append(y)
+            y += row_height[k]
+    top = y
+
+    # ROW PLACEMENT
+    row_place(ROW_INMIRROR_P, x_start, row_base[0], row_height[0])
+    # Half a pitch off the p-row, so gate straps from both rows pass each other.
+    x = row_place(ROW_INMIRROR_N, x_start + HALF_STEP, row_base[1], row_height[1]) + 6.0
+    hole = [x + guard_margin - HOLE_MARGIN + TIE_RING, row_base[1] + guard_margin - HOLE_MARGIN, 0,
+            row_base[1] + row_height[1] - guard_margin + HOLE_MARGIN]
+    x = row_place(FILTER, hole[0] + HOLE_MARGIN, hole[1] + HOLE_MARGIN,
+                  hole[3] - hole[1] - 2 * HOLE_MARGIN)
+    tap_iref_x = x + 0.6
+    hole[2] = tap_iref_x + 0.2 + HOLE_MARGIN
+    CAPACITOR.place(hole[2] + guard_margin + 3.0, row_base[1], row_base[1] + row_height[1])
+    array_right = row_place(ROW_NARRAY, x_start, row_base[2], row_height[2])
+
+    # Each stage has its own m3 column on its output, next to the switch drain, and
+    # the pull-up cascode is placed so that its drain strap lines up with that drain.
+    x = row_place(STOP_N, x_start, row_base[3], row_height[3]) + GAP
+    row_place(STOP_P, x_start + HALF_STEP, row_base[4], row_height[4])
+    # Stages are spaced so that each load sits above its own column.
+    plate_half = W_CLOAD / 2 + 0.93
+    ring_x = {}
+    for i in (1, 2, 3):
+        stage_left = x
+        x = row_place(STAGES_N[2 * i - 2:2 * i], x, row_base[3], row_height[3]) + GAP
+        nswitch = STAGES_N[2 * i - 1]
+        drain = nswitch.x + nswitch.sdx
+        slot_n, slot_p = STOP_SLOT[i]
+        if slot_n:
+            slot_n.place(x, row_base[3], row_base[3] + row_height[3])
+        pcasc = STAGES_P[i - 1]
+        pcasc.place(drain + pcasc.sdx - pcasc.half, row_base[4], row_base[4] + row_height[4])
+        if slot_p:
+            slot_p.place(pcasc.x + pcasc.half + GAP, row_base[4], row_base[4] + row_height[4])
+        ring_x[STAGE_OUTPUT[i]] = drain + 0.45
+        x = max(x + 2 * (L_MIN / 2 + 0.29) + GAP, stage_left + 2 * plate_half + 1.2)
+    bar = ring_x["out"] + 0.195 + plate_half - 0.3
+    starve_left = max(x, bar + 1.3)
+    row_place(STARVE_N, starve_left, row_base[3], row_height[3])
+    row_place(STARVE_P, starve_left + HALF_STEP, row_base[4], row_height[4])
+    row_place(ROW_PARRAY, x_start, row_base[5], row_height[5])
+
+    right_edge = max(array_right, max(d.x + d.half for row in rows for d in row)) + 1.0
+    starve_right = max(d.x + d.half for d in STARVE_N + STARVE_P) + 1.0
+    right_x = {net: starve_right + COLUMN * k for k, net in enumerate(RIGHT_COLUMNS)}
+
+    # DEVICES
+    for row in rows:
+        for device in row:
+            lay.fet(device)
+
+    # TRACK POSITIONS
+    track_y = {}
+    for k, tracks in enumerate(CHANNELS):
+        for t, entry in enumerate(tracks):
+            for net in entry.replace("*", "").split():
+                track_y.setdefault((k, net), []).append(channel_base[k] + MARGIN + PITCH * t)
+
+    def track(k, net, near=None):
+        spots = track_y.get((k, net))
+        if not spots:
+            sys.exit(f"net {net} has no track in channel {k}")
+        return spots[0] if near is None else min(spots, key=lambda y: abs(y - near))
+
+    # STRAPS
+    spans = {}
+
+    def connect(k, net, x, y0):
+        ty = track(k, net, y0)
+        lay.strap(net, x, y0, ty)
+        lay.via1(x, ty)
+        spans.setdefault((k, net, ty), []).append(x)
+
+    for r, row in enumerate(rows):
+        for device in row:
+            for net, x, y0, direction in device.terminals():
+                if device.name == "Mdiode" and net == "iref" and direction > 0:
+                    continue
+                connect(r if direction < 0 else r + 1, net, x, y0)
+
+    # The input diode's drain joins its gate on m1 instead of a strap, which keeps iref
+    # out of the channel shared with the ring.
+    diode = next(d for d in ROW_NARRAY if d.name == "Mdiode")
+    gate_edge = diode.flip(diode.gate0 + 0.23)
+    strip = diode.x - diode.sdx
+    lay.rect("m1", strip - 0.115, gate_edge, strip + 0.115, diode.flip(diode.dy + diode.w / 2 - 0.3))
+    lay.rect("m1", strip - 0.115, gate_edge, diode.x, diode.flip(diode.gate0))
+
+    # FILTER BLOCK
+    dnwell = (hole[0] - RING_NWELL - TIE_RING, hole[1] - RING_NWELL, hole[2] + RING_NWELL, hole[3] + RING_NWELL)
+    lay.rect("dnwell", *dnwell)
+    for x0, y0, x1, y1 in (
+            (dnwell[0] - 0.4, dnwell[1] - 0.4, dnwell[2] + 0.4, hole[1]),
+            (dnwell[0] - 0.4, hole[3], dnwell[2] + 0.4, dnwell[3] + 0.4),
+            (dnwell[0] - 0.4, hole[1], hole[0], hole[3]),
+            (hole[2], hole[1], dnwell[2] + 0.4, hole[3])):
+        lay.rect("nwell", x0, y0, x1, y1)
+    ntie = (dnwell[0] - 0.03, dnwell[1] - 0.03, dnwell[2] + 0.03, dnwell[3] + 0.03)
+    lay.ring("n", *ntie)
+    guard = (dnwell[0] - GUARD, dnwell[1] - GUARD, dnwell[2] + GUARD, dnwell[3] + GUARD)
+    lay.ring("p", *guard)
+    lay.rect("psc", tap_iref_x - 0.085, hole[1] + 1.0, tap_iref_x + 0.085, hole[3] - 1.0)
+    lay.rect("li", tap_iref_x - 0.085, hole[1] + 0.92, tap_iref_x + 0.085, hole[3] - 0.92)
+    lay.rect("psd", tap_iref_x - 0.145, hole[1] + 0.88, tap_iref_x + 0.145, hole[3] - 0.88)
+    # A p+ diode from vss in the n-well ring gives LVS a device on that ring, so a
+    # missing tie of the deep n-well to vdd shows up as a mismatch.
+    tie_x, tie_y = hole[0] - 0.5 - W_TIE / 2, (hole[1] + hole[3]) / 2
+    lay.rect("pdiode", tie_x - W_TIE / 2, tie_y - W_TIE / 2, tie_x + W_TIE / 2, tie_y + W_TIE / 2)
+    lay.rect("pdiodec", tie_x - 0.085, tie_y - 0.085, tie_x + 0.085, tie_y + 0.085)
+    lay.rect("li", tie_x - 0.085, tie_y - 0.165, tie_x + 0.085, tie_y + 0.165)
+    ties = [("iref", tap_iref_x, hole[3] - 1.1, 2),
+            ("vss", tie_x, tie_y, 1),
+            ("vdd", dnwell[0] + 0.3, ntie[1], 1),
+            ("vss", guard[0] + 0.6, guard[1], 1)]
+    for net, x, y0, k in ties:
+        lay.mcon(x, y0)
+        connect(k, net, x, y0)
+
+    # WELLS
+    lay.rect("nwell", x_start - 1.0, channel_base[0] + 0.2,
+             max(d.x + d.half for d in ROW_INMIRROR_P) + 1.0, row_base[0] + row_height[0] + 0.5)
+    pmos_right = max(d.x + d.half for d in rows[4] + rows[5]) + 1.0
+    lay.rect("nwell", x_start - 1.0, row_base[4] - 0.6, pmos_right, top - 0.2)
+
+    # TAPS
+    tap_right = {0: max(d.x + d.half for d in ROW_INMIRROR_P) + 0.5, 5: pmos_right - 0.5,
+                 6: pmos_right - 0.5}
+    for k, tracks in enumerate(CHANNELS):
+        for t, entry in enumerate(tracks):
+            if "*" not in entry:
+                continue
+            net = entry.replace("*", "")
+            ty = channel_base[k] + MARGIN + PITCH * t
+            x1 = tap_right.get(k, right_edge - 1.5)
+            lay.tap("p" if net == "vss" else "n", x_start - 0.4, x1, ty)
+            lay.mcon(x_start - 0.4, ty)
+            lay.via1(x_start - 0.4, ty)
+            spans.setdefault((k, net, ty), []).append(x_start - 0.4)
+
+    # RING LOADS
+    # Each load sits above the top of its own column, which it reaches by a short m4
+    # stub, and the bottom plates are joined along their top edge to the vssr bar.
+    ring_nets = ("n1", "n2", "out")
+    for i, net in enumerate(ring_nets):
+        xc, via = ring_x[net], track(5, net) + 0.5
+        yc = via + 0.21 + MIM_CLEAR + L_CLOAD / 2 + 0.2
+        lay.mim(f"Cload{i + 1}", xc + 0.195, yc)
+        lay.rect("m3", xc - 0.21, via - 0.5, xc + 0.21, via + 0.21)
+        lay.via3(xc, via)
+        lay.rect("m4", xc - 0.2, via - 0.2, xc + 0.2, yc - L_CLOAD / 2 + 0.5)
+    plate_top = yc + L_CLOAD / 2 + 0.2
+    lay.rect("m3", ring_x["n1"] + 0.195 - plate_half, plate_top - 0.6, bar + 0.3, plate_top)
+    lay.rect("m3", bar - 0.3, track(3, "vssr") - 0.19, bar + 0.3, plate_top)
+
+    # COLUMNS AND TRACKS
+    # On each channel the tracks of n1, n2 and out are drawn to the longest of the three,
+    # grown equally at both ends.
+    column_x = dict(left_x, **right_x, **ring_x, vssr=bar)
+    ring_span = {}
+    for (k, net, ty), xs in spans.items():
+        if net in ring_x:
+            length = max(xs + [ring_x[net]]) - min(xs + [ring_x[net]])
+            ring_span[k] = max(ring_span.get(k, 0), length)
+    column_y = {}
+    for (k, net, ty), xs in spans.items():
+        if net in column_x:
+            xs.append(column_x[net])
+            column_y.setdefault(net, []).append(ty)
+        x0, x1 = min(xs), max(xs)
+        if net in ring_nets:
+            middle = (x0 + x1) / 2
+            x0, x1 = middle - ring_span[k] / 2, middle + ring_span[k] / 2
+        lay.rect("m2", x0 - 0.2, ty - STRAP / 2, x1 + 0.2, ty + STRAP / 2)
+    for net, ys in column_y.items():
+        x = column_x[net]
+        lay.rect("m3", x - 0.21, min(ys) - 0.21, x + 0.21, max(max(ys) + 0.21, min(ys) + 0.8))
+        for ty in ys:
+            lay.via2(x, ty)
+
+    # PORTS
+    for net in PORTS:
+        if net in column_x:
+            lay.label(net, "m3", column_x[net], min(column_y[net]) - 0.17)
+        else:
+            k, _, ty = next(key for key in spans if key[1] == net)
+            lay.label(net, "m2", min(spans[(k, net, ty)]) - 0.18, ty)
+
+    lay.check_straps()
+
+    script = ["drc off", "units internal", "snap internal", "load subring_core -silent", PLACE] + lay.tcl + [
+        "select top cell", "save subring_core", "gds write subring_core.gds", "quit -noprompt"]
+    # Magic would load the cells of an earlier run, so the folder is cleared first.
+    os.makedirs(out_dir, exist_ok=True)
+    for name in os.listdir(out_dir):
+        if name.endswith((".mag", ".gds")):
+            os.remove(os.path.join(out_dir, name))
+    with open(os.path.join(out_dir, "subring_core.tcl"), "w") as handle:
+        handle.write("\n".join(script) + "\n")
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "subring_core.tcl"],
+                            cwd=out_dir, check=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+    with open(os.path.join(out_dir, "magic.log"), "w") as handle:
+        handle.write(result.stdout)
+    problems = [line for line in result.stdout.splitlines()
+                if any(word in line for word in ("couldn't", "Can't", "isn't", "not changed", "rror"))]
+    if problems:
+        sys.exit("Magic: " + "\n".join(sorted(set(problems))))
+    if not os.path.exists(os.path.join(out_dir, "subring_core.gds")):
+        sys.exit("Magic wrote no GDS")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout")

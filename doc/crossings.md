@@ -1,14 +1,98 @@
 # Corner crossings
 
-The locked corners pair slow transistors with low supply and cold, and fast transistors with high supply and hot. The crossings below move one condition of a corner to the other end of its range. `make crossings` runs the clock, noise and buffer benches there with `signoff sim`, on the schematic. It is not part of CI.
+The locked corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. A crossing moves one of those conditions to the other end of its range, or skews the transistors (fs, sf), so that a block which only works because its conditions move together shows up. We run the clock, noise, leakage, start-up and enable benches at every crossing with `make crossings`, which calls `signoff sim` on `crossings/crossings.toml`. It is not part of CI.
 
-| Crossing | Frequency (MHz) | Power (uW) | Divide ratio | Noise reduction (dB) | Buffer current (uA) | Narrowest clk pulse (ns) | Stops, restarts |
+The configuration holds the specification's rows that apply at every corner (frequency, divide ratio, noise reduction, start-up error) with the specification's limits, and the project's rows. The rows bound at tt alone are left out. A run that fails or prints no figures, or a missed row, fails the target.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Passives | Moved from |
+|---|---|---|---|---|---|
+| ff_low_supply | ff | 1.62 | 70 | low | ff_hot, supply |
+| ss_hot | ss | 1.62 | 70 | high | ss_cold, temperature |
+| ff_cold | ff | 1.98 | 0 | low | ff_hot, temperature |
+| ss_high_supply | ss | 1.98 | 0 | high | ss_cold, supply |
+| ss_passives_low | ss | 1.62 | 0 | low | ss_cold, passives |
+| ff_passives_high | ff | 1.98 | 70 | high | ff_hot, passives |
+| fs_hot | fs | 1.98 | 70 | typical | skewed transistors |
+| fs_cold | fs | 1.62 | 0 | typical | skewed transistors |
+| sf_hot | sf | 1.98 | 70 | typical | skewed transistors |
+| sf_cold | sf | 1.62 | 0 | typical | skewed transistors |
+
+## Schematic
+
+`make crossings`, run from 07:57 to 08:21 UTC on 25 December 2026 on the cells of 07:57 (ring load capacitors of 14 fF). The figures are from the schematic, with every block as transistors and no drawn wiring.
+
+| Crossing | Frequency (MHz) | Power (uW) | Divide ratio | Noise reduction (dB) | Filter (GOhm) | Leakage offset (mV) | Start-up error (%) |
 |---|---|---|---|---|---|---|---|
-| ff, 1.62 V, 70 C, passives low | 22.44 | 9.39 | 2.000 | 15.48 | 0.43 | 38.0 | yes, yes |
-| ss, 1.62 V, 70 C, passives high | 12.89 | 8.61 | 2.000 | 15.40 | 0.30 | 35.8 | yes, yes |
-| ff, 1.98 V, 0 C, passives low | 21.46 | 12.39 | 2.000 | 16.42 | 0.67 | 41.1 | yes, yes |
-| ss, 1.98 V, 0 C, passives high | 12.44 | 11.00 | 2.000 | 16.26 | 0.47 | 37.6 | yes, yes |
+| ff_low_supply | 28.65 | 9.81 | 2.000 | 14.27 | 0.477 | 0.00048 | 0.036 |
+| ss_hot | 19.13 | 8.95 | 2.000 | 15.08 | 1.66 | 0.0016 | 0.022 |
+| ff_cold | 28.16 | 13.16 | 2.000 | 16.42 | 25.6 | 0.025 | 0.026 |
+| ss_high_supply | 18.59 | 11.56 | 2.000 | 16.27 | 126 | 0.12 | 0.047 |
+| ss_passives_low | 23.79 | 8.97 | 2.000 | 16.20 | 126 | 0.12 | 0.004 |
+| ff_passives_high | 22.66 | 13.60 | 2.000 | 14.29 | 0.477 | 0.00048 | 0.011 |
+| fs_hot | 22.53 | 13.01 | 2.000 | 15.34 | 2.09 | 0.0021 | 0.007 |
+| fs_cold | 20.96 | 9.03 | 2.000 | 16.37 | 171 | 0.17 | 0.022 |
+| sf_hot | 26.07 | 13.03 | 2.000 | 13.97 | 0.374 | 0.00037 | 0.024 |
+| sf_cold | 23.79 | 9.15 | 2.000 | 16.30 | 18.8 | 0.019 | 0.008 |
 
-Every crossing holds the rows of the locked corners (10 to 24 MHz, divide ratio 1.99 to 2.01, 10 dB noise reduction) and the project's enable rows. The reference gave 1.000 uA and the vbn offset stayed under 0.1 mV in every run.
+| Crossing | Narrowest clk high (ns) | Of the running high time (%) | Stops, restarts | Wake-up (us) | Standby (nA) | Duty (%) | clk rise (ns) | Glitches taken, narrowest (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 14.9 | 99.9 | yes, yes | 1.30 | 5.5 | 42.6 | 0.071 | 2 of 4, 10 |
+| ss_hot | 23.1 | 99.8 | yes, yes | 1.53 | 0.25 | 44.2 | 0.098 | 2 of 4, 3 |
+| ff_cold | 16.7 | 99.9 | yes, yes | 1.37 | 0.66 | 47.0 | 0.058 | 4 of 4, 3 |
+| ss_high_supply | 25.1 | 99.2 | yes, yes | 1.59 | 0.25 | 47.1 | 0.076 | 3 of 4, 3 |
+| ss_passives_low | 18.7 | 99.6 | yes, yes | 1.59 | 0.17 | 44.7 | 0.093 | 2 of 4, 10 |
+| ff_passives_high | 21.0 | 100.0 | yes, yes | 1.31 | 7.6 | 47.6 | 0.061 | 3 of 4, 3 |
+| fs_hot | 21.5 | 100.0 | yes, yes | 1.35 | 13 | 48.5 | 0.064 | 2 of 4, 3 |
+| fs_cold | 20.8 | 100.0 | yes, yes | 1.44 | 0.36 | 43.6 | 0.071 | 3 of 4, 3 |
+| sf_hot | 18.5 | 100.0 | yes, yes | 1.46 | 0.80 | 48.1 | 0.077 | 4 of 4, 3 |
+| sf_cold | 18.8 | 99.4 | yes, yes | 1.53 | 0.22 | 45.0 | 0.103 | 3 of 4, 3 |
 
-Not run yet: passives against transistors (ss with passives low, ff with passives high), because the corner's passive setting can't be moved from the command line, and the start-up bench at the crossings.
+Two rows are missed on the schematic:
+
+- Frequency leaves 10 to 24 MHz at ff_low_supply (28.65 MHz), ff_cold (28.16 MHz) and sf_hot (26.07 MHz). The ring's load capacitors are sized to give 16 MHz together with the drawn wiring, which the schematic does not have. The locked corners read 22.91 (tt), 18.27 (ss_cold) and 29.69 MHz (ff_hot) on the same schematic, so frequency is judged on the extracted run below.
+- The narrowest clk high pulse (`enable_no_runt`, at least 25 ns) is missed at every crossing but ss_high_supply. Each narrowest pulse is the running clock's own high time to within 1 %, so no runt was seen. The 25 ns bound is 40 % of a 16 MHz period, and at a duty of 45 % it can only hold below about 18 MHz.
+
+Everything else holds at every crossing. The divide ratio is 2.000, the noise reduction is at least 13.97 dB (sf_hot), the start-up error at most 0.047 %, and the leakage offset at most 0.17 mV against 0.2 mV (fs_cold, where the filter is 171 GOhm). The bench reference gave 1.000 uA and the vbn offset stayed under 0.004 mV in every run, fs and sf included. clk stopped low after every drop of `en` and restarted after every rise.
+
+## Extracted core
+
+`make crossings CROSSINGS_VIEW=extracted`, run from 08:34 to 09:00 UTC on the same cells, with the core (filter, starving mirror and ring) simulated from its drawn layout with extracted capacitance. The buffer and the flip-flop load are still schematic, so `signoff` labels the whole-circuit rows as schematic. The noise and leakage benches hold the core alone and are wholly extracted.
+
+| Crossing | Frequency (MHz) | Power (uW) | Divide ratio | Noise reduction (dB) | Filter (GOhm) | Leakage offset (mV) | Start-up error (%) |
+|---|---|---|---|---|---|---|---|
+| ff_low_supply | 19.56 | 9.48 | 2.000 | 14.31 | 0.47 | 0.00047 | 0.166 |
+| ss_hot | 13.96 | 8.80 | 2.000 | 15.09 | 1.58 | 0.0016 | 0.086 |
+| ff_cold | 18.80 | 12.45 | 2.000 | 16.41 | 25.6 | 0.026 | 0.275 |
+| ss_high_supply | 13.43 | 11.24 | 2.000 | 16.26 | 126 | 0.13 | 0.149 |
+| ss_passives_low | 16.22 | 8.76 | 2.000 | 16.20 | 126 | 0.12 | 0.098 |
+| ff_passives_high | 16.33 | 12.92 | 2.000 | 14.33 | 0.47 | 0.00047 | 0.333 |
+| fs_hot | 15.73 | 12.35 | 2.000 | 15.35 | 1.97 | 0.002 | 0.104 |
+| fs_cold | 14.78 | 8.84 | 2.000 | 16.37 | 170 | 0.17 | 0.111 |
+| sf_hot | 18.16 | 12.40 | 2.000 | 14.02 | 0.37 | 0.00036 | 0.171 |
+| sf_cold | 16.80 | 8.96 | 2.000 | 16.30 | 18.8 | 0.019 | 0.099 |
+
+| Crossing | Narrowest clk high (ns) | Of the running high time (%) | Stops, restarts | Wake-up (us) | Standby (nA) | Duty (%) | clk rise (ns) | Glitches taken, narrowest (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 22.5 | 99.7 | yes, yes | 1.54 | 5.4 | 44.1 | 0.073 | 4 of 4, 3 |
+| ss_hot | 32.3 | 98.7 | yes, yes | 1.84 | 0.29 | 45.6 | 0.099 | 2 of 4, 3 |
+| ff_cold | 23.8 | 99.5 | yes, yes | 1.63 | 0.71 | 45.0 | 0.060 | 2 of 4, 3 |
+| ss_high_supply | 34.5 | 98.0 | yes, yes | 1.93 | 0.31 | 47.2 | 0.078 | 2 of 4, 3 |
+| ss_passives_low | 28.3 | 98.2 | yes, yes | 1.94 | 0.20 | 46.7 | 0.095 | 3 of 4, 3 |
+| ff_passives_high | 28.2 | 99.8 | yes, yes | 1.54 | 7.7 | 46.1 | 0.062 | 3 of 4, 3 |
+| fs_hot | 29.5 | 99.8 | yes, yes | 1.62 | 13 | 46.5 | 0.066 | 2 of 4, 3 |
+| fs_cold | 30.4 | 99.0 | yes, yes | 1.75 | 0.39 | 45.3 | 0.073 | 3 of 4, 3 |
+| sf_hot | 25.3 | 99.2 | yes, yes | 1.72 | 0.89 | 46.2 | 0.079 | 1 of 4, 10 |
+| sf_cold | 27.4 | 98.6 | yes, yes | 1.83 | 0.25 | 46.7 | 0.104 | 2 of 4, 3 |
+
+On the extracted core the frequency stays within 10 to 24 MHz at every crossing (13.43 MHz at ss_high_supply to 19.56 MHz at ff_low_supply). The start-up error rises to at most 0.33 % (ff_passives_high), against 2 %. The narrowest clk high pulse misses its 25 ns at ff_low_supply (22.5 ns) and ff_cold (23.8 ns), both 18.8 MHz or faster, and is again the running clock's own high time to within 2 %. Every other row holds as on the schematic, with the noise reduction at least 14.02 dB (sf_hot) and the leakage offset at most 0.17 mV (fs_cold).
+
+## Notes on the enable figures
+
+- The standby current is the supply current over the last 5 us of a 20 us low of `en`. It is still falling there, roughly as 1/t, so it bounds the settled leakage from above.
+- A glitch that falls while clk is high is held off by the enable latch and does not restart the ring. Each width (3 ns and 10 ns) is tried twice, the second half a nominal period later after the rise before it. A glitch counts as taken when clk then misses two periods. Where the narrowest glitch taken is 10 ns, both 3 ns glitches fell while clk was high.
+- The wake-up time runs from the rise of `en` to the first clk rising edge, with `byp` held high as the chip holds it.
+
+## Not run
+
+- Mismatch at the crossings.
+- The model and the test-mode logic, which are not built yet.

@@ -71,3 +71,66 @@ The start-up error splits into the charge injected when byp falls and the leakag
 | ff_hot | -0.005 % | under 1e-8 % (3e-9 mV at 1.25 %/mV) | 0.044 % |
 
 Both stay far inside their budgets of 0.5 % and 0.3 %.
+
+## Filter resistance unbounded at cold
+
+The first pseudo-resistor was two nfet_01v8 of 0.42 by 1 um in series. From vbn to iref it gave 9.8 TOhm at ss_cold, 0.80 TOhm at tt and 33 GOhm at ff_hot, a time constant of about 30 s at ss_cold. Behind 9.8 TOhm an assumed 1 fA of gate leakage leaves vbn 9.8 mV below iref, which is about 14 % of frequency. No bench showed it, because the kit's models have no gate tunnelling and ngspice's default gmin puts 1e-12 S across every junction on vbn, a shunt of about 250 GOhm that hides the filter's own resistance.
+
+Cause: a diode-connected device sits at VGS = 0 and its off-state conductance falls about 200 to 300 times from ff_hot to ss_cold, whatever its size. Length changes it little in the kit's binned models, while width and a lower threshold lower it at every corner by about the same factor.
+
+Fix: one nfet_01v8_lvt of 6 by 0.5 um. The leakage bench adds the 1 fA fixture, sets gmin to 1e-18 S and reads the resistance at 1 uHz. Runs of the input mirror alone, fed an ideal 1 uA, gave these resistances from vbn to iref (GOhm):
+
+| Pseudo-resistor | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| two nfet_01v8, 0.42 x 1, in series (first design) | 9807 | 795 | 32.7 |
+| one nfet_01v8, 8 x 0.5 | 610 | 49 | 2.45 |
+| one nfet_01v8_lvt, 4 x 0.5 | 176 | 13 | 0.69 |
+| one nfet_01v8_lvt, 6 x 0.5 (chosen) | 126 | 9.1 | 0.48 |
+| one nfet_01v8_lvt, 8 x 0.5 | 93 | 6.8 | 0.36 |
+
+The noise row and the leakage row pull apart here, and they decide the size, not the plan's 1 GOhm at ff_hot. At 0.48 GOhm the filter corner at ff_hot is near 100 Hz, and the pseudo-resistor's own noise lowers the PMOS path's reduction from 15.5 to 14.3 dB. The leakage bench gives 0.127 mV at ss_cold against the 0.2 mV row.
+
+## Frequency under mismatch at ff_hot
+
+With minimum lvt pull-down switches (0.42 by 0.15 um), 30 fixed-seed samples of the clock bench at ff_hot spread from 21.67 to 24.08 MHz (sigma 0.575 MHz), so a fast part left the 10 to 24 MHz window.
+
+Cause: each ring node ramps up until the next stage's switch turns on, so that switch's threshold sets the swing, and its threshold mismatch moved frequency directly.
+
+Fix: the switches and the buffer's input device that copies them are 1.26 by 0.45 um, nine times the area at the same W/L. The extra gate load took the place of the wire-load estimates, which left the drawn cells, so the MIM loads stay at 20 fF. The rows freq_mismatch_slow and freq_mismatch_fast hold mean less and plus three sigma of 30 samples within 10 to 24 MHz. Schematic figures, clock bench measured from 3 to 5 us:
+
+| Corner | Nominal (MHz) | Samples (MHz) | Sigma (MHz) |
+|---|---|---|---|
+| ss_cold | 13.18 | 12.41 to 13.88 | 0.331 |
+| ff_hot | 22.27 | 21.47 to 23.05 | 0.415 |
+
+The sigma at ff_hot fell by only 28 %, so the switches were not the only large term. A trial with the input diode built as four units (two series by two parallel, as the sink) left the sigma at ff_hot unchanged at 0.432 MHz and raised frequency by 6.5 %, and it was taken out again.
+
+## Drawn core slower than the schematic
+
+The first extraction of the drawn core, with the 20 fF loads of the schematic, ran at 12.6 MHz at tt and 9.8 MHz at ss_cold, below the 10 MHz floor. The schematic gave 17.0 MHz at tt.
+
+Cause: the extracted wiring adds about 8.5 fF to each of n1, n2 and out (the m2 channel and m3 columns to the MIM plates), a third more than the node's own load. The schematic's 2 fF estimates had been dropped with the drawn cells.
+
+Fix: the MIM loads are 2.5 by 2.5 um (about 14 fF) in both the schematic and the layout script. The extracted core then runs at 16.1 MHz at tt, 13.3 MHz at ss_cold and 20.0 MHz at ff_hot (clock bench, extracted core with the buffer's schematic).
+
+## Ring nodes brought out of the core
+
+The noise bench holds n1, n2 and out at mid-swing with bench sources. It reached n1 and n2 by hierarchical name on the schematic, which the flat extracted netlist renames. Both nets are ports of subring_core and are labelled in the layout, so the fixture reaches the same nets on the schematic and on the extracted core. The top cell leaves them as internal nets.
+
+## Deep n-well tie invisible to LVS
+
+Magic's sky130 rules extract no well diode for an ordinary deep n-well, so LVS passed with the n-well ring's tie to vdd removed, and a floating isolation well would have gone unseen. A small p+ diode from vss in the n-well ring (sky130_fd_pr__diode_pd2nw_05v5, 0.21 um2) is drawn and kept in the schematic, so the ring's net must be vdd for LVS to match. It leaks 2.3 pA at 1.98 V and 70 C.
+
+## Enable rows on the whole circuit
+
+The enable rows had been judged on a buffer bench whose core was ideal switches and current sources and whose ring was a full-swing 62.5 ns pulse. On the whole circuit the enable bench drops en at eight phases of the running ring and in 3 ns and 10 ns glitches, with byp held 5 us after every rise. It stopped and restarted the clock every time and never made a runt, but the narrowest clk high pulse was 23.1 ns at ff_hot on the extracted core against the 25 ns row.
+
+Cause: that pulse was the running clock's own high time. At ff_hot the clock runs at 20 MHz (50 ns) with a duty of 46 %, and the buffer's input stage, starved at half the pull-down's current, tripped a little above the middle of the ring's ramp.
+
+Fix: the buffer's pull-up is a quarter of a PMOS unit (0.25 uA). That lowers the threshold and slows the rise of front, so clk falls later. At ff_hot the duty is 62 % and the narrowest pulse 30.9 ns, at ss_cold 54 % and 40.0 ns (enable bench, extracted core).
+
+## Bench reference servo off its range
+
+The design review saw the reference's gate driven to 10 V at fs, 70 C and 1.98 V. It did not come back on the present cells, where the operating point gives a 0.672 V gate and 1.000 uA there. The servo node has no DC path of its own, so when gmin stepping fails, source stepping starts with the nfet's drain source at zero, finds the servo node singular and falls back to a transient operating point, which leaves the unbounded gate anywhere (1000 V in a run forced to skip gmin stepping).
+
+Fix: the servo is clamped to the nfet's 0 to 1.98 V. Source stepping then completes at 1.000 uA, and where 1.000 uA needs more than the bound the gate stays there and the diode-current rows fail. `tests/test_reference.py` covers both cases.
