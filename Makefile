@@ -39,12 +39,12 @@ check: deps sizing test signoff
 	@cat signoff/pending
 
 # benches at the corner crossings, outside CI, on crossings/crossings.toml
-# The schematic by default, the drawn core with CROSSINGS_VIEW=extracted. A run that fails
+# The drawn core by default, the schematic with CROSSINGS_VIEW=schematic. A run that fails
 # or prints no figures, or a missed row, fails the target. The last results are recorded
 # in doc/crossings.md.
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_BENCHES := clock noise leakage startup enable
-CROSSINGS_VIEW ?= schematic
+CROSSINGS_VIEW ?= extracted
 crossings: deps $(if $(filter extracted,$(CROSSINGS_VIEW)),layout)
 	$(if $(filter schematic extracted,$(CROSSINGS_VIEW)),,$(error CROSSINGS_VIEW is schematic or extracted))
 	mkdir -p build/crossings

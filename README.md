@@ -1,13 +1,13 @@
 # subring
 
-subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a pair of diode-connected NMOS pseudo-resistors that carry no DC current, so the reference's flicker noise is removed before it reaches the ring. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter".
+subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current, so the reference's flicker noise is removed before it reaches the ring. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter".
 
 ```
              +----------------------------- subring_core -----------------------------+
- iref ------>| input diode --[pseudo-R x2]--+-- vbn --> starving mirror --> vbp vcn vcp |
+ iref ------>| input diode --[pseudo-R]-----+-- vbn --> starving mirror --> vbp vcn vcp |
              |      |         [bypass]     Cf                  |                      |
  byp  ------>|      +------------------------+                 v                      |
-             |                                      ring: 3 starved stages (vddr) --+--+--> out
+             |                                ring: 3 starved stages (n1 n2 out) --+--+--> out
              +-------------------------------------------------------------------------+      |
                      ^ en (enq)                                                                v
  en   ----------------------------------------> subring_buf: starved input, hysteresis, ----> clk
@@ -16,22 +16,37 @@ subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130
 
 ## Results
 
-All figures are from `signoff run signoff/subring.toml`, on the schematic (no block is drawn yet), at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low).
+All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). The core (filter, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `enable`) add the buffer and the flip-flop load as schematics, so `signoff` labels their rows as schematic. The `noise` and `leakage` benches hold the core alone and are wholly extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 16.69 | 12.41 | 22.62 | schematic, `clock` |
-| Supply power with the reference current (uW) | at most 16 at tt | 10.15 | 8.54 | 13.26 | schematic, `clock` |
-| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | schematic, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 15.99 | 16.29 | 15.50 | schematic, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.041 | 0.045 | 0.044 | schematic, `startup` |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0276 | | | schematic, `clock` |
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 16.26 | 13.29 | 20.01 | extracted core, `clock` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 12.58 | 20.81 | extracted core, `clock` (3 to 5 us) |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0150 | | | extracted core, `clock` |
+| Supply power with the reference current (uW) | at most 16 at tt | 10.34 | 8.67 | 13.96 | extracted core, `clock` |
+| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 15.98 | 16.20 | 14.33 | extracted, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.091 | 0.081 | 0.238 | extracted core, `startup` |
+| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.124 | 0.0005 | extracted, `leakage` |
+| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 34.7 | 40.0 | 30.9 | extracted core, `enable` |
+| `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | extracted core, `enable` |
 | Model error (%) | at most 3 | not built | | | |
 | Test-mode logic and flow | 0 failures, no negative slack | not built | | | |
 
-The noise reduction is the worse of the two starving paths, always the PMOS path (`vddr`). The NMOS path gives 20.0, 20.3 and 19.8 dB. The margin against the 10 dB row is 6.0, 6.3 and 5.5 dB at tt, ss_cold and ff_hot. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit.
+The same run gives these figures, which no row bounds:
 
-Only `SIGNOFF PASS` is signed off. The last run ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are open. `make check` prints that list.
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Filter resistance from `vbn` to `iref` (GOhm) | 9.10 | 126 | 0.47 | extracted, `leakage` |
+| Ripple on `vbn` while running (mV peak to peak) | 3.54 | 3.73 | 3.38 | extracted core, `clock` |
+| Wake-up, `en` rising to the first `clk` edge (us) | 1.73 | 1.93 | 1.52 | extracted core, `enable` |
+| Supply current with `en` low (nA) | 0.35 | 0.20 | 7.7 | extracted core, `enable` |
+| `clk` duty (%) | 57.1 | 54.4 | 61.8 | extracted core, `enable` |
+| `clk` rise, 10 to 90 % (ns) | 0.075 | 0.095 | 0.061 | extracted core, `enable` |
+
+The noise reduction is the worse of the two starving paths, always the PMOS path (`vddr`). The NMOS path gives 20.0, 20.0 and 17.2 dB. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The supply current with `en` low is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 75.9 um (8333 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`.
+
+Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are open. `make check` prints that list.
 
 ## Pins
 
@@ -49,12 +64,18 @@ Only `SIGNOFF PASS` is signed off. The last run ends `SIGNOFF OPEN`, because the
 |---|---|---|
 | Input mirror and filter | `cells/subring_inmirror.spice` | `iref vbn en byp vdd vss` |
 | Starving mirror | `cells/subring_starve.spice` | `vbn vbp vcn vcp en vdd vss` |
-| Ring | `cells/subring_ring.spice` | `vbn vcn vbp vcp en out vddr vssr` |
+| Ring | `cells/subring_ring.spice` | `vbn vcn vbp vcp en n1 n2 out vddr vssr vdd vss` |
 | Buffer | `cells/subring_buf.spice` | `in vbn vbp en clk enq vdd vss` |
-| Core | `cells/subring_core.spice` | `iref en byp out vbn vbp vddr vssr vdd vss` |
+| Core (drawn) | `cells/subring_core.spice`, `layout/core.py` | `iref en byp out n1 n2 vbn vbp vddr vssr vdd vss` |
 | Top | `cells/subring.spice` | `iref en byp clk vdd vss` |
 
-The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low.
+The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low. The core brings the ring nodes `n1` and `n2` out as ports, so that the noise bench holds the same nets on the schematic and on the flat extracted netlist. The ring's NMOS and PMOS bodies are on the core's `vss` and `vdd`, and `vssr` and `vddr` reach only the starving devices' sources, so the layout has one substrate ground.
+
+## Layout
+
+`layout/core.py` draws `subring_core` with Magic's sky130 device generators and writes `build/layout/subring_core.gds` (`make layout`). The NMOS units on `vbn` (input diode, sink, the ring's starving pairs and the cascode-bias quarter unit) form one row with dummies at its ends, and the PMOS units on `vbp` (diode and the ring's pull-ups) another, in one n-well. The three ring stages are drawn alike with their 14 fF MIM loads. The pseudo-resistor, the bypass switch and its dummy sit in a p-well on `iref` over a deep n-well tied to `vdd`, inside a guard ring. `signoff/core.toml` holds the core's DRC, LVS and extraction and the noise row on the core alone. `make layout-png` draws `doc/layout.png`.
+
+![subring_core layout](doc/layout.png)
 
 The ring's pull-up in each stage is an always-on current source of 1 uA and only the 2 uA pull-down is switched. `doc/design_notes.md` explains why a ring starved and switched on both sides did not work. Sizes come from the gm/ID and ring tables that `make -C sizing` writes to `build/sizing/`.
 
@@ -64,17 +85,18 @@ The ring's pull-up in each stage is an always-on current source of 1 uA and only
 |---|---|---|
 | `clock` | `benches/clock.sp` | whole circuit from the operating point into a divide-by-two flip-flop: `freq_mhz`, `power_uw`, `divide_ratio`, `iref_ua`, `vbn_offset_mv` |
 | `noise` | `benches/noise.sp` | core alone, `.noise` of the `vddr` and `vssr` currents with the filter in and bypassed: `reduction_db` and each path's density |
+| `leakage` | `benches/leakage.sp` | core alone with an assumed 1 fA of gate leakage out of `vbn` (the kit's models have no gate tunnelling): `offset_mv` at the operating point and the filter's resistance `filter_r_gohm` at 1 uHz, with gmin at 1e-18 S |
 | `startup` | `benches/startup.sp` | cold enable with `byp` released 5 us after `en`, against a run from the operating point: `error_pct` |
-| `buffer` | `benches/buffer.sp` | buffer alone: supply current, duty, and `en` dropped at eight phases of the clock |
+| `enable` | `benches/enable.sp` | whole circuit with the flip-flop load, `en` dropped at eight phases and in 3 ns and 10 ns glitches, `byp` held 5 us after every rise: `min_high_ns`, `stopped`, `restarted`, `wake_us`, `standby_na`, `duty_pct`, `clk_rise_ns` |
 
-Every bench uses the reference in `benches/reference.spice`: a 1 um x 1 um `nfet_01v8` whose noise is copied into `iref`, with 1 MOhm to `vss`. Its gate is servoed to give exactly 1.000 uA at an operating point with `en` high and then held in every transient. `benches/measure.py` turns the waveforms into figures, and `tests/test_measure.py` tests it.
+Every bench uses the reference in `benches/reference.spice`: a 1 um x 1 um `nfet_01v8` whose noise is copied into `iref`, with 1 MOhm to `vss`. Its gate is servoed to give exactly 1.000 uA at an operating point with `en` high and then held in every transient. The servo's gate is clamped to 0 to 1.98 V, so a corner where it cannot reach 1 uA fails the diode-current rows. `benches/measure.py` turns the waveforms into figures, and `tests/test_measure.py` and `tests/test_enable_measure.py` test it. The `clock` bench's `stop` parameter shortens the run for the 30-sample rows at ss_cold and ff_hot, which measure from 3 to 5 us.
 
 ## Use
 
-The project needs `ngspice` (45), the PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, pytest and matplotlib (`requirements.txt`), and the sign-off command `signoff`, which judges every row.
+The project needs `ngspice` (45), Magic and Netgen, the PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, pytest and matplotlib (`requirements.txt`), KLayout for the layout picture, and the sign-off command `signoff`, which judges every row, DRC and LVS.
 
 - `make` runs the whole circuit at tt and prints its frequency, power and divide ratio.
-- `make check` installs the Python packages, builds the sizing tables, runs the tests, runs `signoff run` on `signoff/subring.toml` and prints `signoff/pending`. `.ci/run` calls it.
-- `make crossings` runs the clock, noise and buffer benches at the corner crossings. It is not part of CI, and its last results are in `doc/crossings.md`.
+- `make check` installs the Python packages, builds the sizing tables and the core's GDS, runs the tests, runs `signoff run` on `signoff/subring.toml` and `signoff/core.toml` and prints `signoff/pending`. `.ci/run` calls it.
+- `make crossings` runs the clock, noise, leakage, start-up and enable benches at ten corner crossings on `crossings/crossings.toml`, with the drawn core (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
 
-The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits.
+The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits. The drawn core loses the schematic's estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs about 40 % fast and only the extracted core is signed off.

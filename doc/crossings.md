@@ -19,7 +19,7 @@ The configuration holds the specification's rows that apply at every corner (fre
 
 ## Schematic
 
-`make crossings`, run from 07:57 to 08:21 UTC on 25 December 2026 on the cells of 07:57 (ring load capacitors of 14 fF). The figures are from the schematic, with every block as transistors and no drawn wiring.
+`make crossings CROSSINGS_VIEW=schematic`, run from 07:57 to 08:21 UTC on 25 December 2026 on the cells of 07:57 (ring load capacitors of 14 fF, the buffer's pull-up still half a PMOS unit). The figures are from the schematic, with every block as transistors and no drawn wiring.
 
 | Crossing | Frequency (MHz) | Power (uW) | Divide ratio | Noise reduction (dB) | Filter (GOhm) | Leakage offset (mV) | Start-up error (%) |
 |---|---|---|---|---|---|---|---|
@@ -56,35 +56,35 @@ Everything else holds at every crossing. The divide ratio is 2.000, the noise re
 
 ## Extracted core
 
-`make crossings CROSSINGS_VIEW=extracted`, run from 08:34 to 09:00 UTC on the same cells, with the core (filter, starving mirror and ring) simulated from its drawn layout with extracted capacitance. The buffer and the flip-flop load are still schematic, so `signoff` labels the whole-circuit rows as schematic. The noise and leakage benches hold the core alone and are wholly extracted.
+The core (filter, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The buffer and the flip-flop load are still schematic, so `signoff` labels the whole-circuit rows as schematic. The noise and leakage benches hold the core alone and are wholly extracted. Frequency, power and the enable figures are from `signoff sim crossings/crossings.toml clock enable --samples 0`, run from 09:58 to 10:07 UTC on the cells of this revision, with the buffer's pull-up at a quarter of a PMOS unit. Noise, filter and leakage come from `make crossings CROSSINGS_VIEW=extracted`, run from 08:34 to 09:00 UTC on the same core, and the start-up error from that run too, when the buffer's pull-up was still half a unit.
 
-| Crossing | Frequency (MHz) | Power (uW) | Divide ratio | Noise reduction (dB) | Filter (GOhm) | Leakage offset (mV) | Start-up error (%) |
+| Crossing | Frequency (MHz) | Power (uW) | Divide ratio | Noise reduction (dB) | Filter (GOhm) | Leakage offset (mV) | Start-up error (%), half-unit pull-up |
 |---|---|---|---|---|---|---|---|
-| ff_low_supply | 19.56 | 9.48 | 2.000 | 14.31 | 0.47 | 0.00047 | 0.166 |
-| ss_hot | 13.96 | 8.80 | 2.000 | 15.09 | 1.58 | 0.0016 | 0.086 |
-| ff_cold | 18.80 | 12.45 | 2.000 | 16.41 | 25.6 | 0.026 | 0.275 |
-| ss_high_supply | 13.43 | 11.24 | 2.000 | 16.26 | 126 | 0.13 | 0.149 |
-| ss_passives_low | 16.22 | 8.76 | 2.000 | 16.20 | 126 | 0.12 | 0.098 |
-| ff_passives_high | 16.33 | 12.92 | 2.000 | 14.33 | 0.47 | 0.00047 | 0.333 |
-| fs_hot | 15.73 | 12.35 | 2.000 | 15.35 | 1.97 | 0.002 | 0.104 |
-| fs_cold | 14.78 | 8.84 | 2.000 | 16.37 | 170 | 0.17 | 0.111 |
-| sf_hot | 18.16 | 12.40 | 2.000 | 14.02 | 0.37 | 0.00036 | 0.171 |
-| sf_cold | 16.80 | 8.96 | 2.000 | 16.30 | 18.8 | 0.019 | 0.099 |
+| ff_low_supply | 19.75 | 9.53 | 2.000 | 14.31 | 0.47 | 0.00047 | 0.166 |
+| ss_hot | 14.01 | 8.80 | 2.000 | 15.09 | 1.58 | 0.0016 | 0.086 |
+| ff_cold | 18.93 | 12.66 | 2.000 | 16.41 | 25.6 | 0.026 | 0.275 |
+| ss_high_supply | 13.56 | 11.26 | 2.000 | 16.26 | 126 | 0.13 | 0.149 |
+| ss_passives_low | 16.27 | 8.75 | 2.000 | 16.20 | 126 | 0.12 | 0.098 |
+| ff_passives_high | 16.42 | 13.41 | 2.000 | 14.33 | 0.47 | 0.00047 | 0.333 |
+| fs_hot | 15.82 | 12.72 | 2.000 | 15.35 | 1.97 | 0.002 | 0.104 |
+| fs_cold | 14.80 | 8.85 | 2.000 | 16.37 | 170 | 0.17 | 0.111 |
+| sf_hot | 18.25 | 12.65 | 2.000 | 14.02 | 0.37 | 0.00036 | 0.171 |
+| sf_cold | 16.88 | 8.96 | 2.000 | 16.30 | 18.8 | 0.019 | 0.099 |
 
-| Crossing | Narrowest clk high (ns) | Of the running high time (%) | Stops, restarts | Wake-up (us) | Standby (nA) | Duty (%) | clk rise (ns) | Glitches taken, narrowest (ns) |
-|---|---|---|---|---|---|---|---|---|
-| ff_low_supply | 22.5 | 99.7 | yes, yes | 1.54 | 5.4 | 44.1 | 0.073 | 4 of 4, 3 |
-| ss_hot | 32.3 | 98.7 | yes, yes | 1.84 | 0.29 | 45.6 | 0.099 | 2 of 4, 3 |
-| ff_cold | 23.8 | 99.5 | yes, yes | 1.63 | 0.71 | 45.0 | 0.060 | 2 of 4, 3 |
-| ss_high_supply | 34.5 | 98.0 | yes, yes | 1.93 | 0.31 | 47.2 | 0.078 | 2 of 4, 3 |
-| ss_passives_low | 28.3 | 98.2 | yes, yes | 1.94 | 0.20 | 46.7 | 0.095 | 3 of 4, 3 |
-| ff_passives_high | 28.2 | 99.8 | yes, yes | 1.54 | 7.7 | 46.1 | 0.062 | 3 of 4, 3 |
-| fs_hot | 29.5 | 99.8 | yes, yes | 1.62 | 13 | 46.5 | 0.066 | 2 of 4, 3 |
-| fs_cold | 30.4 | 99.0 | yes, yes | 1.75 | 0.39 | 45.3 | 0.073 | 3 of 4, 3 |
-| sf_hot | 25.3 | 99.2 | yes, yes | 1.72 | 0.89 | 46.2 | 0.079 | 1 of 4, 10 |
-| sf_cold | 27.4 | 98.6 | yes, yes | 1.83 | 0.25 | 46.7 | 0.104 | 2 of 4, 3 |
+| Crossing | Narrowest clk high (ns) | Stops, restarts | Wake-up (us) | Standby (nA) | Duty (%) | clk rise (ns) | Glitches taken, narrowest (ns) |
+|---|---|---|---|---|---|---|---|
+| ff_low_supply | 29.3 | yes, yes | 1.53 | 5.4 | 57.9 | 0.073 | 3 of 4, 3 |
+| ss_hot | 38.9 | yes, yes | 1.83 | 0.29 | 55.4 | 0.098 | 3 of 4, 3 |
+| ff_cold | 30.4 | yes, yes | 1.61 | 0.74 | 57.9 | 0.059 | 2 of 4, 3 |
+| ss_high_supply | 41.6 | yes, yes | 1.92 | 0.29 | 57.1 | 0.077 | 1 of 4, 10 |
+| ss_passives_low | 32.1 | yes, yes | 1.92 | 0.19 | 53.3 | 0.095 | 2 of 4, 3 |
+| ff_passives_high | 35.8 | yes, yes | 1.53 | 7.7 | 59.0 | 0.062 | 1 of 4, 10 |
+| fs_hot | 37.7 | yes, yes | 1.61 | 13 | 59.8 | 0.066 | none of 4 |
+| fs_cold | 34.9 | yes, yes | 1.74 | 0.40 | 52.3 | 0.073 | 2 of 4, 3 |
+| sf_hot | 32.9 | yes, yes | 1.71 | 0.91 | 60.8 | 0.079 | 3 of 4, 3 |
+| sf_cold | 30.8 | yes, yes | 1.81 | 0.25 | 52.8 | 0.105 | 3 of 4, 3 |
 
-On the extracted core the frequency stays within 10 to 24 MHz at every crossing (13.43 MHz at ss_high_supply to 19.56 MHz at ff_low_supply). The start-up error rises to at most 0.33 % (ff_passives_high), against 2 %. The narrowest clk high pulse misses its 25 ns at ff_low_supply (22.5 ns) and ff_cold (23.8 ns), both 18.8 MHz or faster, and is again the running clock's own high time to within 2 %. Every other row holds as on the schematic, with the noise reduction at least 14.02 dB (sf_hot) and the leakage offset at most 0.17 mV (fs_cold).
+On the extracted core every row holds at every crossing. Frequency stays within 10 to 24 MHz (13.56 MHz at ss_high_supply to 19.75 MHz at ff_low_supply), the start-up error is at most 0.33 % (ff_passives_high) against 2 %, the noise reduction is at least 14.02 dB (sf_hot) and the leakage offset at most 0.17 mV (fs_cold). The narrowest clk high pulse is at least 29.3 ns (ff_low_supply) against 25 ns. With the half-unit pull-up it had missed at ff_low_supply (22.5 ns) and ff_cold (23.8 ns), each the running clock's own high time, which led to the quarter-unit pull-up (`doc/design_notes.md`). At fs_hot no glitch was taken, because every glitch fell while clk was high (`enable_glitch_phase` on the pending list).
 
 ## Notes on the enable figures
 

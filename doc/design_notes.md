@@ -103,7 +103,7 @@ Fix: the switches and the buffer's input device that copies them are 1.26 by 0.4
 | ss_cold | 13.18 | 12.41 to 13.88 | 0.331 |
 | ff_hot | 22.27 | 21.47 to 23.05 | 0.415 |
 
-The sigma at ff_hot fell by only 28 %, so the switches were not the only large term. A trial with the input diode built as four units (two series by two parallel, as the sink) left the sigma at ff_hot unchanged at 0.432 MHz and raised frequency by 6.5 %, and it was taken out again.
+On the extracted core, with the 14 fF loads that its wiring called for (below), mean less three sigma is 12.58 MHz at ss_cold, mean plus three sigma 20.81 MHz at ff_hot, and the sigma over mean at tt is 0.015 (`signoff run` in `make check`). The sigma at ff_hot on the schematic fell by only 28 %, so the switches were not the only large term. A trial with the input diode built as four units (two series by two parallel, as the sink) left the sigma at ff_hot unchanged at 0.432 MHz and raised frequency by 6.5 %, and it was taken out again.
 
 ## Drawn core slower than the schematic
 
