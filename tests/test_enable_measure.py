@@ -305,14 +305,19 @@ def missing_byp(tmp_path):
     return path
 
 
-def en_never_falls(tmp_path):
-    path = enable_file(tmp_path / "full.txt")
+def rewrite_rows(path, change):
     lines = path.read_text().splitlines()
     rows = [line.split() for line in lines[1:]]
     for row in rows:
-        row[2] = f"{SUPPLY:.15e}"
+        change(row)
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     return path
+
+
+def en_never_falls(tmp_path):
+    def hold_high(row):
+        row[2] = f"{SUPPLY:.15e}"
+    return rewrite_rows(enable_file(tmp_path / "full.txt"), hold_high)
 
 
 def en_ends_low(tmp_path):
@@ -320,14 +325,10 @@ def en_ends_low(tmp_path):
 
 
 def clock_starts_late(tmp_path):
-    path = enable_file(tmp_path / "full.txt")
-    lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
+    def silence_early(row):
         if float(row[0]) < FIRST_FALL - 4 * PERIOD:
             row[1] = f"{0.0:.15e}"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    return path
+    return rewrite_rows(enable_file(tmp_path / "full.txt"), silence_early)
 
 
 def byp_high_at_first_drop(tmp_path):
