@@ -5,8 +5,8 @@ PYTHON ?= python3
 
 all: typical
 
-# whole circuit at tt: frequency, power and divide ratio
-typical: deps
+# whole circuit at tt with the drawn core: frequency, power and divide ratio
+typical: deps layout
 	signoff sim $(CONFIG) clock --corner tt --samples 0
 
 deps:
