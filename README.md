@@ -99,4 +99,4 @@ The project needs `ngspice` (45), Magic and Netgen, the PDK under `$PDK_ROOT` (s
 - `make check` installs the Python packages, builds the sizing tables and the core's GDS, runs the tests, runs `signoff run` on `signoff/subring.toml` and `signoff/core.toml` and prints `signoff/pending`. `.ci/run` calls it.
 - `make crossings` runs the clock, noise, leakage, start-up and enable benches at ten corner crossings on `crossings/crossings.toml`, with the drawn core (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
 
-The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits. The drawn core loses the schematic's estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs about 40 % fast and only the extracted core is signed off.
+The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits, and `benches/subring.benches.toml`, which holds the cells, benches and project rows that `crossings/crossings.toml` shares. The drawn core loses the schematic's estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs about 40 % fast and only the extracted core is signed off.
