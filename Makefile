@@ -1,7 +1,7 @@
 CONFIG := signoff/subring.toml
 PYTHON ?= python3
 
-.PHONY: all typical deps sizing test layout layout-png signoff check crossings clean
+.PHONY: all typical deps sizing test layout layout-png signoff check crossings model logic flow datasheet-plots clean
 
 all: typical
 
@@ -12,6 +12,9 @@ typical: deps layout
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog (Icarus Verilog) is missing"; exit 1; }
+	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "openroad or yosys is missing"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "OpenROAD-flow-scripts not found at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 sizing: deps
@@ -38,6 +41,19 @@ check: deps sizing test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# the real-number model's frequency in MHz at CORNER, IREF (A) and VDD (V), through Icarus
+# The corner's fit (signoff sim ... model) runs first where build/model holds none newer than
+# the circuit, unless MODEL_PARAMS names a parameter file.
+model:
+	$(PYTHON) model/fit.py predict --corner "$(CORNER)" --iref "$(IREF)" --vdd "$(VDD)" --params "$(MODEL_PARAMS)"
+
+# test-mode logic: both Icarus benches, and the stock sky130hd flow with its slack and violations
+logic:
+	$(PYTHON) benches/logic.py build/logic
+
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
+
 # benches at the corner crossings, outside CI, on crossings/crossings.toml
 # The drawn core by default, the schematic with CROSSINGS_VIEW=schematic. A run that fails
 # or prints no figures, or a missed row, fails the target. The last results are recorded
@@ -56,6 +72,18 @@ crossings: deps $(if $(filter extracted,$(CROSSINGS_VIEW)),layout)
 	measured=$$(grep -cE "^($$pattern) [a-z_]+: [a-z_]+=" build/crossings/$(CROSSINGS_VIEW).log); \
 	test $$measured = $$runs || { echo "crossings: $$measured of $$runs runs printed figures"; exit 1; }; \
 	exit $$status
+
+# datasheet curves from fresh runs, outside CI
+# doc/plots.py draws them into doc/*.png from the run folders under build/datasheet.
+DATASHEET_RUNS := build/datasheet
+DATASHEET_CORNERS := tt ss_cold ff_hot
+datasheet-plots: deps layout
+	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(DATASHEET_RUNS)/noise
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --out $(DATASHEET_RUNS)/startup
+	$(PYTHON) doc/plots.py noise doc/noise_spectrum.png $(addprefix $(DATASHEET_RUNS)/noise/spec/noise/,$(DATASHEET_CORNERS))
+	$(PYTHON) doc/plots.py startup doc/startup.png $(DATASHEET_RUNS)/startup/spec/startup/tt/cold.txt
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(DATASHEET_RUNS)/model
+	$(PYTHON) doc/plots.py model doc/model_curves.png $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET_RUNS)/model/spec/model/$(corner)/model_points.csv)
 
 clean:
 	rm -rf build

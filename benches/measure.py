@@ -15,6 +15,7 @@ BYPASS_HOLD = 5e-6  # byp stays high this long after every rise of en
 LOOK_BACK = 3  # periods timed before each fall of en
 RESTART_PULSES = 10  # pulses timed after each rise of en
 STANDBY_LOW = 10e-6  # least low of en for the standby current
+WIDTH_SPLIT = 1.2  # a glitch this much longer than the next shorter one is another width
 
 
 class MeasureError(Exception):
@@ -155,15 +156,27 @@ def runt_starts(time, signal, level):
     return time[starts[peaks < EDGE_HIGH * level]]
 
 
-def rise_times(time, signal, level, mid_rises):
-    lows = level_crossings(time, signal, EDGE_LOW * level, True)
-    highs = level_crossings(time, signal, EDGE_HIGH * level, True)
+def edge_times(time, signal, level, middles, rising):
+    """10 to 90 % times of the edges whose mid-level crossings are middles."""
+    first = level_crossings(time, signal, (EDGE_LOW if rising else EDGE_HIGH) * level, rising)
+    second = level_crossings(time, signal, (EDGE_HIGH if rising else EDGE_LOW) * level, rising)
     times = []
-    for mid in mid_rises:
-        before, after = lows[lows <= mid], highs[highs >= mid]
+    for middle in middles:
+        before, after = first[first <= middle], second[second >= middle]
         if len(before) and len(after):
             times.append(after[0] - before[-1])
     return np.array(times)
+
+
+def width_groups(widths):
+    # indices of each width, split where a sorted width exceeds the one before by WIDTH_SPLIT
+    order = np.argsort(widths)
+    groups = []
+    for position, index in enumerate(order):
+        if position == 0 or widths[index] > WIDTH_SPLIT * widths[order[position - 1]]:
+            groups.append([])
+        groups[-1].append(index)
+    return groups
 
 
 def enable_events(time, enable, level, path):
@@ -260,14 +273,17 @@ def measure_enable(path):
     period = float(np.median(np.diff(starts[running])))
     whole = running & (ends < falls[0])
     high = float(np.mean(ends[whole] - starts[whole]))
-    rising = rise_times(time, clock, level, starts[whole])
-    if len(rising) == 0:
-        raise MeasureError(f"{path}: no clk rising edge before the first fall of en spans 10 to 90 %")
+    rising = edge_times(time, clock, level, starts[whole], True)
+    falling = edge_times(time, clock, level, ends[whole], False)
+    if len(rising) == 0 or len(falling) == 0:
+        raise MeasureError(f"{path}: no clk {'rising' if len(rising) == 0 else 'falling'} edge before the first "
+                           "fall of en spans 10 to 90 %")
 
     runts = runt_starts(time, clock, level)
     narrowest = math.inf
     stopped = restarted = 1
     wakes, phases, taken = [], [], []
+    glitch_lows, glitch_while_low = [], []
     glitches = 0
     for number, (fall, rise) in enumerate(zip(falls, rises)):
         following = falls[number + 1] if number + 1 < len(falls) else time[-1]
@@ -284,6 +300,8 @@ def measure_enable(path):
                 print(f"measure: clk is not stopped low from {fall + period:.9g} to {rise:.9g} s", file=sys.stderr)
         else:
             glitches += 1
+            glitch_lows.append(rise - fall)
+            glitch_while_low.append(bool(np.interp(fall, time, clock) < 0.5 * level))
             if len(after) == 0 or after[0] - rise > 2 * period:
                 taken.append(rise - fall)
 
@@ -327,12 +345,22 @@ def measure_enable(path):
         "standby_na": standby * 1e9,
         "duty_pct": 100 * high / period,
         "clk_rise_ns": float(np.mean(rising)) * 1e9,
+        "clk_fall_ns": float(np.mean(falling)) * 1e9,
         "period_ns": period * 1e9,
         "drops": len(phases),
         "glitches": glitches,
         "glitches_taken": len(taken),
         "phase_gap_pct": 100 * gap,
     }
+
+    # glitches of the width least often tried while clk is low
+    if glitch_lows:
+        lows = np.array(glitch_lows)
+        while_low = np.array(glitch_while_low)
+        figures["glitch_low_min"] = min(int(np.count_nonzero(while_low[group])) for group in width_groups(lows))
+    else:
+        print("measure: glitch_low_min is not printed, since en has no glitch", file=sys.stderr)
+
     if taken:
         figures["glitch_taken_ns"] = min(taken) * 1e9
     if len(wakes) == len(rises):

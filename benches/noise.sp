@@ -3,6 +3,9 @@ subring starving-current noise, filter in and bypassed
 .include ../cells/subring_core.spice
 .include reference.spice
 .param vdd=1.8
+* carrier of the phase-noise estimate, the nominal 16 MHz at every corner
+.param carrier=16e6
+.csparam carrier={carrier}
 
 * SUPPLIES AND SENSES
 Vdd vdd 0 {vdd}
@@ -44,6 +47,7 @@ let vbn_offset_mv = (v(ref_in) - v(vbn))*1e3
 let supply = v(vdd)
 set supply_volts = "$&supply"
 print iref_ua nfet_ua vbn_offset_mv
+set operating_point = $curplot
 
 * One frequency point gives a spectrum plot alone, which becomes the current plot.
 noise v(noise_p) vac lin 1 10k 10k
@@ -65,5 +69,45 @@ let p_reduction_db = 20*log10($p_bypassed/$p_filtered)
 let n_reduction_db = 20*log10($n_bypassed/$n_filtered)
 let reduction_db = min(p_reduction_db, n_reduction_db)
 print p_filtered_pa p_bypassed_pa n_filtered_pa n_bypassed_pa p_reduction_db n_reduction_db reduction_db
+
+* SPECTRA FOR THE PHASE-NOISE ESTIMATE
+* A sweep leaves its integrated noise as the current plot, so each spectrum is taken from
+* the plot before it. The difference of the two paths gives their cross spectrum.
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+noise v(noise_p) vac dec 5 10 10meg
+setplot previous
+let noise_p_bypassed = onoise_spectrum
+wrdata noise_p_bypassed.txt noise_p_bypassed
+noise v(noise_n) vac dec 5 10 10meg
+setplot previous
+let noise_n_bypassed = onoise_spectrum
+wrdata noise_n_bypassed.txt noise_n_bypassed
+noise v(noise_p, noise_n) vac dec 5 10 10meg
+setplot previous
+let noise_difference_bypassed = onoise_spectrum
+wrdata noise_difference_bypassed.txt noise_difference_bypassed
+
+alter vbyp dc = 0
+noise v(noise_p) vac dec 5 10 10meg
+setplot previous
+let noise_p_filtered = onoise_spectrum
+wrdata noise_p_filtered.txt noise_p_filtered
+noise v(noise_n) vac dec 5 10 10meg
+setplot previous
+let noise_n_filtered = onoise_spectrum
+wrdata noise_n_filtered.txt noise_n_filtered
+noise v(noise_p, noise_n) vac dec 5 10 10meg
+setplot previous
+let noise_difference_filtered = onoise_spectrum
+wrdata noise_difference_filtered.txt noise_difference_filtered
+
+* path currents at the operating point, filter in
+setplot $operating_point
+let path_p_a = i(vpath_p)
+let path_n_a = i(vpath_n)
+let carrier_hz = carrier
+wrdata noise_op.txt path_p_a path_n_a carrier_hz
 .endc
 .end

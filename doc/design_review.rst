@@ -55,13 +55,15 @@ failing cases are from the schematic at the corner named.
      - Phase-noise estimate referred to the pin current of three stages, 15.6 dB high.
      - serious
      - Spectra referred to the mean stage current of each path.
-     - Not built yet (``phase_noise`` on the pending list).
+     - ``model/phase_noise.py`` as the ``noise`` bench's post at every corner;
+       ``tests/test_phase_noise.py`` fails the pin-current referral.
    * - 7
      - A timed-out measurement is never cleared from the ring domain (300 + 500 counts read as
        800).
      - serious
      - Request toggle with parity, counter cleared on each request.
-     - Not built yet (``logic`` on the pending list).
+     - ``logic_failures`` row: the ``logic`` bench's stall-and-restart, dead-ring and
+       start-while-busy cases.
    * - 8
      - Headroom at ``ss_cold``: gm/ID 10 starving devices and cascodes leave 0.82 V to the
        inverters.
@@ -80,7 +82,8 @@ failing cases are from the schematic at the corner named.
      - serious
      - Each time-out must reset the ``rclk`` domain and the request, parity and return bits
        asynchronously before the next ``start``.
-     - Not built yet; the rule is in the ``logic`` row of the pending list.
+     - ``logic_failures`` row: two time-outs and a ring that restarts mid-window;
+       ``fault_logic`` (the ring domain kept through a time-out) is caught by it.
    * - 11
      - A run from the operating point with ``byp`` released at once leaves ``vbn`` low, because
        the running ring's starving gates take charge that the diode supplies only in a cold
@@ -108,8 +111,10 @@ failing cases are from the schematic at the corner named.
      - The model's supply coefficient can have the wrong sign and still pass, since the fresh
        runs stay at the corner's supply.
      - serious
-     - Fresh runs at the corner's supply plus and minus 0.1 V enter the worst error.
-     - Not built yet; the rule is in the ``model`` row of the pending list.
+     - Fresh runs at the corner's supply plus and minus 0.1 V enter the worst error. On this
+       ring a negated KV still stays within 3 % (1.65 % at ``ss_cold``), so the model bench
+       also compares the sign of the supply slope.
+     - ``model_error`` and ``model_supply_sign`` rows; ``tests/test_model_fit.py``.
    * - C1
      - Frequency under mismatch at ``ff_hot``: 30 samples spread from 21.67 to 24.08 MHz
        (sigma 0.575 MHz), so mean plus three sigma was 24.35 MHz.
@@ -127,8 +132,9 @@ failing cases are from the schematic at the corner named.
        timed; the buffer bench and its stand-ins removed.
      - ``enable_no_runt``, ``enable_stops_clock`` and ``enable_restarts_clock`` rows on the
        enable bench at every corner, and the planted fault ``clock_gate_raw_enable``;
-       ``wake_us`` and ``standby_na`` printed. Glitch phase coverage is still open
-       (``enable_glitch_phase`` on the pending list).
+       ``wake_us`` and ``standby_na`` printed. Each glitch width is tried at four phases after
+       identical restarts, and ``enable_glitch_low`` holds that one of each falls while
+       ``clk`` is low.
    * - C3
      - Filter resistance unbounded at cold: 9.8 TOhm at ``ss_cold``, so 1 fA of gate leakage,
        which the kit's models leave out, would move ``vbn`` by 9.8 mV.

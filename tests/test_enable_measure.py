@@ -23,13 +23,14 @@ STANDBY_LOW = 12e-6
 DROP_LOW = 0.3e-6
 WAKE = 0.4e-6
 RUN = 1.4e-6  # from a rise of en to the next fall
+CLK_FALL = 2.5e-9  # clk falls slower than it rises, so a swapped edge shows
 
 
 # WAVEFORM BUILDERS
 
-def ramp(times, values, middle, start, stop):
-    # a 1 ns edge whose mid-level crossing is at middle
-    times += [middle - EDGE / 2, middle + EDGE / 2]
+def ramp(times, values, middle, start, stop, edge=EDGE):
+    # a linear edge whose mid-level crossing is at middle
+    times += [middle - edge / 2, middle + edge / 2]
     values += [start, stop]
 
 
@@ -37,7 +38,7 @@ def pulse_wave(pulses):
     times, values = [0.0], [0.0]
     for start, width, top in pulses:
         ramp(times, values, start, 0.0, top)
-        ramp(times, values, start + width, top, 0.0)
+        ramp(times, values, start + width, top, 0.0, CLK_FALL)
     return np.array(times), np.array(values)
 
 
@@ -49,6 +50,17 @@ def default_events(wakes=None):
     events += [{"low": 3e-9, "offset": 40e-9}, {"low": 10e-9, "offset": 5e-9, "ignored": True}]
     for event, wake in zip(events, wakes or []):
         event["wake"] = wake
+    return events
+
+
+def glitch_events(glitches):
+    # The eight drops, then glitches given as (width, phase after a clk rise, taken). The
+    # offsets carry the phase of clk over a glitch that is not taken.
+    events = default_events()[:8]
+    carried = 0.0
+    for width, phase, glitch_taken in glitches:
+        events.append({"low": width, "offset": (phase - carried) % PERIOD, "ignored": not glitch_taken})
+        carried = 0.0 if glitch_taken else (phase + width + RUN) % PERIOD
     return events
 
 
@@ -156,16 +168,18 @@ def test_clean_enable(tmp_path):
     assert result["standby_na"] == pytest.approx(5.0, rel=1e-3)
     assert result["duty_pct"] == pytest.approx(48.0, abs=0.02)
     assert result["clk_rise_ns"] == pytest.approx(0.8, abs=0.005)
+    assert result["clk_fall_ns"] == pytest.approx(2.0, abs=0.005)
     assert result["period_ns"] == pytest.approx(62.5, abs=0.01)
     assert (result["drops"], result["glitches"], result["glitches_taken"]) == (8, 2, 1)
     assert result["glitch_taken_ns"] == pytest.approx(3.0, abs=0.01)
+    assert result["glitch_low_min"] == 0
 
 
 def test_command_line(tmp_path):
     values = figures(run("enable", enable_file(tmp_path / "enable.txt")))
     assert list(values) == ["min_high_ns", "min_high_pct", "stopped", "restarted", "standby_na", "duty_pct",
-                            "clk_rise_ns", "period_ns", "drops", "glitches", "glitches_taken", "phase_gap_pct",
-                            "glitch_taken_ns", "wake_us"]
+                            "clk_rise_ns", "clk_fall_ns", "period_ns", "drops", "glitches", "glitches_taken", "phase_gap_pct",
+                            "glitch_low_min", "glitch_taken_ns", "wake_us"]
     assert values["min_high_ns"] == pytest.approx(30.0, abs=0.01)
     assert values["wake_us"] == pytest.approx(0.4, abs=1e-6)
 
@@ -287,6 +301,48 @@ def test_narrowest_glitch_taken(tmp_path, order):
     assert result["glitch_taken_ns"] == pytest.approx(3.0, abs=0.01)
 
 
+# GLITCHES WHILE CLK IS LOW
+
+LOW_PHASE = 40e-9  # 10 ns after clk falls
+HIGH_PHASE = 5e-9
+
+
+@pytest.mark.parametrize("ten_ns_low, expected", [(1, 1), (0, 0)])
+def test_glitch_low_known_answer(tmp_path, ten_ns_low, expected):
+    glitches = [(3e-9, LOW_PHASE, True), (3e-9, LOW_PHASE, True)]
+    glitches += [(10e-9, HIGH_PHASE, False), (10e-9, HIGH_PHASE, False)]
+    if ten_ns_low:
+        glitches.insert(3, (10e-9, LOW_PHASE, True))
+    result = measure.measure_enable(enable_file(tmp_path / "enable.txt", events=glitch_events(glitches)))
+    assert result["glitches"] == len(glitches)
+    assert result["glitch_low_min"] == expected
+
+
+@pytest.mark.parametrize("counts", [(2, 3), (3, 2)])
+def test_glitch_low_takes_the_least_tried_width(tmp_path, counts):
+    glitches = []
+    for width, count in zip((3e-9, 10e-9), counts):
+        glitches += [(width, LOW_PHASE, True)] * count + [(width, HIGH_PHASE, False)]
+    result = measure.measure_enable(enable_file(tmp_path / "enable.txt", events=glitch_events(glitches)))
+    assert result["glitch_low_min"] == 2
+
+
+def test_glitch_low_reads_clk_at_the_fall(tmp_path):
+    # Two 10 ns glitches fall 2.5 ns before clk rises, and one 5 ns before clk falls, so
+    # clk at the rises of en would give 1.
+    glitches = [(10e-9, PERIOD - 2.5e-9, False), (10e-9, PERIOD - 2.5e-9, False), (10e-9, HIGH - 5e-9, False)]
+    result = measure.measure_enable(enable_file(tmp_path / "enable.txt", events=glitch_events(glitches)))
+    assert result["glitch_low_min"] == 2
+
+
+def test_glitch_low_needs_a_glitch(tmp_path):
+    path = enable_file(tmp_path / "enable.txt", events=default_events()[:8])
+    result = measure.measure_enable(path)
+    assert result["glitches"] == 0
+    assert "glitch_low_min" not in result
+    assert "glitch_low_min" not in figures(run("enable", path))
+
+
 # FAILURES
 
 
@@ -302,6 +358,19 @@ def missing_byp(tmp_path):
     lines = enable_file(tmp_path / "full.txt").read_text().splitlines()
     path = tmp_path / "enable.txt"
     path.write_text("\n".join(" ".join(line.split()[:3] + line.split()[4:]) for line in lines) + "\n")
+    return path
+
+
+def glitch_row_cut_short(tmp_path):
+    # a row during the first glitch loses its clk field
+    glitches = [(3e-9, LOW_PHASE, True), (10e-9, LOW_PHASE, True)]
+    lines = enable_file(tmp_path / "full.txt", events=glitch_events(glitches)).read_text().splitlines()
+    fall = scenario(glitch_events(glitches))[1][8][0]
+    row = next(number for number, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > fall)
+    fields = lines[row].split()
+    lines[row] = " ".join(fields[:1] + fields[2:])
+    path = tmp_path / "enable.txt"
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -346,7 +415,7 @@ def short_lows_only(tmp_path):
 
 
 BROKEN = [missing_file, garbled_field, missing_byp, en_never_falls, en_ends_low, clock_starts_late,
-          byp_high_at_first_drop, byp_released_early, short_lows_only]
+          byp_high_at_first_drop, byp_released_early, short_lows_only, glitch_row_cut_short]
 
 
 @pytest.mark.parametrize("broken", BROKEN, ids=lambda case: case.__name__)
@@ -372,6 +441,7 @@ def test_ngspice_enable(tmp_path):
     assert result["min_high_ns"] == pytest.approx(7.0, abs=0.01)
     assert result["duty_pct"] == pytest.approx(40.0, abs=0.02)
     assert result["clk_rise_ns"] == pytest.approx(1.6, abs=0.005)
+    assert result["clk_fall_ns"] == pytest.approx(1.6, abs=0.005)
     assert result["wake_us"] == pytest.approx(0.5, abs=1e-6)
     assert result["standby_na"] == pytest.approx(40.0, rel=1e-3)
     assert (result["stopped"], result["restarted"]) == (1, 1)

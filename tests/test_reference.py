@@ -49,3 +49,18 @@ def test_source_stepping_reaches_one_microamp(servo):
     assert "Source stepping completed" in log
     assert values["stepped_ua"] == pytest.approx(1.0, abs=1e-6)
     assert values["stepped_gate"] == pytest.approx(values["free_gate"], abs=1e-4)
+
+
+def test_current_parameter_sets_the_servo(tmp_path):
+    folder = tmp_path / "current"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    done = subprocess.run([shutil.which("ngspice"), "-b", str(DECK.with_name("reference_current.sp"))], cwd=folder,
+                          env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = {match.group(1): float(match.group(2)) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
+    assert values["default_ua"] == pytest.approx(1.0, abs=1e-6)
+    assert values["half_ua"] == pytest.approx(0.5, abs=1e-6)
+    assert values["double_ua"] == pytest.approx(2.0, abs=1e-6)

@@ -1,6 +1,6 @@
 # subring
 
-subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current, so the reference's flicker noise is removed before it reaches the ring. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter".
+subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current, so the reference's flicker noise is removed before it reaches the ring. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter". A production test mode in SystemVerilog (`rtl/subring_fcheck.sv`) counts ring cycles within a tester window and compares the count with two limit words, and a real-number model (`model/subring_model.sv`) gives frequency against bias current, supply and corner. The datasheet is `doc/datasheet.md`.
 
 ```
              +----------------------------- subring_core -----------------------------+
@@ -11,12 +11,15 @@ subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130
              +-------------------------------------------------------------------------+      |
                      ^ en (enq)                                                                v
  en   ----------------------------------------> subring_buf: starved input, hysteresis, ----> clk
-                                                  enable latch, clock gate
+                                                  enable latch, clock gate                     |
+                                                                                               |
+ tck, rst_n, start, lim_lo, lim_hi -------------> subring_fcheck <-- rclk ---------------------+
+                                                  test mode ----> count, done, pass
 ```
 
 ## Results
 
-All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). The core (filter, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `enable`) add the buffer and the flip-flop load as schematics, so `signoff` labels their rows as schematic. The `noise` and `leakage` benches hold the core alone and are wholly extracted.
+All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). The core (filter, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `enable`) add the buffer and the flip-flop load as schematics, so `signoff` labels their rows as schematic. The `noise` and `leakage` benches hold the core alone and are wholly extracted. The `model` bench fits the real-number model at each corner from runs of the whole circuit with the extracted core, and the `logic` and `flow` benches have no analog corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -30,8 +33,12 @@ All figures are from the `signoff run` of `make check`, run by `.ci/run` on a cl
 | Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.124 | 0.0005 | extracted, `leakage` |
 | Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 34.7 | 40.0 | 30.9 | extracted core, `enable` |
 | `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | extracted core, `enable` |
-| Model error (%) | at most 3 | not built | | | |
-| Test-mode logic and flow | 0 failures, no negative slack | not built | | | |
+| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 2 | 2 | 1 | extracted core, `enable` |
+| Model against fresh transistor runs, worst point (%) | at most 3 | 0.28 | 0.35 | 0.34 | model and extracted core, `model` |
+| Model's supply slope has the transistors' sign | yes | yes | yes | yes | model and extracted core, `model` |
+| Failed checks of the test-mode bench and its reset test | 0 | 0 | | | Icarus on the model, `logic` |
+| Setup and hold slack of the test-mode logic, slow and fast corners with 5 % derate (ns) | at least 0 | setup 11.70 (slow) and 15.08 (fast), hold 0.198 (slow) and 0.146 (fast) | | | OpenROAD flow, `flow` |
+| Routing and antenna violations of the test-mode logic | 0 | 0 | | | OpenROAD flow, `flow` |
 
 The same run gives these figures, which no row bounds:
 
@@ -43,8 +50,11 @@ The same run gives these figures, which no row bounds:
 | Supply current with `en` low (nA) | 0.35 | 0.20 | 7.7 | extracted core, `enable` |
 | `clk` duty (%) | 57.1 | 54.4 | 61.8 | extracted core, `enable` |
 | `clk` rise, 10 to 90 % (ns) | 0.075 | 0.095 | 0.061 | extracted core, `enable` |
+| `clk` fall, 90 to 10 % (ns) | 0.061 | 0.067 | 0.059 | extracted core, `enable` |
+| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -63.8 | -63.4 | -61.6 | estimate from extracted `noise` |
+| The same with the filter bypassed, estimate (dBc/Hz) | -43.9 | -43.5 | -44.5 | estimate from extracted `noise` |
 
-The noise reduction is the worse of the two starving paths, always the PMOS path (`vddr`). The NMOS path gives 20.0, 20.0 and 17.2 dB. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The supply current with `en` low is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 75.9 um (8333 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`.
+The noise reduction is the worse of the two starving paths, always the PMOS path (`vddr`). The NMOS path gives 20.0, 20.0 and 17.2 dB. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The supply current with `en` low is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 75.9 um (8333 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`. The phase-noise figures are an estimate from those `.noise` spectra by `model/phase_noise.py`, whose method is in the datasheet. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
 
 Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are open. `make check` prints that list.
 
@@ -68,6 +78,8 @@ Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `sig
 | Buffer | `cells/subring_buf.spice` | `in vbn vbp en clk enq vdd vss` |
 | Core (drawn) | `cells/subring_core.spice`, `layout/core.py` | `iref en byp out n1 n2 vbn vbp vddr vssr vdd vss` |
 | Top | `cells/subring.spice` | `iref en byp clk vdd vss` |
+| Test mode | `rtl/subring_fcheck.sv` | `tck rst_n start lim_lo lim_hi rclk count done pass` |
+| Model | `model/subring_model.sv` | `en ibias vdd clk` |
 
 The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low. The core brings the ring nodes `n1` and `n2` out as ports, so that the noise bench holds the same nets on the schematic and on the flat extracted netlist. The ring's NMOS and PMOS bodies are on the core's `vss` and `vdd`, and `vssr` and `vddr` reach only the starving devices' sources, so the layout has one substrate ground.
 
@@ -84,19 +96,25 @@ The ring's pull-up in each stage is an always-on current source of 1 uA and only
 | Bench | Deck | What it prints |
 |---|---|---|
 | `clock` | `benches/clock.sp` | whole circuit from the operating point into a divide-by-two flip-flop: `freq_mhz`, `power_uw`, `divide_ratio`, `iref_ua`, `vbn_offset_mv` |
-| `noise` | `benches/noise.sp` | core alone, `.noise` of the `vddr` and `vssr` currents with the filter in and bypassed: `reduction_db` and each path's density |
+| `noise` | `benches/noise.sp` | core alone, `.noise` of the `vddr` and `vssr` currents with the filter in and bypassed: `reduction_db` and each path's density, and through `model/phase_noise.py` the phase-noise estimate `pn_estimate_*` |
 | `leakage` | `benches/leakage.sp` | core alone with an assumed 1 fA of gate leakage out of `vbn` (the kit's models have no gate tunnelling): `offset_mv` at the operating point and the filter's resistance `filter_r_gohm` at 1 uHz, with gmin at 1e-18 S |
 | `startup` | `benches/startup.sp` | cold enable with `byp` released 5 us after `en`, against a run from the operating point: `error_pct` |
-| `enable` | `benches/enable.sp` | whole circuit with the flip-flop load, `en` dropped at eight phases and in 3 ns and 10 ns glitches, `byp` held 5 us after every rise: `min_high_ns`, `stopped`, `restarted`, `wake_us`, `standby_na`, `duty_pct`, `clk_rise_ns` |
+| `enable` | `benches/enable.sp` | whole circuit with the flip-flop load, `en` dropped at eight phases, then 3 ns and 10 ns glitches, each width at four phases a quarter period apart after equal restarts, `byp` held 5 us after every rise: `min_high_ns`, `stopped`, `restarted`, `glitch_low_min`, `wake_us`, `standby_na`, `duty_pct`, `clk_rise_ns`, `clk_fall_ns` |
+| `model` | `model/fit.py bench` (command) | whole circuit at 0.5, 1 and 2 uA and 0.1 V either side of the corner's supply, fit of F0, A and KV, the model in Icarus against fresh runs at 0.7 and 1.4 uA: `error_pct`, `supply_sign_agrees`, `f0_mhz`, `exponent`, `kv_per_v` |
+| `logic` | `benches/logic.py` (command) | `rtl/tb/subring_fcheck_tb.sv` and the reset test `rtl/tb/subring_fcheck_reset_tb.sv` in Icarus on the model's clock: `failures` |
+| `flow` | `flow/run_flow.py` (command) | the stock OpenROAD flow on `subring_fcheck` (sky130hd), then OpenSTA at the slow and fast corners with a 5 % derate: setup and hold slack, `violations` |
 
 Every bench uses the reference in `benches/reference.spice`: a 1 um x 1 um `nfet_01v8` whose noise is copied into `iref`, with 1 MOhm to `vss`. Its gate is servoed to give exactly 1.000 uA at an operating point with `en` high and then held in every transient. The servo's gate is clamped to 0 to 1.98 V, so a corner where it cannot reach 1 uA fails the diode-current rows. `benches/measure.py` turns the waveforms into figures, and `tests/test_measure.py` and `tests/test_enable_measure.py` test it. The `clock` bench's `stop` parameter shortens the run for the 30-sample rows at ss_cold and ff_hot, which measure from 3 to 5 us.
 
 ## Use
 
-The project needs `ngspice` (45), Magic and Netgen, the PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, pytest and matplotlib (`requirements.txt`), KLayout for the layout picture, and the sign-off command `signoff`, which judges every row, DRC and LVS.
+The project needs `ngspice` (45), Magic and Netgen, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, the PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, pytest and matplotlib (`requirements.txt`), KLayout for the layout picture, and the sign-off command `signoff`, which judges every row, DRC and LVS.
 
 - `make` runs the whole circuit at tt and prints its frequency, power and divide ratio.
 - `make check` installs the Python packages, builds the sizing tables and the core's GDS, runs the tests, runs `signoff run` on `signoff/subring.toml` and `signoff/core.toml` and prints `signoff/pending`. `.ci/run` calls it.
+- `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the real-number model's frequency in MHz at one point, fitting that corner first where its parameters are not built.
+- `make logic` and `make flow` run the test-mode benches and the stock flow outside `signoff`.
+- `make datasheet-plots` runs fresh benches and redraws the datasheet's PNGs with `doc/plots.py`. It is not part of CI.
 - `make crossings` runs the clock, noise, leakage, start-up and enable benches at ten corner crossings on `crossings/crossings.toml`, with the drawn core (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
 
 The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits, and `benches/subring.benches.toml`, which holds the cells, benches and project rows that `crossings/crossings.toml` shares. The drawn core loses the schematic's estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs about 40 % fast and only the extracted core is signed off.

@@ -56,7 +56,7 @@ Everything else holds at every crossing. The divide ratio is 2.000, the noise re
 
 ## Extracted core
 
-The core (filter, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The buffer and the flip-flop load are still schematic, so `signoff` labels the whole-circuit rows as schematic. The noise and leakage benches hold the core alone and are wholly extracted. Frequency, power and the enable figures are from `signoff sim crossings/crossings.toml clock enable --samples 0`, run from 09:58 to 10:07 UTC on the cells of this revision, with the buffer's pull-up at a quarter of a PMOS unit. Noise, filter and leakage come from `make crossings CROSSINGS_VIEW=extracted`, run from 08:34 to 09:00 UTC on the same core, and the start-up error from that run too, when the buffer's pull-up was still half a unit.
+The core (filter, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The buffer and the flip-flop load are still schematic, so `signoff` labels the whole-circuit rows as schematic. The noise and leakage benches hold the core alone and are wholly extracted. Frequency and power are from `signoff sim crossings/crossings.toml clock enable --samples 0`, run from 09:58 to 10:07 UTC on the cells of this revision, with the buffer's pull-up at a quarter of a PMOS unit. The enable figures are from `signoff sim crossings/crossings.toml enable --samples 0`, run from 12:38 to 12:54 UTC with the enable bench that tries each glitch width at four phases. Noise, filter and leakage come from `make crossings CROSSINGS_VIEW=extracted`, run from 08:34 to 09:00 UTC on the same core, and the start-up error from that run too, when the buffer's pull-up was still half a unit.
 
 | Crossing | Frequency (MHz) | Power (uW) | Divide ratio | Noise reduction (dB) | Filter (GOhm) | Leakage offset (mV) | Start-up error (%), half-unit pull-up |
 |---|---|---|---|---|---|---|---|
@@ -71,28 +71,28 @@ The core (filter, starving mirror and ring) is simulated from its drawn layout w
 | sf_hot | 18.25 | 12.65 | 2.000 | 14.02 | 0.37 | 0.00036 | 0.171 |
 | sf_cold | 16.88 | 8.96 | 2.000 | 16.30 | 18.8 | 0.019 | 0.099 |
 
-| Crossing | Narrowest clk high (ns) | Stops, restarts | Wake-up (us) | Standby (nA) | Duty (%) | clk rise (ns) | Glitches taken, narrowest (ns) |
-|---|---|---|---|---|---|---|---|
-| ff_low_supply | 29.3 | yes, yes | 1.53 | 5.4 | 57.9 | 0.073 | 3 of 4, 3 |
-| ss_hot | 38.9 | yes, yes | 1.83 | 0.29 | 55.4 | 0.098 | 3 of 4, 3 |
-| ff_cold | 30.4 | yes, yes | 1.61 | 0.74 | 57.9 | 0.059 | 2 of 4, 3 |
-| ss_high_supply | 41.6 | yes, yes | 1.92 | 0.29 | 57.1 | 0.077 | 1 of 4, 10 |
-| ss_passives_low | 32.1 | yes, yes | 1.92 | 0.19 | 53.3 | 0.095 | 2 of 4, 3 |
-| ff_passives_high | 35.8 | yes, yes | 1.53 | 7.7 | 59.0 | 0.062 | 1 of 4, 10 |
-| fs_hot | 37.7 | yes, yes | 1.61 | 13 | 59.8 | 0.066 | none of 4 |
-| fs_cold | 34.9 | yes, yes | 1.74 | 0.40 | 52.3 | 0.073 | 2 of 4, 3 |
-| sf_hot | 32.9 | yes, yes | 1.71 | 0.91 | 60.8 | 0.079 | 3 of 4, 3 |
-| sf_cold | 30.8 | yes, yes | 1.81 | 0.25 | 52.8 | 0.105 | 3 of 4, 3 |
+| Crossing | Narrowest clk high (ns) | Stops, restarts | Wake-up (us) | Standby (nA) | Duty (%) | clk rise (ns) | clk fall (ns) | Glitches taken of 8, narrowest (ns) | Fewest glitches of a width while clk is low |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 29.3 | yes, yes | 1.53 | 5.4 | 57.9 | 0.073 | 0.062 | 4, 3 | 2 |
+| ss_hot | 38.9 | yes, yes | 1.83 | 0.29 | 55.4 | 0.098 | 0.080 | 5, 3 | 2 |
+| ff_cold | 30.4 | yes, yes | 1.61 | 0.74 | 57.9 | 0.059 | 0.052 | 3, 3 | 1 |
+| ss_high_supply | 41.3 | yes, yes | 1.92 | 0.29 | 57.1 | 0.077 | 0.062 | 4, 3 | 2 |
+| ss_passives_low | 32.1 | yes, yes | 1.92 | 0.19 | 53.3 | 0.095 | 0.068 | 4, 3 | 2 |
+| ff_passives_high | 35.8 | yes, yes | 1.53 | 7.7 | 59.0 | 0.062 | 0.060 | 4, 3 | 1 |
+| fs_hot | 37.7 | yes, yes | 1.61 | 13 | 59.8 | 0.066 | 0.063 | 4, 3 | 2 |
+| fs_cold | 34.9 | yes, yes | 1.74 | 0.4 | 52.3 | 0.073 | 0.066 | 5, 3 | 2 |
+| sf_hot | 33.0 | yes, yes | 1.71 | 0.91 | 60.8 | 0.079 | 0.061 | 4, 3 | 1 |
+| sf_cold | 30.8 | yes, yes | 1.81 | 0.25 | 52.8 | 0.105 | 0.064 | 4, 3 | 1 |
 
-On the extracted core every row holds at every crossing. Frequency stays within 10 to 24 MHz (13.56 MHz at ss_high_supply to 19.75 MHz at ff_low_supply), the start-up error is at most 0.33 % (ff_passives_high) against 2 %, the noise reduction is at least 14.02 dB (sf_hot) and the leakage offset at most 0.17 mV (fs_cold). The narrowest clk high pulse is at least 29.3 ns (ff_low_supply) against 25 ns. With the half-unit pull-up it had missed at ff_low_supply (22.5 ns) and ff_cold (23.8 ns), each the running clock's own high time, which led to the quarter-unit pull-up (`doc/design_notes.md`). At fs_hot no glitch was taken, because every glitch fell while clk was high (`enable_glitch_phase` on the pending list).
+On the extracted core every row holds at every crossing. Frequency stays within 10 to 24 MHz (13.56 MHz at ss_high_supply to 19.75 MHz at ff_low_supply), the start-up error is at most 0.33 % (ff_passives_high) against 2 %, the noise reduction is at least 14.02 dB (sf_hot) and the leakage offset at most 0.17 mV (fs_cold). The narrowest clk high pulse is at least 29.3 ns (ff_low_supply) against 25 ns. With the half-unit pull-up it had missed at ff_low_supply (22.5 ns) and ff_cold (23.8 ns), each the running clock's own high time, which led to the quarter-unit pull-up (`doc/design_notes.md`). Every glitch width fell at least once while clk was low at every crossing, where it was taken and the clock restarted.
 
 ## Notes on the enable figures
 
 - The standby current is the supply current over the last 5 us of a 20 us low of `en`. It is still falling there, roughly as 1/t, so it bounds the settled leakage from above.
-- A glitch that falls while clk is high is held off by the enable latch and does not restart the ring. Each width (3 ns and 10 ns) is tried twice, the second half a nominal period later after the rise before it. A glitch counts as taken when clk then misses two periods. Where the narrowest glitch taken is 10 ns, both 3 ns glitches fell while clk was high.
+- A glitch that falls while clk is high is held off by the enable latch and does not restart the ring. A glitch counts as taken when clk then misses two periods. In the schematic runs each width (3 ns and 10 ns) was tried twice, the second half a nominal period later after the rise before it, and where the narrowest glitch taken is 10 ns both 3 ns glitches fell while clk was high. In the extracted runs each width is tried at four phases a quarter of the nominal 62.5 ns apart, each after an identical restart.
 - The wake-up time runs from the rise of `en` to the first clk rising edge, with `byp` held high as the chip holds it.
 
 ## Not run
 
 - Mismatch at the crossings.
-- The model and the test-mode logic, which are not built yet.
+- The model bench, which fits the model at the three locked corners only.

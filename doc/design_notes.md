@@ -129,8 +129,18 @@ Cause: that pulse was the running clock's own high time. At ff_hot the clock run
 
 Fix: the buffer's pull-up is a quarter of a PMOS unit (0.25 uA). That lowers the threshold and slows the rise of front, so clk falls later. At ff_hot the duty is 62 % and the narrowest pulse 30.9 ns, at ss_cold 54 % and 40.0 ns (enable bench, extracted core).
 
+A glitch of en that falls while clk is high is held off by the enable latch, and with two glitches of each width, every glitch of one width or both had fallen there at some crossings (all four at fs_hot). The bench now tries each width at four phases a quarter of the nominal period apart, each glitch after a 0.5 us reset drop and a 3.5 us run, and `enable_glitch_low` requires at least one glitch of each width while clk is low.
+
 ## Bench reference servo off its range
 
 The design review saw the reference's gate driven to 10 V at fs, 70 C and 1.98 V. It did not come back on the present cells, where the operating point gives a 0.672 V gate and 1.000 uA there. The servo node has no DC path of its own, so when gmin stepping fails, source stepping starts with the nfet's drain source at zero, finds the servo node singular and falls back to a transient operating point, which leaves the unbounded gate anywhere (1000 V in a run forced to skip gmin stepping).
 
 Fix: the servo is clamped to the nfet's 0 to 1.98 V. Source stepping then completes at 1.000 uA, and where 1.000 uA needs more than the bound the gate stays there and the diode-current rows fail. `tests/test_reference.py` covers both cases.
+
+## Model row blind to the sign of the supply coefficient
+
+The model bench takes its fresh runs at 0.7 and 1.4 uA at the corner's supply and 0.1 V either side, so that a supply coefficient of the wrong sign should fail the 3 % row. On the extracted core it does not. With KV negated in the fitted parameters, the worst error over the fresh runs is 1.40 % at tt, 1.65 % at ss_cold and 0.57 % at ff_hot. With the fitted KV it is 0.28, 0.35 and 0.34 %.
+
+Cause: the ring is starved by cascoded current sources, so the supply moves its frequency only a little. At 1 uA and tt it rises 1.1 % from 1.7 to 1.9 V, and the fitted KV is 0.056, 0.042 and 0.022 per volt at tt, ss_cold and ff_hot. A sign error then moves a point 0.1 V away by twice KV times 0.1 V, 1.1 % at most.
+
+Fix: the bench also prints `supply_sign_agrees`, which is 1 only where the model's frequency moves with supply the same way as the transistors' between the lowest and highest supply at both fresh currents, and the project row `model_supply_sign` holds it at every corner. The transistors' own slopes there are 0.02 to 0.06 per volt and all positive. `tests/test_model_fit.py` also fits a synthetic law with KV = 0.3 per volt, where a sign error moves a point 0.1 V away by 6 %, and checks that swapped supply points give a negative KV that fails the 3 % comparison, and that the model run in Icarus with KV negated fails it too.

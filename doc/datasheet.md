@@ -1,0 +1,188 @@
+# subring datasheet
+
+subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a cascoded mirror whose gate is fed through an RC low-pass filter, and the filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current. The filter removes the reference's flicker noise before it reaches the ring. A buffer squares the ring's slow edges into one flip-flop clock pin, and a production test mode in SystemVerilog counts ring cycles within a tester window.
+
+Every figure below names the run that made it and whether it comes from the extracted core, the schematic or the real-number model. The core (filter, starving mirror and ring) is drawn, and its extracted netlist with capacitance is what sign-off simulates. The buffer and the flip-flop load stay schematic.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `iref` | input | 1 uA reference, sourced into the pin by the chip's bias |
+| `en` | input | enable, active high, asynchronous |
+| `byp` | input | filter bypass, active high |
+| `clk` | output | full-swing clock into one flip-flop clock pin |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Reference current | 1 uA (the model covers 0.25 to 4 uA) |
+| Reference output resistance | 1 MOhm or more |
+| Load on `clk` | one `sky130_fd_sc_hd__dfxtp_1` clock pin |
+
+## Enable and bypass
+
+A fall of `en` takes effect while `clk` is low, so `clk` stops low after a whole high phase and no runt pulse is made. Every branch then turns off, and the diode node pulls the filter node down through the bypass switch. Any low of `en`, however short, discharges the filter, so every rise of `en` is a cold start. The chip must hold `byp` high for 5 us after every rise of `en`, because the filter's time constant is tens of milliseconds at 27 C and the starving gate must charge through the bypass switch instead.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Wake-up, `en` rising to the first `clk` edge (us) | 1.73 | 1.93 | 1.52 | extracted core, `enable` |
+| Supply current with `en` low (nA) | 0.35 | 0.20 | 7.7 | extracted core, `enable` |
+| Narrowest `clk` high pulse around a drop of `en` (ns) | 34.7 | 40.0 | 30.9 | extracted core, `enable` |
+| Glitches of `en` (3 ns and 10 ns) taken, of 8 | 4 | 4 | 2 | extracted core, `enable` |
+
+A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby current is the mean over the last 5 us of a 20 us low of `en`. It is still falling there, so it is an upper bound.
+
+## Results
+
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low), at 1 uA. Extracted figures come from `signoff run signoff/subring.toml` in `make check`. Schematic figures come from `signoff sim signoff/subring.toml clock --schematic`, and model figures from the `model` bench of the same run as the extracted ones.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 16.26 | 13.29 | 20.01 | extracted core, `clock` |
+| Frequency (MHz) | | 23.23 | 18.40 | 29.30 | schematic, `clock` |
+| Frequency (MHz) | | 16.28 | 13.32 | 20.09 | model, `model` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 12.58 | 20.81 | extracted core, `clock` |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0150 | | | extracted core, `clock` |
+| Supply power (uW) | at most 16 at tt | 10.34 | 8.67 | 13.96 | extracted core, `clock` |
+| Supply power (uW) | | 10.67 | 8.82 | 15.31 | schematic, `clock` |
+| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 15.98 | 16.20 | 14.33 | extracted, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.091 | 0.081 | 0.238 | extracted core, `startup` |
+| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.124 | 0.0005 | extracted, `leakage` |
+| Model against transistors, worst fresh point (%) | at most 3 | 0.28 | 0.35 | 0.34 | model and extracted core, `model` |
+| Phase noise at 10 kHz, estimate (dBc/Hz) | | -63.8 | -63.4 | -61.6 | estimate from extracted `noise` |
+
+The schematic of the core carries no estimated wire loads, because LVS of the drawn core does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs about 40 % fast, and only the extracted core is signed off.
+
+## Clock output
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| `clk` duty, high (%) | 57.1 | 54.4 | 61.8 | extracted core, `enable` |
+| `clk` rise, 10 to 90 % (ns) | 0.075 | 0.095 | 0.061 | extracted core, `enable` |
+| `clk` fall, 90 to 10 % (ns) | 0.061 | 0.067 | 0.059 | extracted core, `enable` |
+
+The edges are measured into the flip-flop load on its own supply.
+
+## Crossings
+
+The benches were also run at ten corner crossings outside CI (`make crossings`, results in `doc/crossings.md`). On the extracted core every row holds at every crossing. Frequency spans 13.56 MHz (ss at 1.98 V) to 19.75 MHz (ff at 1.62 V), the noise reduction is at least 14.02 dB (sf at 70 C) and the leakage offset at most 0.17 mV (fs at 0 C).
+
+## Model
+
+`model/subring_model.sv` gives
+
+f = F0 (Ibias / 1 uA)^A (1 + KV (VDD - 1.8 V))
+
+with a real `ibias`, a real `vdd` and an `en` input that starts and stops `clk` as the circuit does (stopped low, first edge after the wake-up time). The `model` bench runs the whole circuit with the extracted core at 0.5, 1 and 2 uA at the corner's supply and at 1 uA at 0.1 V either side within 1.62 to 1.98 V, fits F0, A and KV, and runs the model in Icarus. It then compares the model's frequency, timed from its `clk` edges, with fresh transistor runs at 0.7 and 1.4 uA at the corner's supply and 0.1 V either side. `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the model's frequency at one point.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| F0 (MHz) | 16.276 | 13.417 | 20.010 |
+| A | 0.882 | 0.906 | 0.866 |
+| KV (1/V) | 0.056 | 0.042 | 0.022 |
+| Worst error over the fresh runs (%) | 0.28 | 0.35 | 0.34 |
+
+The supply moves frequency only about 1 % over 0.2 V, because the ring is starved by cascoded sources. A KV of the wrong sign would therefore still fall within the 3 % row, so the bench also checks that the model's frequency moves with supply the same way as the transistors' at both fresh currents (`model_supply_sign`).
+
+![Frequency against bias and supply](model_curves.png)
+
+## Test mode
+
+`rtl/subring_fcheck.sv` checks the frequency of `clk` on chip without an external counter. A rising edge of `start` while idle opens a gate of `WINDOW` cycles of the tester clock `tck`. The gate is synchronised into the ring clock domain (`rclk`, wired to `clk`), where ring cycles are counted, saturating at 65535. The count returns with the measurement's parity bit through a toggle synchroniser and is compared with `lim_lo` and `lim_hi`. `done` rises about `WINDOW` + 16 `tck` cycles after `start`. A `start` while busy, or held high, is ignored.
+
+| Port | Direction | Function |
+|---|---|---|
+| `tck` | input | tester clock |
+| `rst_n` | input | asynchronous reset, active low, released synchronously in each domain |
+| `start` | input | a rising edge while idle starts one measurement (`tck` domain) |
+| `lim_lo[15:0]`, `lim_hi[15:0]` | input | limit words, held static from `start` to `done` |
+| `rclk` | input | ring clock from `clk` |
+| `count[15:0]` | output | ring cycles in the last window, 0 after a time-out |
+| `done` | output | the result is valid (`tck` domain), low from `start` until the result |
+| `pass` | output | `done` and `lim_lo <= count <= lim_hi`, low after a time-out |
+
+| Parameter | Default | Function |
+|---|---|---|
+| `WINDOW` | 4096 | `tck` cycles the gate is open |
+| `TIMEOUT` | 64 | `tck` cycles the ring gets to answer after the window, and to leave reset before it |
+
+A dead or stalled ring must not hang the tester. If no answer with the current parity arrives within `TIMEOUT` cycles after the window closes, `done` rises with `pass` low and `count` at 0. The ring domain is then reset without its clock, and the parity and return bits are cleared, so nothing of that measurement reaches the next one. `TIMEOUT` must exceed four `rclk` periods plus three `tck` cycles at the lowest frequency that can pass (about 20 cycles at 10 MHz with a 50 MHz `tck`).
+
+### Limits for 16 MHz
+
+The count is f x `WINDOW` / f_tck, within one count. With `tck` at 50 MHz and `WINDOW` = 4096 the window is 81.92 us, so 16 MHz reads 1310 or 1311, 14 MHz 1146.9 and 18 MHz 1474.6.
+
+- To reject every part outside 14 to 18 MHz, set `lim_lo` = 1148 and `lim_hi` = 1473 (one count inside each end).
+- To accept every part inside 14 to 18 MHz, set 1146 and 1475.
+
+The margin is one count, 0.076 % at 16 MHz, plus the tester clock's own tolerance. A longer window improves it, as long as the highest frequency times the window stays below 65535 counts.
+
+### Verification
+
+| Run | Result |
+|---|---|
+| `logic` bench (Icarus, on the model's clock): counts inside, below, above and at both limits, dead ring, two time-outs followed by a ring that restarts mid-window, `rst_n` mid-measurement, `start` while busy | 0 of 92 checks failed |
+| Reset test: every output checked for X or Z at every `tck` cycle, with a running and a dead ring | 0 of 21515 checks failed |
+| `flow` bench: ORFS on sky130hd, `rclk` 40 MHz and `tck` 50 MHz asynchronous, 5 % derate | setup slack 11.70 ns (slow) and 15.08 ns (fast), hold slack 0.198 ns and 0.146 ns, no routing or antenna violation |
+
+The flow times the cells at the kit's nearest views, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, which bracket the supply and temperature range except the last 0.03 V of supply at the fast end. Both corners read the flow's one nominal parasitic extraction.
+
+## Phase noise (estimate)
+
+ngspice has no periodic noise analysis, so the phase noise below is an estimate from `.noise` of the held ring. It covers the noise that reaches the ring through its starving currents, from the reference, the filter and the mirrors. We compare the filter in against the filter bypassed (`byp` high), which is how the ring would run without the pseudo-resistor.
+
+| Corner | Filtered (dBc/Hz) | Bypassed (dBc/Hz) | Difference (dB) | Filtered, fully correlated bound (dBc/Hz) | Path correlation, filtered | Path correlation, bypassed |
+|---|---|---|---|---|---|---|
+| tt | -63.8 | -43.9 | 19.9 | -61.6 | 0.17 | 0.98 |
+| ss_cold | -63.4 | -43.5 | 19.9 | -61.4 | 0.22 | 0.99 |
+| ff_hot | -61.6 | -44.5 | 17.1 | -60.1 | 0.41 | 0.98 |
+
+All figures are estimates at 10 kHz offset from a 16 MHz carrier.
+
+![Starving-current noise](noise_spectrum.png)
+
+The `noise` bench holds the ring nets at mid-swing with bench sources, so that both starving paths stay saturated. It takes the noise spectra of the two starving pin currents (`vddr` for the PMOS path, `vssr` for the NMOS path) and of their difference, from 10 Hz to 10 MHz at five points a decade, with the filter in and bypassed. `model/phase_noise.py` turns them into the estimate as follows:
+
+- Each pin carries three stages, so the mean stage current of a path has a ninth of the pin's noise power and a third of its DC current.
+- Frequency is taken to be proportional to the mean of the two paths' stage currents. The fractional frequency noise is then half the sum of the paths' fractional current noise.
+- The two paths are added with their cross spectrum, which the difference spectrum gives.
+- L(fm) = 10 log10(S_f(fm) / (2 fm^2)), where S_f is the frequency noise in Hz^2/Hz.
+
+We use the measured cross spectrum rather than the fully correlated sum of amplitudes, because with the filter in the two paths are only 17 to 41 % correlated at 10 kHz. The filter removes most of the noise that they share through `vbn`, and what is left is mostly uncorrelated between the paths. The bound reads 1.5 to 2.2 dB high there. With the filter bypassed the shared `vbn` noise dominates, and the bound differs by less than 0.05 dB.
+
+The difference of 17.1 to 19.9 dB is larger than the noise-reduction row of the worse path (14.3 to 16.2 dB), because the NMOS path's reduction is larger and the filtered paths add partly in power.
+
+The estimate rests on these assumptions:
+
+- The small-signal noise of the held ring stands for the running ring. Cyclostationary noise and the ring devices' own noise are not included.
+- Frequency follows the bias current in proportion. A sensitivity s (fractional frequency over fractional current) other than 1 moves every figure by 20 log10(s). The model's fitted exponent A (0.87 to 0.91) is that sensitivity for the bias current, so the figures read about 1 dB high.
+- The carrier is 16 MHz at every corner. At another carrier f0 every figure moves by 20 log10(f0 / 16 MHz).
+
+## Start-up
+
+After `en` rises the chip holds `byp` high for 5 us, so the starving gate charges through the bypass switch and not through the pseudo-resistor. The figure gives the frequency of `clk`, period by period, from the `startup` bench at tt, with the buffer and the flip-flop load as schematics.
+
+![Start-up at tt](startup.png)
+
+- The first `clk` edge comes 1.74 us after `en` rises.
+- The frequency overshoots to 16.39 MHz at 2.4 us and stays within 0.2 % of its final value from 2.9 us.
+- Releasing `byp` at 5 us lowers the frequency by 0.09 %, from 16.276 to 16.261 MHz.
+- From 10 to 12 us after enable the ring runs at 16.261 MHz against 16.276 MHz in a run from the operating point, an error of 0.091 % (limit 2 %). That run keeps `byp` high, so the error is mostly the step at release.
+
+Alternate periods differ by about 0.02 %, which the zoomed inset shows as a fine ripple.
+
+## Layout
+
+The core is drawn by `layout/core.py` with Magic's sky130 device generators. Its bounding box is 109.9 by 75.9 um, and `signoff run signoff/core.toml` passes DRC, LVS and extraction on it.
+
+![subring_core layout](layout.png)
+
+## Plots
+
+The PNGs are generated by `doc/plots.py` (`make datasheet-plots`) from fresh bench runs under `build/datasheet/`, and the layout picture by `make layout-png`. They are not part of CI.
