@@ -56,7 +56,7 @@ The same run gives these figures, which no row bounds:
 
 The noise reduction is the worse of the two starving paths, always the PMOS path (`vddr`). The NMOS path gives 20.0, 20.0 and 17.2 dB. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The supply current with `en` low is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 75.9 um (8333 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`. The phase-noise figures are an estimate from those `.noise` spectra by `model/phase_noise.py`, whose method is in the datasheet. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
 
-Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are open. `make check` prints that list.
+Only `SIGNOFF PASS` is signed off. `signoff/subring.toml` and `signoff/core.toml` both end `SIGNOFF PASS`, with every row met and the four planted faults caught. `signoff/pending` lists what is still open outside the rows, and `make check` prints it. It holds one item, the core's schematic without estimated wire loads, which runs at 23.2 MHz at tt, so only the extracted core is signed off.
 
 ## Pins
 
@@ -105,6 +105,17 @@ The ring's pull-up in each stage is an always-on current source of 1 uA and only
 | `flow` | `flow/run_flow.py` (command) | the stock OpenROAD flow on `subring_fcheck` (sky130hd), then OpenSTA at the slow and fast corners with a 5 % derate: setup and hold slack, `violations` |
 
 Every bench uses the reference in `benches/reference.spice`: a 1 um x 1 um `nfet_01v8` whose noise is copied into `iref`, with 1 MOhm to `vss`. Its gate is servoed to give exactly 1.000 uA at an operating point with `en` high and then held in every transient. The servo's gate is clamped to 0 to 1.98 V, so a corner where it cannot reach 1 uA fails the diode-current rows. `benches/measure.py` turns the waveforms into figures, and `tests/test_measure.py` and `tests/test_enable_measure.py` test it. The `clock` bench's `stop` parameter shortens the run for the 30-sample rows at ss_cold and ff_hot, which measure from 3 to 5 us.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and the row named must then fail.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `clock_gate_raw_enable.patch` | the buffer's clock gate takes `en` instead of the latched `enq` | `enable_no_runt` |
+| `input_diode_half_width.patch` | the drawn input diode at half its width | `freq_typ` |
+| `logic_timeout_keeps_ring_state.patch` | a time-out leaves the ring domain out of reset | `logic_failures` |
+| `filter_without_deep_nwell.patch` | the filter's p-well drawn without its deep n-well | LVS in `signoff/core.toml` |
 
 ## Use
 
