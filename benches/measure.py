@@ -24,7 +24,8 @@ class MeasureError(Exception):
 
 # READER
 
-def read_wrdata(path, columns):
+def read_table(path):
+    """(names, data) of a file with one header line of column names and numeric rows."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -34,14 +35,9 @@ def read_wrdata(path, columns):
     if not any(line.strip() for line in lines):
         raise MeasureError(f"{path}: empty file")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: header must begin with time (wrdata needs wr_vecnames and wr_singlescale)")
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise MeasureError(f"{path}: repeated column {', '.join(repeated)}")
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing column {', '.join(missing)}")
 
     # rows
     rows = [line.split() for line in lines[1:]]
@@ -63,6 +59,16 @@ def read_wrdata(path, columns):
     unusable = ~np.isfinite(data).all(axis=1)
     if unusable.any():
         raise MeasureError(f"{path}: line {np.argmax(unusable) + 2}: non-finite value")
+    return names, data
+
+
+def read_wrdata(path, columns):
+    names, data = read_table(path)
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: header must begin with time (wrdata needs wr_vecnames and wr_singlescale)")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing column {', '.join(missing)}")
 
     # Equal times usually mean wrdata's default of 9 digits, which merges the tiny
     # steps ngspice takes after a breakpoint. The decks set numdgt=15 to avoid it.

@@ -1,9 +1,12 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
 
 STAGES = 3  # ring stages on each starving pin
 OFFSET = 10e3  # offset of the printed estimate, Hz
@@ -21,34 +24,10 @@ class EstimateError(Exception):
 # READERS
 
 def read_columns(path):
-    path = Path(path)
     try:
-        lines = path.read_text(encoding="ascii").splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise EstimateError(f"{path}: cannot read ({error})") from None
-
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise EstimateError(f"{path}: empty file")
-    names = lines[0].split()
-    if len(set(names)) != len(names):
-        raise EstimateError(f"{path}: repeated column in the header")
-    rows = [line.split() for line in lines[1:]]
-    if not rows:
-        raise EstimateError(f"{path}: no data rows")
-
-    values = []
-    for number, fields in enumerate(rows, start=2):
-        if len(fields) != len(names):
-            raise EstimateError(f"{path}: line {number} has {len(fields)} fields, the header has {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise EstimateError(f"{path}: line {number}: non-numeric field") from None
-        if not all(math.isfinite(value) for value in row):
-            raise EstimateError(f"{path}: line {number}: non-finite value")
-        values.append(row)
-    return names, np.array(values)
+        return measure.read_table(path)
+    except measure.MeasureError as error:
+        raise EstimateError(str(error)) from None
 
 
 def read_spectrum(folder, path_name, case):
