@@ -81,6 +81,8 @@ f = F0 (Ibias / 1 uA)^A (1 + KV (VDD - 1.8 V))
 
 with a real `ibias`, a real `vdd` and an `en` input that starts and stops `clk` as the circuit does (stopped low, first edge after the wake-up time). The `model` bench runs the whole circuit with the extracted core at 0.5, 1 and 2 uA at the corner's supply and at 1 uA at 0.1 V either side within 1.62 to 1.98 V, fits F0, A and KV, and runs the model in Icarus. It then compares the model's frequency, timed from its `clk` edges, with fresh transistor runs at 0.7 and 1.4 uA at the corner's supply and 0.1 V either side. `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the model's frequency at one point.
 
+The parameters come from the `model` bench in `make check`, fitted on the extracted core.
+
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | F0 (MHz) | 16.276 | 13.417 | 20.010 |
@@ -143,7 +145,7 @@ ngspice has no periodic noise analysis, so the phase noise below is an estimate 
 | ss_cold | -63.4 | -43.5 | 19.9 | -61.4 | 0.22 | 0.99 |
 | ff_hot | -61.6 | -44.5 | 17.1 | -60.1 | 0.41 | 0.98 |
 
-All figures are estimates at 10 kHz offset from a 16 MHz carrier.
+All figures are estimates at 10 kHz offset from a 16 MHz carrier, by `model/phase_noise.py` from the `noise` bench on the extracted core in `make check`.
 
 ![Starving-current noise](noise_spectrum.png)
 
@@ -166,7 +168,7 @@ The estimate rests on these assumptions:
 
 ## Start-up
 
-After `en` rises the chip holds `byp` high for 5 us, so the starving gate charges through the bypass switch and not through the pseudo-resistor. The figure gives the frequency of `clk`, period by period, from the `startup` bench at tt, with the buffer and the flip-flop load as schematics.
+After `en` rises the chip holds `byp` high for 5 us, so the starving gate charges through the bypass switch and not through the pseudo-resistor. The figure gives the frequency of `clk`, period by period, from the `startup` bench at tt on the extracted core, with the buffer and the flip-flop load as schematics.
 
 ![Start-up at tt](startup.png)
 

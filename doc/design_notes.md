@@ -144,3 +144,15 @@ The model bench takes its fresh runs at 0.7 and 1.4 uA at the corner's supply an
 Cause: the ring is starved by cascoded current sources, so the supply moves its frequency only a little. At 1 uA and tt it rises 1.1 % from 1.7 to 1.9 V, and the fitted KV is 0.056, 0.042 and 0.022 per volt at tt, ss_cold and ff_hot. A sign error then moves a point 0.1 V away by twice KV times 0.1 V, 1.1 % at most.
 
 Fix: the bench also prints `supply_sign_agrees`, which is 1 only where the model's frequency moves with supply the same way as the transistors' between the lowest and highest supply at both fresh currents, and the project row `model_supply_sign` holds it at every corner. The transistors' own slopes there are 0.02 to 0.06 per volt and all positive. `tests/test_model_fit.py` also fits a synthetic law with KV = 0.3 per volt, where a sign error moves a point 0.1 V away by 6 %, and checks that swapped supply points give a negative KV that fails the 3 % comparison, and that the model run in Icarus with KV negated fails it too.
+
+## Model hung Icarus without bias
+
+The first model took each half period straight from the formula. With no bias current (or before the inputs were set) the frequency is zero or not a number, the delay came out as zero, and the clock loop toggled forever at one time step, so Icarus never returned. An earlier form that kept the half period in a variable set by `always @*` hung the same way, because that block does not run at time zero.
+
+Fix: the half period is worked out in a function at the start of each half. Where the formula gives no frequency between 0 and 100 GHz, clk stays low and the inputs are looked at again every microsecond. `tests/test_model_fit.py` runs the model without bias and checks that it holds still.
+
+## Test-mode flow slow to route
+
+At 40 % core utilisation the detailed router kept a few spacing errors at the edge pins on met3, beside the via stacks under the last met4 strap, for up to 21 iterations, and one run took 8.5 minutes.
+
+Fix: 30 % utilisation with a 5 um core margin (`flow/config.mk`). Routing then ends in 4 iterations with no violation, and the whole flow takes 85 s on two cores.
