@@ -5,7 +5,8 @@ module subring_model #(
     parameter real F0_HZ = 16.0e6,  // at 1 uA and 1.8 V
     parameter real A = 1.0,         // bias exponent
     parameter real KV = 0.0,        // per volt
-    parameter real WAKE_NS = 1730.0 // en rising to the first clk edge
+    parameter real WAKE_NS = 1730.0, // en rising to the first clk edge
+    parameter real DUTY = 0.57      // clk high fraction, 0.54 to 0.62 over the corners
 ) (
     input  wire en,
     input  real ibias,              // A
@@ -50,26 +51,26 @@ module subring_model #(
     end
 
     // RING
-    // Each half period is taken from the inputs at its start. Where the formula gives no
+    // Each phase is taken from the inputs at its start. Where the formula gives no
     // frequency between 0 and 100 GHz (no bias, or a supply far outside the fit), clk stays
     // low and the inputs are looked at again every microsecond.
-    function real half_ns(input real current, input real supply);
+    function real period_ns(input real current, input real supply);
         real f;
         f = freq_hz(current, supply);
-        half_ns = (f > 0.0 && f < 1.0e11) ? 0.5e9 / f : 0.0;
+        period_ns = (f > 0.0 && f < 1.0e11) ? 1.0e9 / f : 0.0;
     endfunction
 
-    real half;
+    real period;
 
     always begin
         wait (running);
-        half = half_ns(ibias, vdd);
-        if (half > 0.0) begin
+        period = period_ns(ibias, vdd);
+        if (period > 0.0) begin
             clk = 1'b1;
-            #(half);
+            #(DUTY * period);
             clk = 1'b0;
-            half = half_ns(ibias, vdd);
-            #(half > 0.0 ? half : 1000.0);
+            period = period_ns(ibias, vdd);
+            #(period > 0.0 ? (1.0 - DUTY) * period : 1000.0);
         end else begin
             #1000.0;
         end
