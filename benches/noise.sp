@@ -1,113 +1,97 @@
-subring starving-current noise, filter in and bypassed
+subring starving-current noise and each path's weight on frequency, ring loaded by the buffer
 
 .include ../cells/subring_core.spice
+.include ../cells/subring_buf.spice
 .include reference.spice
-.param vdd=1.8
-* carrier of the phase-noise estimate, the nominal 16 MHz at every corner
-.param carrier=16e6
-.csparam carrier={carrier}
+.include noise_spectra.spice
+* supply step and timing of the weight runs
+.param step=3m
+.param settle=1.5u
+.param stop=3u
+.csparam step={step}
+.csparam settle={settle}
+.csparam stop={stop}
 
-* SUPPLIES AND SENSES
-Vdd vdd 0 {vdd}
-Vpath_p vdd vddr 0
-Vpath_n vssr 0 0
-Hpath_p noise_p 0 Vpath_p 1
-Hpath_n noise_n 0 Vpath_n 1
-Vac ac_in 0 0 ac 1
-Rac ac_in 0 1k
+* RING LOAD
+* The buffer is wired as in the top but has its own supply, so its current stays out of
+* both senses. The bench drives the core's en, and enq is left open.
+Vbuf vdd_buf 0 {vdd}
+Xbuf out vbn vbp en clk enq vdd_buf 0 subring_buf
 
-* REFERENCE
-Vhold hold 0 0
-Vgate_held gate_held 0 0
-Vcomp_held comp_held 0 0
-Xref ref_in hold gate_held comp_held 0 bench_reference
-
-* CONTROLS
-Ven en_drive 0 {vdd}
-Ren en_drive en 1k
-Vbyp byp_drive 0 0
-Rbyp byp_drive byp 1k
-
-Xdut ref_in en byp out n1 n2 vbn vbp vddr vssr vdd 0 subring_core
-
-* RING HOLD
-* Bias fixture: the ring nets sit where both starving paths are saturated, so each
-* path's current noise reaches its own supply pin.
-Vring1 n1 0 {vdd - 0.6}
-Vring2 n2 0 {vdd - 0.6}
-Vring3 out 0 {vdd - 0.6}
+* KICK
+.ic v(n1)=0
 
 .control
-set num_threads=1
-
+* WEIGHT OF EACH PATH
+* A step on vddr moves only the pull-ups' current and a step on vssr only the NMOS
+* starving current. Each path is stepped both ways, because frequency is curved against
+* the NMOS current. The currents are taken with the ring held, as for the spectra, since
+* the free ring's average vssr current only returns the pull-ups' charge.
+let minus_step = -step
+set minus_step_volts = "$&minus_step"
+alter vpath_p dc = $&step
 op
-let iref_ua = i(v.xref.vpin)*1e6
-let nfet_ua = -i(v.xref.vdrain)*1e6
-let vbn_offset_mv = (v(ref_in) - v(vbn))*1e3
-let supply = v(vdd)
-set supply_volts = "$&supply"
-print iref_ua nfet_ua vbn_offset_mv
-set operating_point = $curplot
+set held_p_low = $curplot
+alter vpath_p dc = $minus_step_volts
+op
+set held_p_high = $curplot
+alter vpath_p dc = 0
+alter vpath_n dc = $&step
+op
+set held_n_low = $curplot
+alter vpath_n dc = $minus_step_volts
+op
+set held_n_high = $curplot
+alter vpath_n dc = 0
+let path_p_low_a = {$held_p_low}.vpath_p#branch
+let path_p_high_a = {$held_p_high}.vpath_p#branch
+let path_n_low_a = {$held_n_low}.vpath_n#branch
+let path_n_high_a = {$held_n_high}.vpath_n#branch
+let step_v = step
+wrdata weight_op.txt path_p_low_a path_p_high_a path_n_low_a path_n_high_a step_v
 
-* One frequency point gives a spectrum plot alone, which becomes the current plot.
-noise v(noise_p) vac lin 1 10k 10k
-set p_filtered = "$&onoise_spectrum"
-noise v(noise_n) vac lin 1 10k 10k
-set n_filtered = "$&onoise_spectrum"
-
+* The reference holds the gate that the servo solved with the filter in. byp stays high,
+* so that no filter settles during the short runs.
+alter vgate_held dc = $gate_volts
+alter vcomp_held dc = $track_volts
+alter vhold dc = 1
 alter vbyp dc = $supply_volts
-noise v(noise_p) vac lin 1 10k 10k
-set p_bypassed = "$&onoise_spectrum"
-noise v(noise_n) vac lin 1 10k 10k
-set n_bypassed = "$&onoise_spectrum"
+alter rring1 = 1e12
+alter rring2 = 1e12
+alter rring3 = 1e12
+save out vdd vddr vssr vpath_p#branch vpath_n#branch
 
-let p_filtered_pa = $p_filtered*1e12
-let n_filtered_pa = $n_filtered*1e12
-let p_bypassed_pa = $p_bypassed*1e12
-let n_bypassed_pa = $n_bypassed*1e12
-let p_reduction_db = 20*log10($p_bypassed/$p_filtered)
-let n_reduction_db = 20*log10($n_bypassed/$n_filtered)
-let reduction_db = min(p_reduction_db, n_reduction_db)
-print p_filtered_pa p_bypassed_pa n_filtered_pa n_bypassed_pa p_reduction_db n_reduction_db reduction_db
+alter vpath_p dc = $&step
+tran 0.1n $&stop $&settle
+let path_p = i(vpath_p)
+let path_n = i(vpath_n)
+let vddr_drop = v(vdd) - v(vddr)
+let vssr_rise = v(vssr)
+wrdata weight_p_low.txt out path_p path_n vddr_drop vssr_rise
 
-* SPECTRA FOR THE PHASE-NOISE ESTIMATE
-* A sweep leaves its integrated noise as the current plot, so each spectrum is taken from
-* the plot before it. The difference of the two paths gives their cross spectrum.
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-noise v(noise_p) vac dec 5 10 10meg
-setplot previous
-let noise_p_bypassed = onoise_spectrum
-wrdata noise_p_bypassed.txt noise_p_bypassed
-noise v(noise_n) vac dec 5 10 10meg
-setplot previous
-let noise_n_bypassed = onoise_spectrum
-wrdata noise_n_bypassed.txt noise_n_bypassed
-noise v(noise_p, noise_n) vac dec 5 10 10meg
-setplot previous
-let noise_difference_bypassed = onoise_spectrum
-wrdata noise_difference_bypassed.txt noise_difference_bypassed
+alter vpath_p dc = $minus_step_volts
+tran 0.1n $&stop $&settle
+let path_p = i(vpath_p)
+let path_n = i(vpath_n)
+let vddr_drop = v(vdd) - v(vddr)
+let vssr_rise = v(vssr)
+wrdata weight_p_high.txt out path_p path_n vddr_drop vssr_rise
+alter vpath_p dc = 0
 
-alter vbyp dc = 0
-noise v(noise_p) vac dec 5 10 10meg
-setplot previous
-let noise_p_filtered = onoise_spectrum
-wrdata noise_p_filtered.txt noise_p_filtered
-noise v(noise_n) vac dec 5 10 10meg
-setplot previous
-let noise_n_filtered = onoise_spectrum
-wrdata noise_n_filtered.txt noise_n_filtered
-noise v(noise_p, noise_n) vac dec 5 10 10meg
-setplot previous
-let noise_difference_filtered = onoise_spectrum
-wrdata noise_difference_filtered.txt noise_difference_filtered
+alter vpath_n dc = $&step
+tran 0.1n $&stop $&settle
+let path_p = i(vpath_p)
+let path_n = i(vpath_n)
+let vddr_drop = v(vdd) - v(vddr)
+let vssr_rise = v(vssr)
+wrdata weight_n_low.txt out path_p path_n vddr_drop vssr_rise
 
-* path currents at the operating point, filter in
-setplot $operating_point
-let path_p_a = i(vpath_p)
-let path_n_a = i(vpath_n)
-let carrier_hz = carrier
-wrdata noise_op.txt path_p_a path_n_a carrier_hz
+alter vpath_n dc = $minus_step_volts
+tran 0.1n $&stop $&settle
+let path_p = i(vpath_p)
+let path_n = i(vpath_n)
+let vddr_drop = v(vdd) - v(vddr)
+let vssr_rise = v(vssr)
+wrdata weight_n_high.txt out path_p path_n vddr_drop vssr_rise
 .endc
 .end
