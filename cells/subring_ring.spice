@@ -1,8 +1,12 @@
 .subckt subring_ring vbn vcn vbp vcp en n1 n2 out vddr vssr vdd vss
 
 * Only the pull-down is switched. The pull-up is an always-on cascoded source of half the
-* pull-down's current, so a stage output always moves. Each node ramps up at Ip/C and is
-* pulled down once the next stage fires, and no small-swing mode is left.
+* pull-down's current, so a stage output always moves and no small-swing mode is left.
+* A node ramps up at Ip/C from a floor near 0.1 V, fires the next stage as it passes the
+* switch threshold (about 0.54 V at tt) and keeps rising until its own input passes it.
+* It then falls fast and settles on the floor, where the NMOS stack, out of saturation,
+* carries just Ip. The ramps from the floor take about 60 % of the period, so frequency
+* follows Ip more than in proportion and falls as In grows, which lowers the floor.
 
 * STAGE 1
 XMpstarve1 pstarve1 vbp vddr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one PMOS unit, 1 uA, 36 um2

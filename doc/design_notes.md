@@ -156,3 +156,31 @@ Fix: the half period is worked out in a function at the start of each half. Wher
 At 40 % core utilisation the detailed router kept a few spacing errors at the edge pins on met3, beside the via stacks under the last met4 strap, for up to 21 iterations, and one run took 8.5 minutes.
 
 Fix: 30 % utilisation with a 5 um core margin (`flow/config.mk`). Routing then ends in 4 iterations with no violation, and the whole flow takes 85 s on two cores.
+
+## Phase-noise weights of the two starving paths
+
+The phase-noise estimate took frequency to follow the mean of the two paths' stage currents, a weight of +0.5 on each. The ring's comments and the note on the small-swing mode said that a node rises at Ip/C and falls at (In - Ip)/C. The node waveforms of the clock bench at tt (extracted core) show a different ring. A node ramps up at about 35 mV/ns from a floor of 0.10 V and passes the switch threshold (0.54 V) after about 12.5 ns, which starts the next stage's fall. It keeps rising to 1.15 V until its own input passes the threshold, falls at up to 110 mV/ns, and then sits on the floor, where the NMOS stack has left saturation and carries just Ip. Each stage adds one ramp from the floor to the threshold (12.5 ns) and one fall from the peak to the threshold (7.5 ns), which gives the 61.5 ns period.
+
+Cause: Ip sets the ramp's slope and also lifts the floor, so frequency follows it more than in proportion. A larger In pulls the floor lower, so frequency falls as In grows. In the noise bench's runs at tt, 10 % more In lowered the floor of `out` by 35 mV.
+
+Fix: the noise bench measures both weights at its own corner and `model/phase_noise.py` uses them as signed weights with the measured cross spectrum. vddr is stepped 3 mV below and above vdd, which moves only the pull-ups' current, and vssr 3 mV above and below ground, which moves only the NMOS starving current. Each weight is the change of ln f over the change of ln I between the two steps. Frequency comes from four runs of the free ring, loaded by the buffer on its own supply, with byp high, over whole cycles of `out` from 1.5 to 3 us. The currents are those of the held ring, whose noise the spectra give. Noise bench, extracted core with the buffer's schematic:
+
+| Corner | PMOS weight | NMOS weight | Filtered (dBc/Hz) | Bypassed (dBc/Hz) | Benefit (dB) | Filtered, bound (dBc/Hz) |
+|---|---|---|---|---|---|---|
+| tt | +1.409 | -0.460 | -57.1 | -44.4 | 12.7 | -55.3 |
+| ss_cold | +1.553 | -0.613 | -56.1 | -44.0 | 12.1 | -53.9 |
+| ff_hot | +1.237 | -0.309 | -57.7 | -45.2 | 12.5 | -55.7 |
+
+Three first attempts at the weights did not work:
+
+- The free ring's average vssr current only returns the charge that the pull-ups deliver, so it equals the vddr current and does not see In. At tt a 3 mV step on vssr moved it by less than 0.01 %, against 5.0 % for the held NMOS current. The free ring's vddr current does follow the held PMOS current, and the bench prints that weight as `sens_p_running` (1.406 against 1.409 at tt).
+- One-sided steps read the NMOS weight as -0.52 with vssr 3 mV up and -0.41 with it 3 mV down at tt, because frequency is curved against In. Steps both ways give +1.412, +1.409 and +1.407 for the PMOS path and -0.459, -0.460 and -0.462 for the NMOS path with steps of 1, 3 and 6 mV.
+- Widening the ring's devices by 10 % moved the held currents by +8.4 % (pull-ups) and +11.3 % (NMOS pairs) at tt, so a weight taken as the frequency change over 10 % is off by those ratios. Over the currents that did move, the widened runs of the design review (+12.4 % and -3.9 % in frequency) give +1.47 and -0.35, in line with the curvature above: the PMOS weight grows with Ip and the NMOS weight shrinks with In.
+
+The weights make the filter's benefit 12.1 to 12.7 dB, below the 18 dB goal of `phase_noise_benefit_goal`, because the pull-ups' path is the less filtered one and now carries the larger weight.
+
+## Noise bench with and without the buffer
+
+The weight runs need the ring's real load, the buffer, which is not drawn. `signoff/core.toml` is of kind analog, and there a row whose bench holds an undrawn block fails ("subring_buf has no layout yet; met on the schematic"). ngspice's `.if` could not leave the buffer out either, since any `.if` block in the deck, even one with a false condition, made the kit's parameters undefined (`Undefined parameter [rrdl]`).
+
+Fix: `benches/noise_spectra.spice` holds the held core, its reference and the spectra runs. `benches/noise_core.sp` runs it on the core alone for `signoff/core.toml`, and `benches/noise.sp` adds the buffer and the weight runs for the rows of `benches/subring.benches.toml`. The ring is held through 1 Ohm noiseless resistors that the weight runs open, and the core-alone figures equal the earlier ones to four digits. The buffer's gates on vbn and vbp lower the filtered spectra of `benches/noise.sp` by 0.03 to 0.06 dB at tt and by up to 0.22 dB at ff_hot (NMOS path). The bypassed spectra do not move. The noise bench takes about 80 s a corner.
