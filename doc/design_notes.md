@@ -183,4 +183,4 @@ The weights make the filter's benefit 12.1 to 12.7 dB, below the 18 dB goal of `
 
 The weight runs need the ring's real load, the buffer, which is not drawn. `signoff/core.toml` is of kind analog, and there a row whose bench holds an undrawn block fails ("subring_buf has no layout yet; met on the schematic"). ngspice's `.if` could not leave the buffer out either, since any `.if` block in the deck, even one with a false condition, made the kit's parameters undefined (`Undefined parameter [rrdl]`).
 
-Fix: `benches/noise_spectra.spice` holds the held core, its reference and the spectra runs. `benches/noise_core.sp` runs it on the core alone for `signoff/core.toml`, and `benches/noise.sp` adds the buffer and the weight runs for the rows of `benches/subring.benches.toml`. The ring is held through 1 Ohm noiseless resistors that the weight runs open, and the core-alone figures equal the earlier ones to four digits. The buffer's gates on vbn and vbp lower the filtered spectra of `benches/noise.sp` by 0.03 to 0.06 dB at tt and by up to 0.22 dB at ff_hot (NMOS path). The bypassed spectra do not move. The noise bench takes about 80 s a corner.
+Fix: `benches/noise_spectra.spice` holds the held core, its reference and the spectra runs. `benches/noise.sp` runs it on the core alone, so that the noise rows of both configurations judge the extracted core alone, and `benches/phase.sp` adds the buffer and the weight runs for the phase-noise estimate (bench `phase`). The ring is held through 1 Ohm noiseless resistors that the weight runs open, and the core-alone figures equal the earlier ones to four digits. The buffer's gates on vbn and vbp lower the filtered spectra of `benches/phase.sp` by 0.03 to 0.06 dB at tt and by up to 0.22 dB at ff_hot (NMOS path). The bypassed spectra do not move. The phase bench takes about 80 s a corner.
