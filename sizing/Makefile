@@ -23,7 +23,7 @@ LOG_FAILURES := error|fatal|stepping failed|transient op|too small|singular|chec
 
 .PHONY: all check clean
 .DELETE_ON_ERROR:
-.SECONDARY: $(CORNERS:%=$(RAW)/gmid_%.sp) $(CORNERS:%=$(RAW)/stage_%.sp)
+.SECONDARY: $(CORNERS:%=$(RAW)/gmid_%.sp) $(CORNERS:%=$(RAW)/stage_%.sp) $(CORNERS:%=$(RAW)/filter_%.sp)
 
 all: $(OUT)/units.csv
 
@@ -34,6 +34,9 @@ $(RAW)/gmid_%.sp: gmid.sp | $(RAW)
 	$(call corner_deck,$*,$<,$@,$(gmid_drop_$*))
 
 $(RAW)/stage_%.sp: stage.sp | $(RAW)
+	$(call corner_deck,$*,$<,$@)
+
+$(RAW)/filter_%.sp: filter.sp | $(RAW)
 	$(call corner_deck,$*,$<,$@)
 
 define corner_deck
@@ -58,8 +61,14 @@ $(RAW)/stage_%.ok: $(RAW)/stage_%.sp
 	! grep -iE '$(LOG_FAILURES)' $(RAW)/stage_$*.log
 	touch $@
 
+$(RAW)/filter_%.ok: $(RAW)/filter_%.sp
+	rm -f $@ $(RAW)/filter_$*.txt
+	cd $(RAW) && $(NGSPICE) filter_$*.sp > filter_$*.log 2>&1
+	! grep -iE '$(LOG_FAILURES)' $(RAW)/filter_$*.log
+	touch $@
+
 # TABLES
-$(OUT)/units.csv: $(CORNERS:%=$(RAW)/stage_%.ok) $(CORNERS:%=$(RAW)/gmid_%.ok) tables.py | check
+$(OUT)/units.csv: $(CORNERS:%=$(RAW)/stage_%.ok) $(CORNERS:%=$(RAW)/gmid_%.ok) $(CORNERS:%=$(RAW)/filter_%.ok) tables.py | check
 	$(PYTHON) tables.py $(OUT)
 
 check:

@@ -28,6 +28,23 @@ UNITS = (
 UNIT_CURRENT = 1e-6
 REFERENCE_VDS = 0.9
 
+# FILTERS
+# Pseudo-resistors are read per um of width and capacitors on 180 um2. The leakage pull
+# is 1 fA at ss_cold, and the noise pull the corner at ff_hot with the drawn capacitors.
+RESISTORS = (
+    ("nlvt_l0p5", "nfet_01v8_lvt", 0.5),
+    ("nlvt_l1", "nfet_01v8_lvt", 1.0),
+    ("nsvt_l0p5", "nfet_01v8", 0.5),
+    ("plvt_l0p5", "pfet_01v8_lvt", 0.5),
+    ("plvt_l1", "pfet_01v8_lvt", 1.0),
+    ("psvt_l0p5", "pfet_01v8", 0.5),
+)
+CAPACITORS = (("plvt", "pfet_01v8_lvt gate"), ("psvt", "pfet_01v8 gate"), ("mim", "cap_mim_m3_1"))
+CAPACITOR_AREA_UM2 = 180.0
+LEAKAGE_A = 1e-15
+TARGET_OFFSET_V = 0.13e-3  # at ss_cold, as on vbn
+CHOSEN = ("nlvt_l0p5", 6.0, "plvt", 2)  # vbp filter: resistor, its width, capacitor, count
+
 # RING
 STARVE_CURRENTS_UA = (1, 2, 3)
 LOADS_FF = (0, 10, 20)
@@ -168,6 +185,84 @@ def stage_rows(raw, corner):
     return rows
 
 
+def filter_rows(values, corner, name):
+    """Per-um resistance and per-um2 capacitance of every candidate at one corner."""
+    vsg = pick(values, "diode_vsg", name)
+    if not 0.3 < vsg < 1.2:
+        raise TableError(f"{name}: diode VSG {vsg:.3g} V is off the PMOS unit's range")
+    rows = []
+    for key, device, length in RESISTORS:
+        resistance = pick(values, "r_" + key, name)
+        if resistance <= 0:
+            raise TableError(f"{name}: {key} has no resistance")
+        rows.append(["resistor", key, device, length, corner, vsg, resistance / 1e9, ""])
+    for key, device in CAPACITORS:
+        capacitance = pick(values, "c_" + key, name)
+        if capacitance <= 0:
+            raise TableError(f"{name}: {key} has no capacitance")
+        rows.append(["capacitor", key, device, "", corner, vsg, "", capacitance / CAPACITOR_AREA_UM2 * 1e15])
+    return rows
+
+
+def filter_choice(rows):
+    """Each resistor's width for the target offset at ss_cold, and its corner at ff_hot."""
+    resistance = {(r[1], r[4]): r[6] * 1e9 for r in rows if r[0] == "resistor"}
+    density = {(r[1], r[4]): r[7] * 1e-15 for r in rows if r[0] == "capacitor"}
+    resistor, width, capacitor, count = CHOSEN
+    capacitance = {corner: count * CAPACITOR_AREA_UM2 * density[(capacitor, corner)] for corner in CORNERS}
+    choice = []
+    for key, device, length in RESISTORS:
+        needed = resistance[(key, "ss_cold")] * LEAKAGE_A / TARGET_OFFSET_V
+        fast = resistance[(key, "ff_hot")] / needed
+        corner_hz = 1 / (2 * np.pi * fast * capacitance["ff_hot"])
+        choice.append([key, device, length, needed, fast / 1e9, corner_hz])
+    drawn = []
+    for corner in CORNERS:
+        r = resistance[(resistor, corner)] / width
+        drawn.append([corner, r / 1e9, LEAKAGE_A * r * 1e3, capacitance[corner] * 1e12,
+                      1 / (2 * np.pi * r * capacitance[corner])])
+    return choice, drawn
+
+
+def write_filter_md(path, rows):
+    choice, drawn = filter_choice(rows)
+    resistor, width, capacitor, count = CHOSEN
+    lines = [
+        "# Filter devices",
+        "",
+        "Every pseudo-resistor is diode-connected with its body on the driven end and all four "
+        "terminals at the PMOS unit's diode voltage, read at 1 uHz with gmin at 1e-18 S. "
+        "Capacitors hold that voltage against vdd. The resistance is the device's alone, and "
+        "the bypass switch, its dummy and their junctions lower it on the drawn node (leakage bench).",
+        "",
+        "| Row | Device | L (um) | Corner | Resistance x W (GOhm um) | Capacitance (fF/um2) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for kind, key, device, length, corner, vsg, r_gohm, c_ff in rows:
+        lines.append(f"| {kind} | {device} | {length} | {corner} | "
+                     f"{'' if r_gohm == '' else f'{r_gohm:.4g}'} | {'' if c_ff == '' else f'{c_ff:.3g}'} |")
+    lines += [
+        "",
+        f"Width for {TARGET_OFFSET_V * 1e3:g} mV from {LEAKAGE_A * 1e15:g} fA at ss_cold, and the filter "
+        f"corner at ff_hot on {count} x {CAPACITOR_AREA_UM2:g} um2 of {capacitor}:",
+        "",
+        "| Resistor | Device | L (um) | W (um) | ff_hot (GOhm) | ff_hot corner (Hz) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for key, device, length, needed, fast, corner_hz in choice:
+        lines.append(f"| {key} | {device} | {length} | {needed:.3g} | {fast:.3g} | {corner_hz:.3g} |")
+    lines += [
+        "",
+        f"Drawn vbp filter, {resistor} at W = {width:g} um with {count} x {capacitor}:",
+        "",
+        "| Corner | Resistance (GOhm) | Offset at 1 fA (mV) | Capacitance (pF) | Corner (Hz) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner, r_gohm, offset_mv, c_pf, corner_hz in drawn:
+        lines.append(f"| {corner} | {r_gohm:.3g} | {offset_mv:.3g} | {c_pf:.3g} | {corner_hz:.3g} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -197,7 +292,7 @@ def write_units_md(path, rows):
 
 def build(out):
     raw = out / "raw"
-    units = []
+    units, filters = [], []
     for corner in CORNERS:
         name = raw / f"gmid_{corner}.txt"
         columns = read(name, parse_columns)
@@ -207,6 +302,8 @@ def build(out):
                       gmid_rows(columns, device, corner, name))
         name = raw / f"units_{corner}.txt"
         units += unit_rows(read(name, parse_scalars), corner, name)
+        name = raw / f"filter_{corner}.txt"
+        filters += filter_rows(read(name, parse_scalars), corner, name)
         write_csv(out / f"stage_{corner}.csv",
                   ["corner", "is_ua", "cload_ff", "freq_mhz", "stage_delay_ns", "idd_ua",
                    "swing_low_v", "swing_high_v", "period_spread_pct", "starve_vds_n", "starve_vsd_p"],
@@ -215,6 +312,9 @@ def build(out):
               ["unit", "device", "w_um", "l_um", "corner", "vgs", "gm_id", "gm", "area_um2",
                "vdsat_est", "noise_10k"], units)
     write_units_md(out / "units.md", units)
+    write_csv(out / "filter.csv", ["kind", "key", "device", "l_um", "corner", "diode_vsg", "r_gohm_um",
+                                   "c_ff_per_um2"], filters)
+    write_filter_md(out / "filter.md", filters)
 
 
 # SELF-TEST
@@ -261,6 +361,24 @@ def check():
     failures += expect_failure(lambda: parse_scalars("nunit_vgs = oops\n", "scalars"), "garbled scalar")
     failures += expect_failure(
         lambda: unit_rows({"ref_vds": 0.9, "nunit_id": 2e-6}, "tt", "units"), "unit at 2 uA")
+
+    # Filter rows: resistances one decade apart per corner, and the derived width and corner
+    known = {"diode_vsg": 0.67, "c_plvt": 180e-15, "c_psvt": 90e-15, "c_mim": 360e-15}
+    scale = {"tt": 1.0, "ss_cold": 10.0, "ff_hot": 0.1}
+    rows = []
+    for corner in CORNERS:
+        values = dict(known, **{"r_" + key: 1.3e11 * scale[corner] for key, _, _ in RESISTORS})
+        rows += filter_rows(values, corner, "known")
+    choice, drawn = filter_choice(rows)
+    if abs(choice[0][3] - 10.0) > 1e-9 or abs(choice[0][4] - 1.3) > 1e-9:
+        failures.append(f"filter width {choice[0][3]:.4g} um and ff_hot {choice[0][4]:.4g} GOhm, "
+                        "expected 10 um and 1.3 GOhm")
+    if abs(drawn[1][1] - 1.3e3 / CHOSEN[1]) > 1e-6 or abs(drawn[1][3] - 0.36 * CHOSEN[3] / 2) > 1e-9:
+        failures.append(f"drawn ss_cold {drawn[1][1]:.4g} GOhm and {drawn[1][3]:.4g} pF")
+    failures += expect_failure(lambda: filter_rows(dict(values, r_plvt_l1=-1.0), "tt", "sign"),
+                               "negative resistance")
+    failures += expect_failure(lambda: filter_rows({"diode_vsg": 0.67}, "tt", "short"), "missing resistor")
+    failures += expect_failure(lambda: filter_rows(dict(values, diode_vsg=0.0), "tt", "vsg"), "diode off")
 
     for failure in failures:
         print("tables check failed:", failure, file=sys.stderr)
