@@ -26,6 +26,9 @@ Xdut ref_in en byp out n1 n2 vbn vbp vdd 0 vdd 0 subring_core
 * place. That is an assumed order of magnitude for the 400 um2 of thin oxide on vbn.
 Ileak vbn 0 dc 1f ac 1
 
+* A pull-up's gate sits below its channel at vdd, so on vbp the assumed leakage flows in.
+Ileak_vbp vdd vbp dc 1f ac 0
+
 * gmin would put 1e-12 S across every junction on vbn, a teraohm in parallel with the
 * filter, so it is set far below the junctions' own conductance.
 .option gmin=1e-18
@@ -36,11 +39,19 @@ set num_threads=1
 op
 let iref_ua = i(v.xref.vpin)*1e6
 let offset_mv = (v(ref_in) - v(vbn))*1e3
-print iref_ua offset_mv
+let vbp_offset_mv = (v(xdut.vbpd) - v(vbp))*1e3
+print iref_ua offset_mv vbp_offset_mv
 
 * resistance from vbn to iref, Cf open at 1 uHz
 ac lin 1 1u 1u
 let filter_r_gohm = mag(v(ref_in) - v(vbn))/1e9
 print filter_r_gohm
+
+* resistance from vbp to vbpd, one test current at a time
+alter ileak acmag = 0
+alter ileak_vbp acmag = 1
+ac lin 1 1u 1u
+let vbp_filter_r_gohm = mag(v(xdut.vbpd) - v(vbp))/1e9
+print vbp_filter_r_gohm
 .endc
 .end

@@ -5,11 +5,12 @@ import sys
 # DEVICE SIZES (um)
 W_NUNIT, L_NUNIT = 2.8, 6        # nfet_01v8 unit on vbn
 W_BIASP, L_BIASP = 0.7, 6        # quarter unit
-W_PUNIT, L_PUNIT = 6, 6          # pfet_01v8_lvt unit on vbp
+W_PUNIT, L_PUNIT = 6, 6          # pfet_01v8_lvt unit on vbp and vbpd
 W_RES, L_RES = 6, 0.5            # pseudo-resistor
-W_CF, L_CF = 12, 15              # MOS filter capacitor
+W_CF, L_CF = 12, 15              # MOS filter capacitors, NMOS on vbn and PMOS on vbp
 W_BYPASS, L_BYPASS = 0.84, 0.15
 W_DUMMY, L_DUMMY = 0.42, 0.15
+W_BYPASS_VBP, W_DUMMY_VBP = 2, 1 # lvt, for the diode's small gate drive
 W_SINKC, L_SINKC = 2, 0.5
 W_DIODEC, L_DIODEC = 4, 0.5
 W_CASP, L_CASP = 0.84, 6
@@ -35,6 +36,9 @@ GUARD = 1.3          # guard ring centre outside the deep n-well edge
 TIE_RING = 1.2       # extra n-well ring width on the left, for the tie diode
 MIM_CLEAR = 1.5      # MIM plate to unrelated m3 (capm.11 asks 1.34)
 HALF_STEP = 0.665    # half the pitch of minimum devices
+GUARD_MARGIN = HOLE_MARGIN + RING_NWELL + GUARD + 0.3   # filter devices to the row's edge
+CAP_TAP = 1.5        # n-well edge to the vbp capacitor, past its tap column
+DNWELL_CLEAR = 4.6   # n-well to an unrelated deep n-well (nwell.7 asks 4.5)
 
 NFET, NLVT = "nfet_01v8", "nfet_01v8_lvt"
 PFET, PLVT = "pfet_01v8", "pfet_01v8_lvt"
@@ -113,13 +117,17 @@ ROW_INMIRROR_N = [
     logic("Mdgn", NFET, "dummy_gate", "bypass_on", "vss", False),
 ]
 
-FILTER = [
-    Fet("Mres", NLVT, W_RES, L_RES, "iref", "iref", "vbn", False),
-    Fet("Mbypass", NFET, W_BYPASS, L_BYPASS, "iref", "bypass_on", "vbn", False),
-    Fet("Mdummy", NFET, W_DUMMY, L_DUMMY, "vbn", "dummy_gate", "vbn", False),
-]
+def filter_devices(suffix, source, node, switch, w_bypass, w_dummy):
+    return [Fet("Mres" + suffix, NLVT, W_RES, L_RES, source, source, node, False),
+            Fet("Mbypass" + suffix, switch, w_bypass, L_BYPASS, source, "bypass_on", node, False),
+            Fet("Mdummy" + suffix, switch, w_dummy, L_DUMMY, node, "dummy_gate", node, False)]
+
+
+FILTER = filter_devices("", "iref", "vbn", NFET, W_BYPASS, W_DUMMY)
+FILTER_VBP = filter_devices("_vbp", "vbpd", "vbp", NLVT, W_BYPASS_VBP, W_DUMMY_VBP)
 
 CAPACITOR = Fet("Mcf", NLVT, W_CF, L_CF, "vss", "vbn", "vss", True)
+CAPACITORS_VBP = [Fet(f"Mcf{k}_vbp", PLVT, W_CF, L_CF, "vdd", "vbp", "vdd", True) for k in (1, 2)]
 
 # Common centroid about the input diode, with the quarter unit at the end.
 ROW_NARRAY = [
@@ -169,17 +177,17 @@ SLOTS_N = [STOP_SLOT[i][0] for i in (1, 2, 3) if STOP_SLOT[i][0]]
 SLOTS_P = [STOP_SLOT[i][1] for i in (1, 2, 3) if STOP_SLOT[i][1]]
 
 STARVE_N = [
-    Fet("Msinkc", NLVT, W_SINKC, L_SINKC, "sink", "vcn", "vbp"),
+    Fet("Msinkc", NLVT, W_SINKC, L_SINKC, "sink", "vcn", "vbpd"),
     Fet("Mcasn", NFET, W_CASN, L_CASN, "vcn", "vcn", "vss"),
     logic("Moffcn", NFET, "vcn", "en_b_s", "vss", True),
     logic("Menn_s", NFET, "en_b_s", "en", "vss", True),
 ]
 
 STARVE_P = [
-    Fet("Mdiodec", PLVT, W_DIODEC, L_DIODEC, "diode", "vcp", "vbp", False),
+    Fet("Mdiodec", PLVT, W_DIODEC, L_DIODEC, "diode", "vcp", "vbpd", False),
     Fet("Mcasp", PLVT, W_CASP, L_CASP, "vcp", "vcp", "vdd", False),
     Fet("Mbiasn", PLVT, W_BIASN, L_BIASN, "vdd", "vcp", "vcn", False),
-    logic("Moffbp", PFET, "vbp", "en", "vdd", False),
+    logic("Moffbp", PFET, "vbpd", "en", "vdd", False),
     logic("Moffcp", PFET, "vcp", "en", "vdd", False),
     logic("Menp_s", PFET, "en_b_s", "en", "vdd", False),
 ]
@@ -187,11 +195,11 @@ STARVE_P = [
 ROW_PARRAY = [
     punit("Mpdummy1", "vdd", "vdd", "vdd"),
     punit("Mpstarve1", "pstarve1", "vbp", "vddr"),
-    punit("Mdiode1a", "diode1", "vbp", "vdd"),
-    punit("Mdiode2a", "diode2", "vbp", "vdd"),
+    punit("Mdiode1a", "diode1", "vbpd", "vdd"),
+    punit("Mdiode2a", "diode2", "vbpd", "vdd"),
     punit("Mpstarve2", "pstarve2", "vbp", "vddr"),
-    punit("Mdiode1b", "diode", "vbp", "diode1"),
-    punit("Mdiode2b", "diode", "vbp", "diode2"),
+    punit("Mdiode1b", "diode", "vbpd", "diode1"),
+    punit("Mdiode2b", "diode", "vbpd", "diode2"),
     punit("Mpstarve3", "pstarve3", "vbp", "vddr"),
     punit("Mpdummy2", "vdd", "vdd", "vdd"),
 ]
@@ -202,19 +210,19 @@ ROW_PARRAY = [
 # track on each side, which takes a third off their coupling.
 CHANNELS = [
     ["vdd*", "en_b_i", "nor_mid", "bypass_off", "bypass_on", "dummy_gate"],
-    ["vss", "en", "byp", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref", "vdd"],
-    ["vss*", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref", "vss", "vbn"],
+    ["vss", "en", "byp", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref", "vbpd", "vdd"],
+    ["vss*", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref", "vss", "vbp", "vbpd", "vbn"],
     ["vss*", "vssr", "sink1", "sink2", "vcp", "sink", "nstarve1", "nstarve2", "nstarve3",
-     "vbp", "vcn", "en_b_s", "en_b_r", "vssr", "vss", "nswitch1 nswitch2 nswitch3", "n1 n2 out"],
+     "vbpd", "vcn", "en_b_s", "en_b_r", "vssr", "vss", "nswitch1 nswitch2 nswitch3", "n1 n2 out"],
     ["vss*", "en", "", "n1", "", "en_b_r", "", "n2", "", "en_b_s", "", "out", "", "vcn", "vcp"],
-    ["n1 n2 out", "vdd", "vddr", "en_b_s", "en_b_r", "vcn", "vcp", "vbp",
+    ["n1 n2 out", "vdd", "vddr", "en_b_s", "en_b_r", "vcn", "vcp", "vbpd",
      "pstarve3", "pstarve2", "pstarve1", "diode", "diode1", "diode2", "vddr", "vdd*"],
-    ["vdd*", "vbp"],
+    ["vdd*", "vbp", "vbpd"],
 ]
 
 LEFT_COLUMNS = ["vss", "vdd", "en", "byp", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref",
                 "en_b_r", "vddr"]
-RIGHT_COLUMNS = ["vcn", "vcp", "vbp", "en_b_s"]
+RIGHT_COLUMNS = ["vcn", "vcp", "vbpd", "en_b_s", "vbp"]
 
 # Each distinct device is generated once and then placed by its origin.
 PLACE = """
@@ -326,6 +334,48 @@ def row_place(devices, left, base, height):
     return x - GAP
 
 
+def place_filter(devices, left, base, height):
+    """Places a filter's devices in the hole of an isolated p-well starting at left."""
+    hole = [left + GUARD_MARGIN - HOLE_MARGIN + TIE_RING, base + GUARD_MARGIN - HOLE_MARGIN, 0,
+            base + height - GUARD_MARGIN + HOLE_MARGIN]
+    x = row_place(devices, hole[0] + HOLE_MARGIN, hole[1] + HOLE_MARGIN, hole[3] - hole[1] - 2 * HOLE_MARGIN)
+    tap_x = x + 0.6
+    hole[2] = tap_x + 0.2 + HOLE_MARGIN
+    return hole, tap_x
+
+
+def draw_filter(lay, connect, hole, tap_x, well_net):
+    """Deep n-well, its n-well ring tied to vdd, the p-well tap and the guard ring."""
+    dnwell = (hole[0] - RING_NWELL - TIE_RING, hole[1] - RING_NWELL, hole[2] + RING_NWELL, hole[3] + RING_NWELL)
+    lay.rect("dnwell", *dnwell)
+    for x0, y0, x1, y1 in (
+            (dnwell[0] - 0.4, dnwell[1] - 0.4, dnwell[2] + 0.4, hole[1]),
+            (dnwell[0] - 0.4, hole[3], dnwell[2] + 0.4, dnwell[3] + 0.4),
+            (dnwell[0] - 0.4, hole[1], hole[0], hole[3]),
+            (hole[2], hole[1], dnwell[2] + 0.4, hole[3])):
+        lay.rect("nwell", x0, y0, x1, y1)
+    ntie = (dnwell[0] - 0.03, dnwell[1] - 0.03, dnwell[2] + 0.03, dnwell[3] + 0.03)
+    lay.ring("n", *ntie)
+    guard = (dnwell[0] - GUARD, dnwell[1] - GUARD, dnwell[2] + GUARD, dnwell[3] + GUARD)
+    lay.ring("p", *guard)
+    lay.rect("psc", tap_x - 0.085, hole[1] + 1.0, tap_x + 0.085, hole[3] - 1.0)
+    lay.rect("li", tap_x - 0.085, hole[1] + 0.92, tap_x + 0.085, hole[3] - 0.92)
+    lay.rect("psd", tap_x - 0.145, hole[1] + 0.88, tap_x + 0.145, hole[3] - 0.88)
+    # A p+ diode from vss in the n-well ring gives LVS a device on that ring, so a
+    # missing tie of the deep n-well to vdd shows up as a mismatch.
+    tie_x, tie_y = hole[0] - 0.5 - W_TIE / 2, (hole[1] + hole[3]) / 2
+    lay.rect("pdiode", tie_x - W_TIE / 2, tie_y - W_TIE / 2, tie_x + W_TIE / 2, tie_y + W_TIE / 2)
+    lay.rect("pdiodec", tie_x - 0.085, tie_y - 0.085, tie_x + 0.085, tie_y + 0.085)
+    lay.rect("li", tie_x - 0.085, tie_y - 0.165, tie_x + 0.085, tie_y + 0.165)
+    ties = [(well_net, tap_x, hole[3] - 1.1, 2),
+            ("vss", tie_x, tie_y, 1),
+            ("vdd", dnwell[0] + 0.3, ntie[1], 1),
+            ("vss", guard[0] + 0.6, guard[1], 1)]
+    for net, x, y0, k in ties:
+        lay.mcon(x, y0)
+        connect(k, net, x, y0)
+
+
 def build(out_dir):
     lay = Layout()
     spine_left = 0.6
@@ -334,11 +384,10 @@ def build(out_dir):
 
     # FLOORPLAN
     channel_height = [MARGIN * 2 + PITCH * (len(tracks) - 1) for tracks in CHANNELS]
-    rows = [ROW_INMIRROR_P, ROW_INMIRROR_N + FILTER + [CAPACITOR], ROW_NARRAY,
+    rows = [ROW_INMIRROR_P, ROW_INMIRROR_N + FILTER + [CAPACITOR] + CAPACITORS_VBP + FILTER_VBP, ROW_NARRAY,
             STOP_N + STAGES_N + SLOTS_N + STARVE_N, STOP_P + STAGES_P + SLOTS_P + STARVE_P, ROW_PARRAY]
-    guard_margin = HOLE_MARGIN + RING_NWELL + GUARD + 0.3
     row_height = [max(d.height for d in row) for row in rows]
-    row_height[1] = max(row_height[1], max(d.height for d in FILTER) + 2 * guard_margin)
+    row_height[1] = max(row_height[1], max(d.height for d in FILTER) + 2 * GUARD_MARGIN)
 
     y = 0.0
     channel_base, row_base = [], []
@@ -354,13 +403,18 @@ def build(out_dir):
     row_place(ROW_INMIRROR_P, x_start, row_base[0], row_height[0])
     # Half a pitch off the p-row, so gate straps from both rows pass each other.
     x = row_place(ROW_INMIRROR_N, x_start + HALF_STEP, row_base[1], row_height[1]) + 6.0
-    hole = [x + guard_margin - HOLE_MARGIN + TIE_RING, row_base[1] + guard_margin - HOLE_MARGIN, 0,
-            row_base[1] + row_height[1] - guard_margin + HOLE_MARGIN]
-    x = row_place(FILTER, hole[0] + HOLE_MARGIN, hole[1] + HOLE_MARGIN,
-                  hole[3] - hole[1] - 2 * HOLE_MARGIN)
-    tap_iref_x = x + 0.6
-    hole[2] = tap_iref_x + 0.2 + HOLE_MARGIN
-    CAPACITOR.place(hole[2] + guard_margin + 3.0, row_base[1], row_base[1] + row_height[1])
+    hole, tap_iref_x = place_filter(FILTER, x, row_base[1], row_height[1])
+    CAPACITOR.place(hole[2] + GUARD_MARGIN + 3.0, row_base[1], row_base[1] + row_height[1])
+    # The vbp capacitors share an n-well on vdd with a tap column at each side of each, so
+    # no p+ is far from a tap (LU.3), and the vbp filter keeps the deep n-well spacing.
+    cap_well = CAPACITOR.x + CAPACITOR.half + 1.5
+    cap_taps = [cap_well + 0.6]
+    for device in CAPACITORS_VBP:
+        device.place(cap_taps[-1] + CAP_TAP - 0.6, row_base[1], row_base[1] + row_height[1])
+        cap_taps.append(device.x + device.half + CAP_TAP - 0.6)
+    cap_well_right = cap_taps[-1] + 0.6
+    hole_vbp, tap_vbpd_x = place_filter(FILTER_VBP, cap_well_right + DNWELL_CLEAR - GUARD - 0.3,
+                                        row_base[1], row_height[1])
     array_right = row_place(ROW_NARRAY, x_start, row_base[2], row_height[2])
 
     # Each stage has its own m3 column on its output, next to the switch drain, and
@@ -436,35 +490,19 @@ def build(out_dir):
     lay.rect("m1", strip - 0.115, gate_edge, strip + 0.115, diode.flip(diode.dy + diode.w / 2 - 0.3))
     lay.rect("m1", strip - 0.115, gate_edge, diode.x, diode.flip(diode.gate0))
 
-    # FILTER BLOCK
-    dnwell = (hole[0] - RING_NWELL - TIE_RING, hole[1] - RING_NWELL, hole[2] + RING_NWELL, hole[3] + RING_NWELL)
-    lay.rect("dnwell", *dnwell)
-    for x0, y0, x1, y1 in (
-            (dnwell[0] - 0.4, dnwell[1] - 0.4, dnwell[2] + 0.4, hole[1]),
-            (dnwell[0] - 0.4, hole[3], dnwell[2] + 0.4, dnwell[3] + 0.4),
-            (dnwell[0] - 0.4, hole[1], hole[0], hole[3]),
-            (hole[2], hole[1], dnwell[2] + 0.4, hole[3])):
-        lay.rect("nwell", x0, y0, x1, y1)
-    ntie = (dnwell[0] - 0.03, dnwell[1] - 0.03, dnwell[2] + 0.03, dnwell[3] + 0.03)
-    lay.ring("n", *ntie)
-    guard = (dnwell[0] - GUARD, dnwell[1] - GUARD, dnwell[2] + GUARD, dnwell[3] + GUARD)
-    lay.ring("p", *guard)
-    lay.rect("psc", tap_iref_x - 0.085, hole[1] + 1.0, tap_iref_x + 0.085, hole[3] - 1.0)
-    lay.rect("li", tap_iref_x - 0.085, hole[1] + 0.92, tap_iref_x + 0.085, hole[3] - 0.92)
-    lay.rect("psd", tap_iref_x - 0.145, hole[1] + 0.88, tap_iref_x + 0.145, hole[3] - 0.88)
-    # A p+ diode from vss in the n-well ring gives LVS a device on that ring, so a
-    # missing tie of the deep n-well to vdd shows up as a mismatch.
-    tie_x, tie_y = hole[0] - 0.5 - W_TIE / 2, (hole[1] + hole[3]) / 2
-    lay.rect("pdiode", tie_x - W_TIE / 2, tie_y - W_TIE / 2, tie_x + W_TIE / 2, tie_y + W_TIE / 2)
-    lay.rect("pdiodec", tie_x - 0.085, tie_y - 0.085, tie_x + 0.085, tie_y + 0.085)
-    lay.rect("li", tie_x - 0.085, tie_y - 0.165, tie_x + 0.085, tie_y + 0.165)
-    ties = [("iref", tap_iref_x, hole[3] - 1.1, 2),
-            ("vss", tie_x, tie_y, 1),
-            ("vdd", dnwell[0] + 0.3, ntie[1], 1),
-            ("vss", guard[0] + 0.6, guard[1], 1)]
-    for net, x, y0, k in ties:
-        lay.mcon(x, y0)
-        connect(k, net, x, y0)
+    # FILTER BLOCKS
+    draw_filter(lay, connect, hole, tap_iref_x, "iref")
+    draw_filter(lay, connect, hole_vbp, tap_vbpd_x, "vbpd")
+
+    # VBP CAPACITOR WELL
+    cap_bottom, cap_top = row_base[1] + 0.4, row_base[1] + row_height[1] - 0.4
+    lay.rect("nwell", cap_well, row_base[1] - 0.2, cap_well_right, row_base[1] + row_height[1] + 0.2)
+    for x in cap_taps:
+        lay.rect("nsc", x - 0.085, cap_bottom + 0.1, x + 0.085, cap_top - 0.1)
+        lay.rect("li", x - 0.085, cap_bottom + 0.02, x + 0.085, cap_top - 0.02)
+        lay.rect("nsd", x - 0.145, cap_bottom - 0.02, x + 0.145, cap_top + 0.02)
+        lay.mcon(x, cap_bottom + 0.2)
+        connect(1, "vdd", x, cap_bottom + 0.2)
 
     # WELLS
     lay.rect("nwell", x_start - 1.0, channel_base[0] + 0.2,

@@ -156,3 +156,27 @@ Fix: the half period is worked out in a function at the start of each half. Wher
 At 40 % core utilisation the detailed router kept a few spacing errors at the edge pins on met3, beside the via stacks under the last met4 strap, for up to 21 iterations, and one run took 8.5 minutes.
 
 Fix: 30 % utilisation with a 5 um core margin (`flow/config.mk`). Routing then ends in 4 iterations with no violation, and the whole flow takes 85 s on two cores.
+
+## PMOS pseudo-resistor on vbp
+
+The vbp filter was first drawn up with a diode-connected pfet_01v8_lvt of 1 by 0.5 um as its pseudo-resistor, in an n-well on vbpd, with a PMOS bypass switch and dummy in the same well. It held 1 fA of assumed leakage to 0.13 mV at ss_cold (131 GOhm), but at ff_hot it was 5.9 MOhm, and the vddr path's noise reduction there fell to 9.6 dB, below the 10 dB row and below the 14.3 dB of an unfiltered vbp (noise bench, schematic, 1.15 pF on vbp).
+
+Cause: a PMOS at zero VSG spreads by four orders of magnitude from ss_cold to ff_hot, against about 400 for the nfet_01v8_lvt of the vbn filter. The filter corner at ff_hot then sits near 20 kHz, and the pseudo-resistor's own channel noise (4kT/R at zero VDS) reaches vbp unfiltered at 10 kHz. The sizing table (`make -C sizing`, `build/sizing/filter.md`) gives these resistances for 1 um of width at L = 0.5 um (GOhm):
+
+| Device | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| nfet_01v8_lvt | 1141 | 66.5 | 2.92 |
+| pfet_01v8_lvt | 132 | 0.643 | 0.0059 |
+| pfet_01v8 | 1.4e6 | 3.9e4 | 371 |
+
+Sized for 0.13 mV at ss_cold, the pfet_01v8_lvt needs 1 um and leaves a 13 kHz corner at ff_hot on 2 pF, and the pfet_01v8 needs 11 mm of width.
+
+Fix: the vbp filter repeats the vbn filter's block. Its pseudo-resistor is an nfet_01v8_lvt of 6 by 0.5 um in an isolated p-well on vbpd over a deep n-well tied to vdd, so no junction on vbp is biased, and the switch and dummy are driven by bypass_on and dummy_gate as on vbn. The capacitor is two 12 by 15 um pfet_01v8_lvt gates against vdd (2 pF), which at the diode's voltage hold 5.5 fF/um2 against 2.0 fF/um2 for a MIM. With one gate (1 pF) the vddr path gave 20.4 dB at ff_hot on the schematic, with two 22.9 dB.
+
+## Weak bypass switch on vbp
+
+The first vbp switch copied the vbn filter's, an nfet_01v8 of 0.84 by 0.15 um. The start-up row read 17.8 % at tt on the extracted core (13.37 against 16.28 MHz). At the release of byp, vbp was still 21 mV above vbpd, and about 18 mV stayed behind the pseudo-resistor.
+
+Cause: the switch's gate drive is the PMOS diode's VSG, 0.67 V at tt and 0.54 V at ff_hot, against 1.2 V on vbn. The standard device sat near threshold and pulled the 2.6 pF on vbp down with a time constant of 0.7 us once vbpd had settled at about 3 us after enable.
+
+Fix: the switch is an nfet_01v8_lvt of 2 by 0.15 um with a dummy of 1 by 0.15 um.
