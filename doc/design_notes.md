@@ -179,4 +179,6 @@ The first vbp switch copied the vbn filter's, an nfet_01v8 of 0.84 by 0.15 um. T
 
 Cause: the switch's gate drive is the PMOS diode's VSG, 0.67 V at tt and 0.54 V at ff_hot, against 1.2 V on vbn. The standard device sat near threshold and pulled the 2.6 pF on vbp down with a time constant of 0.7 us once vbpd had settled at about 3 us after enable.
 
-Fix: the switch is an nfet_01v8_lvt of 2 by 0.15 um with a dummy of 1 by 0.15 um.
+Fix: the switch is an nfet_01v8_lvt of 2 by 0.15 um with a dummy of 1 by 0.15 um. The start-up row then reads 0.065 % at tt, 0.234 % at ss_cold and 0.417 % at ff_hot on the extracted core (0.091, 0.081 and 0.238 % with vbp unfiltered).
+
+Frequency follows vbp closely. In a copy of the clock bench at tt on the extracted core, a current pulse of 2.4 fC into vbp after the release of byp moved vbp by 0.85 mV against vbpd and frequency by -1.04 % (16.327 to 16.157 MHz), about -1.2 % per mV. The 0.13 mV of the leakage row at ss_cold is then worth about 0.16 %.
