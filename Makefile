@@ -17,8 +17,9 @@ deps:
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "OpenROAD-flow-scripts not found at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
+# the six table runs are independent ngspice jobs
 sizing: deps
-	$(MAKE) -C sizing
+	$(MAKE) -C sizing -j 6
 
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -59,7 +60,9 @@ flow:
 # or prints no figures, or a missed row, fails the target. The last results are recorded
 # in doc/crossings.md.
 CROSSINGS_CONFIG := crossings/crossings.toml
-CROSSINGS_BENCHES := clock noise leakage startup enable
+CROSSINGS_BENCHES := clock noise leakage startup enable enable_glitch runt
+# enable_glitch runs twice a corner, once for each glitch width
+CROSSINGS_SWEPT := enable_glitch
 CROSSINGS_VIEW ?= extracted
 crossings: deps $(if $(filter extracted,$(CROSSINGS_VIEW)),layout)
 	$(if $(filter schematic extracted,$(CROSSINGS_VIEW)),,$(error CROSSINGS_VIEW is schematic or extracted))
@@ -68,8 +71,8 @@ crossings: deps $(if $(filter extracted,$(CROSSINGS_VIEW)),layout)
 	  --samples 0 -j 3 --out build/crossings/$(CROSSINGS_VIEW) > build/crossings/$(CROSSINGS_VIEW).log 2>&1; status=$$?; \
 	cat build/crossings/$(CROSSINGS_VIEW).log; \
 	pattern=$$(echo $(CROSSINGS_BENCHES) | tr ' ' '|'); \
-	runs=$$(( $(words $(CROSSINGS_BENCHES)) * $$(grep -c '^\[\[corner\]\]' $(CROSSINGS_CONFIG)) )); \
-	measured=$$(grep -cE "^($$pattern) [a-z_]+: [a-z_]+=" build/crossings/$(CROSSINGS_VIEW).log); \
+	runs=$$(( ($(words $(CROSSINGS_BENCHES) $(CROSSINGS_SWEPT))) * $$(grep -c '^\[\[corner\]\]' $(CROSSINGS_CONFIG)) )); \
+	measured=$$(grep -cE "^($$pattern) [a-z_]+( [a-z_]+=[^:]+)?: [a-z_]+=" build/crossings/$(CROSSINGS_VIEW).log); \
 	test $$measured = $$runs || { echo "crossings: $$measured of $$runs runs printed figures"; exit 1; }; \
 	exit $$status
 
