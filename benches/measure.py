@@ -6,9 +6,11 @@ import numpy as np
 
 LOW_FRACTION = 0.3  # a clock must fall below this share of the supply to re-arm
 CLOCK_COLUMNS = ("clk", "divided", "supply", "idd", "iref")
+BUFFER_COLUMN = "idd_buffer"  # the buffer's own supply current, where the bench gives it one
 COLD_COLUMNS = ("clk", "supply", "en")
 REFERENCE_COLUMNS = ("clk", "supply")
 ENABLE_COLUMNS = ("clk", "en", "byp", "supply", "idd")
+RUNT_COLUMNS = ("clk", "en", "supply")
 EDGE_LOW = 0.1  # rise time, stopped level and runt floor, as shares of the supply
 EDGE_HIGH = 0.9
 BYPASS_HOLD = 5e-6  # byp stays high this long after every rise of en
@@ -215,8 +217,8 @@ def check_finite(figures, source):
 
 # COMMANDS
 
-def measure_clock(path):
-    waves = read_wrdata(path, CLOCK_COLUMNS)
+def measure_clock(path, buffer=False):
+    waves = read_wrdata(path, CLOCK_COLUMNS + ((BUFFER_COLUMN,) if buffer else ()))
     time = waves["time"]
     level = supply_level(waves, path)
 
@@ -225,15 +227,18 @@ def measure_clock(path):
     clock_hz = frequency(clock, f"{path}: clk")
     divided_hz = frequency(divided, f"{path}: divided")
 
-    power = waves["supply"] * (waves["idd"] + waves["iref"])
-    power_w = time_average(time, power, clock[0], clock[-1])
+    current = waves["idd"] + waves["iref"] + (waves[BUFFER_COLUMN] if buffer else 0)
+    power_w = time_average(time, waves["supply"] * current, clock[0], clock[-1])
 
-    return check_finite({
+    figures = {
         "freq_mhz": clock_hz / 1e6,
         "power_uw": power_w * 1e6,
         "divide_ratio": clock_hz / divided_hz,
         "clk_cycles": len(clock) - 1,
-    }, path)
+    }
+    if buffer:
+        figures["buffer_ua"] = time_average(time, waves[BUFFER_COLUMN], clock[0], clock[-1]) * 1e6
+    return check_finite(figures, path)
 
 
 def measure_startup(cold_path, reference_path, start=10e-6, stop=12e-6):
@@ -263,8 +268,10 @@ def measure_startup(cold_path, reference_path, start=10e-6, stop=12e-6):
     }, cold_path)
 
 
-def measure_enable(path):
-    waves = read_wrdata(path, ENABLE_COLUMNS)
+def measure_enable(path, standby=True):
+    """Figures of a run that drops en and ends with a long low for the standby current, or
+    with standby=False, of a run that glitches en between reset drops."""
+    waves = read_wrdata(path, ENABLE_COLUMNS + (("iref",) if standby else ()))
     time, clock = waves["time"], waves["clk"]
     level = supply_level(waves, path)
     falls, rises = enable_events(time, waves["en"], level, path)
@@ -333,11 +340,20 @@ def measure_enable(path):
 
     # standby current over the last quarter of the longest low
     # Once en falls the supply current decays for tens of microseconds, roughly as 1/t, so
-    # the low must be long and only its end is averaged.
-    longest = int(np.argmax(rises - falls))
-    if rises[longest] - falls[longest] < STANDBY_LOW:
-        raise MeasureError(f"{path}: no low of en lasts {STANDBY_LOW * 1e6:g} us, so the standby current is not settled")
-    standby = time_average(time, waves["idd"], rises[longest] - 0.25 * (rises[longest] - falls[longest]), rises[longest])
+    # the low must be long and only its end is averaged. The current into iref is the chip's
+    # reference, which the power-down device sinks while en is low.
+    currents = {}
+    if standby:
+        longest = int(np.argmax(rises - falls))
+        if rises[longest] - falls[longest] < STANDBY_LOW:
+            raise MeasureError(f"{path}: no low of en lasts {STANDBY_LOW * 1e6:g} us, so the standby current is not settled")
+        window = (rises[longest] - 0.25 * (rises[longest] - falls[longest]), rises[longest])
+        supply = time_average(time, waves["idd"], *window)
+        reference = time_average(time, waves["iref"], *window)
+        currents = {"standby_na": supply * 1e9, "standby_iref_na": reference * 1e9,
+                    "standby_total_na": (supply + reference) * 1e9}
+    elif glitches == 0:
+        raise MeasureError(f"{path}: en has no glitch")
 
     # largest gap between the drops' phases around the clock cycle
     ordered = np.sort(phases)
@@ -348,7 +364,7 @@ def measure_enable(path):
         "min_high_pct": 100 * narrowest / high,
         "stopped": stopped,
         "restarted": restarted,
-        "standby_na": standby * 1e9,
+        **currents,
         "duty_pct": 100 * high / period,
         "clk_rise_ns": float(np.mean(rising)) * 1e9,
         "clk_fall_ns": float(np.mean(falling)) * 1e9,
@@ -376,6 +392,46 @@ def measure_enable(path):
     return check_finite(figures, path)
 
 
+def measure_runt(path):
+    """Width of the clk pulse that is high when en falls, the run's only fall of en."""
+    waves = read_wrdata(path, RUNT_COLUMNS)
+    time, clock = waves["time"], waves["clk"]
+    level = supply_level(waves, path)
+    falls = level_crossings(time, waves["en"], 0.5 * level, False)
+    rises = level_crossings(time, waves["en"], 0.5 * level, True)
+    if len(falls) != 1 or len(rises) or waves["en"][0] < 0.5 * level:
+        raise MeasureError(f"{path}: en must start high and fall once, it falls {len(falls)} and rises {len(rises)} times")
+    fall = falls[0]
+
+    starts, ends = high_pulses(time, clock, level)
+    current = np.flatnonzero((starts < fall) & (ends > fall))
+    if len(current) == 0:
+        raise MeasureError(f"{path}: clk is not high when en falls at {fall:.9g} s")
+    index = int(current[0])
+    if index < 2:
+        raise MeasureError(f"{path}: {index} whole clk pulses before the one that en cuts, at least 2 are needed")
+    period = float(np.median(np.diff(starts[:index + 1])))
+    width = ends[index] - starts[index]
+
+    # clk must then stay low, and a pulse that misses the high band counts as no pulse
+    low = np.flatnonzero((time > ends[index]) & (clock < EDGE_LOW * level))
+    if len(low) == 0:
+        raise MeasureError(f"{path}: the file ends before clk falls to the low band")
+    stopped = int(np.max(clock[low[0]:]) < EDGE_LOW * level)
+    if not stopped:
+        print(f"measure: clk leaves the low band after its pulse ends at {ends[index]:.9g} s", file=sys.stderr)
+    if np.any(runt_starts(time, clock, level) > starts[index - 1]):
+        width = 0.0
+        print("measure: clk makes a pulse that misses the high band", file=sys.stderr)
+
+    return check_finite({
+        "high_ns": width * 1e9,
+        "drop_after_rise_ns": (fall - starts[index]) * 1e9,
+        "stopped": stopped,
+        "period_ns": period * 1e9,
+    }, path)
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -383,20 +439,30 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     clock = commands.add_parser("clock", help="frequency, power and divide ratio")
     clock.add_argument("file")
+    clock.add_argument("--buffer", action="store_true",
+                       help=f"the file has the buffer's supply current as {BUFFER_COLUMN}, which power includes")
     startup = commands.add_parser("startup", help="frequency after enable against a reference run")
     startup.add_argument("cold")
     startup.add_argument("reference")
     startup.add_argument("--from", dest="start", type=float, default=10e-6, help="window start after enable, s")
     startup.add_argument("--to", dest="stop", type=float, default=12e-6, help="window end after enable, s")
-    enable = commands.add_parser("enable", help="clk pulses, stop and restart around each fall of en")
+    enable = commands.add_parser("enable", help="clk pulses, stop and restart around each fall of en, standby current")
     enable.add_argument("file")
+    glitch = commands.add_parser("glitch", help="clk pulses, stop and restart around glitches of en and reset drops")
+    glitch.add_argument("file")
+    runt = commands.add_parser("runt", help="the clk pulse in progress when en falls once")
+    runt.add_argument("file")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "clock":
-            figures = measure_clock(args.file)
+            figures = measure_clock(args.file, args.buffer)
         elif args.command == "enable":
             figures = measure_enable(args.file)
+        elif args.command == "glitch":
+            figures = measure_enable(args.file, standby=False)
+        elif args.command == "runt":
+            figures = measure_runt(args.file)
         else:
             figures = measure_startup(args.cold, args.reference, args.start, args.stop)
     except MeasureError as error:

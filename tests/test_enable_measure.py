@@ -107,7 +107,8 @@ def scenario(events=None, high=HIGH, stop_after=2e-6):
 
 
 def enable_file(path, events=None, high=HIGH, park_high=None, byp_release=1.0e-6, byp_end=None,
-                idd_run=3e-6, idd_before=1e-6, idd_standby=5e-9, en_ends_low=False):
+                idd_run=3e-6, idd_before=1e-6, idd_standby=5e-9, iref_run=1e-6, iref_low=1.6e-6,
+                en_ends_low=False, reference=True):
     pulses, edges, stop = scenario(events, high)
     clock = pulse_wave(pulses)
     if park_high is not None:
@@ -142,15 +143,28 @@ def enable_file(path, events=None, high=HIGH, park_high=None, byp_release=1.0e-6
         idd_values += [idd_run, idd_before, idd_before, idd_standby, idd_standby, idd_run]
     current = (np.array(idd_times), np.array(idd_values))
 
+    # iref: the reference into the pin, higher while en is low and iref is pulled down
+    iref_times, iref_values = [0.0], [iref_run]
+    for fall, rise in edges:
+        iref_times += [fall, fall + EDGE / 4, rise, rise + EDGE / 4]
+        iref_values += [iref_run, iref_low, iref_low, iref_run]
+    reference_current = (np.array(iref_times), np.array(iref_values))
+
+    columns = {"clk": clock, "en": enable, "byp": bypass, "supply": None, "idd": current}
+    if reference:
+        columns["iref"] = reference_current
+    return write_waves(path, stop, columns)
+
+
+def write_waves(path, stop, columns):
+    # columns maps names to (times, values), or to None for the supply
     filler = np.cumsum(np.resize(STEPS, int(stop / STEPS.mean()) + 10))
-    grid = np.concatenate(([0.0, stop], filler[filler < stop], clock[0], enable[0], bypass[0], current[0]))
+    grid = np.concatenate([[0.0, stop], filler[filler < stop]] + [wave[0] for wave in columns.values() if wave is not None])
     time = np.unique(np.round(grid / 1e-15)) * 1e-15
     time = time[(time >= 0) & (time <= stop)]
-    columns = {"clk": clock, "en": enable, "byp": bypass, "supply": None, "idd": current}
-    names = ["time", *columns]
     data = [time] + [np.full_like(time, SUPPLY) if wave is None else np.interp(time, *wave)
                      for wave in columns.values()]
-    lines = [" " + "".join(f"{name:<23}" for name in names)]
+    lines = [" " + "".join(f"{name:<23}" for name in ["time", *columns])]
     lines += ["".join(f" {value: .15e} " for value in row) for row in zip(*data)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -166,6 +180,8 @@ def test_clean_enable(tmp_path):
     assert result["restarted"] == 1
     assert result["wake_us"] == pytest.approx(0.4, abs=1e-6)
     assert result["standby_na"] == pytest.approx(5.0, rel=1e-3)
+    assert result["standby_iref_na"] == pytest.approx(1600.0, rel=1e-3)
+    assert result["standby_total_na"] == pytest.approx(1605.0, rel=1e-3)
     assert result["duty_pct"] == pytest.approx(48.0, abs=0.02)
     assert result["clk_rise_ns"] == pytest.approx(0.8, abs=0.005)
     assert result["clk_fall_ns"] == pytest.approx(2.0, abs=0.005)
@@ -177,7 +193,8 @@ def test_clean_enable(tmp_path):
 
 def test_command_line(tmp_path):
     values = figures(run("enable", enable_file(tmp_path / "enable.txt")))
-    assert list(values) == ["min_high_ns", "min_high_pct", "stopped", "restarted", "standby_na", "duty_pct",
+    assert list(values) == ["min_high_ns", "min_high_pct", "stopped", "restarted", "standby_na", "standby_iref_na",
+                            "standby_total_na", "duty_pct",
                             "clk_rise_ns", "clk_fall_ns", "period_ns", "drops", "glitches", "glitches_taken", "phase_gap_pct",
                             "glitch_low_min", "glitch_taken_ns", "wake_us"]
     assert values["min_high_ns"] == pytest.approx(30.0, abs=0.01)
@@ -202,6 +219,43 @@ def test_standby_averages_last_quarter_of_longest_low(tmp_path):
     # Averaging the whole low would read 706 nA, and its second half 412 nA.
     result = measure.measure_enable(enable_file(tmp_path / "enable.txt", idd_before=1e-6, idd_standby=20e-9))
     assert result["standby_na"] == pytest.approx(20.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("iref_low", [0.0, 2.5e-6])
+def test_standby_reference_current(tmp_path, iref_low):
+    # the reference's running 1 uA must not leak into the standby figure
+    result = measure.measure_enable(enable_file(tmp_path / "enable.txt", iref_low=iref_low))
+    assert result["standby_iref_na"] == pytest.approx(iref_low * 1e9, abs=1e-3)
+    assert result["standby_total_na"] == pytest.approx(iref_low * 1e9 + 5.0, abs=1e-2)
+
+
+# GLITCH RUNS
+
+def glitch_run_events():
+    # reset drops, each followed by a glitch while clk is low
+    events = []
+    for step in range(4):
+        events += [{"low": DROP_LOW, "offset": step * PERIOD / 8}, {"low": 3e-9, "offset": 40e-9}]
+    return events
+
+
+def test_glitch_run(tmp_path):
+    path = enable_file(tmp_path / "enable.txt", events=glitch_run_events(), reference=False)
+    result = measure.measure_enable(path, standby=False)
+    assert (result["drops"], result["glitches"], result["glitches_taken"]) == (4, 4, 4)
+    assert result["glitch_low_min"] == 4
+    assert result["min_high_ns"] == pytest.approx(30.0, abs=0.01)
+    assert "standby_na" not in result
+    values = figures(run("glitch", path))
+    assert values["glitch_low_min"] == 4
+    assert "standby_total_na" not in values
+
+
+def test_glitch_run_without_glitch_fails(tmp_path):
+    path = enable_file(tmp_path / "enable.txt", events=glitch_run_events()[::2], reference=False)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_enable(path, standby=False)
+    assert_failed(run("glitch", path))
 
 
 # WORST CASES
@@ -414,8 +468,12 @@ def short_lows_only(tmp_path):
     return enable_file(tmp_path / "enable.txt", events=events)
 
 
+def missing_iref(tmp_path):
+    return enable_file(tmp_path / "enable.txt", reference=False)
+
+
 BROKEN = [missing_file, garbled_field, missing_byp, en_never_falls, en_ends_low, clock_starts_late,
-          byp_high_at_first_drop, byp_released_early, short_lows_only, glitch_row_cut_short]
+          byp_high_at_first_drop, byp_released_early, short_lows_only, glitch_row_cut_short, missing_iref]
 
 
 @pytest.mark.parametrize("broken", BROKEN, ids=lambda case: case.__name__)
@@ -437,11 +495,91 @@ def test_ngspice_enable(tmp_path):
     result = measure.measure_enable(tmp_path / "measure_enable_pulses.txt")
 
     # see the deck: 25 ns high in 62.5 ns, 2 ns edges, a 7 ns pulse after the second fall,
-    # restarts 0.5 and 0.3 us after the rises, 40 nA standby
+    # restarts 0.5 and 0.3 us after the rises, 40 nA standby and 1.5 uA into iref
     assert result["min_high_ns"] == pytest.approx(7.0, abs=0.01)
     assert result["duty_pct"] == pytest.approx(40.0, abs=0.02)
     assert result["clk_rise_ns"] == pytest.approx(1.6, abs=0.005)
     assert result["clk_fall_ns"] == pytest.approx(1.6, abs=0.005)
     assert result["wake_us"] == pytest.approx(0.5, abs=1e-6)
     assert result["standby_na"] == pytest.approx(40.0, rel=1e-3)
+    assert result["standby_iref_na"] == pytest.approx(1500.0, rel=1e-3)
     assert (result["stopped"], result["restarted"]) == (1, 1)
+
+
+# ONE DROP WHILE CLK IS HIGH
+
+RUNT_RISES = 0.2e-6 + PERIOD * np.arange(8)  # mid-level rises of clk up to the drop
+
+
+def runt_file(path, drop_after=5e-9, cut_after=None, runs_on=False, partial=False, en_rises=False):
+    # en falls drop_after past the last rise. The pulse ends at its full width, or cut_after
+    # past the fall of en. runs_on keeps clk going, partial adds a pulse that stays below
+    # the high band.
+    fall = RUNT_RISES[-1] + drop_after
+    pulses = [(start, HIGH, SUPPLY) for start in RUNT_RISES[:-1]]
+    pulses.append((RUNT_RISES[-1], HIGH if cut_after is None else drop_after + cut_after, SUPPLY))
+    if runs_on:
+        pulses += [(RUNT_RISES[-1] + PERIOD * k, HIGH, SUPPLY) for k in range(1, 4)]
+    if partial:
+        pulses.append((RUNT_RISES[-1] + PERIOD, 10e-9, 0.5 * SUPPLY))
+    clock = pulse_wave(pulses)
+    en_times, en_values = [0.0], [SUPPLY]
+    ramp(en_times, en_values, fall, SUPPLY, 0.0)
+    if en_rises:
+        ramp(en_times, en_values, fall + 0.2e-6, 0.0, SUPPLY)
+    stop = fall + 0.5e-6
+
+    enable = (np.array(en_times), np.array(en_values))
+    return write_waves(path, stop, {"clk": clock, "en": enable, "supply": None})
+
+
+def test_runt_whole_pulse(tmp_path):
+    result = measure.measure_runt(runt_file(tmp_path / "runt.txt"))
+    assert result["high_ns"] == pytest.approx(30.0, abs=0.01)
+    assert result["drop_after_rise_ns"] == pytest.approx(5.0, abs=0.01)
+    assert result["period_ns"] == pytest.approx(62.5, abs=0.01)
+    assert result["stopped"] == 1
+
+
+@pytest.mark.parametrize("drop_after, cut_after", [(5e-9, 2e-9), (12e-9, 2e-9)])
+def test_runt_cut_pulse(tmp_path, drop_after, cut_after):
+    path = runt_file(tmp_path / "runt.txt", drop_after=drop_after, cut_after=cut_after)
+    result = measure.measure_runt(path)
+    assert result["high_ns"] == pytest.approx((drop_after + cut_after) * 1e9, abs=0.01)
+    assert figures(run("runt", path))["high_ns"] == pytest.approx((drop_after + cut_after) * 1e9, abs=0.01)
+
+
+def test_runt_clock_runs_on(tmp_path):
+    result = measure.measure_runt(runt_file(tmp_path / "runt.txt", runs_on=True))
+    assert result["stopped"] == 0
+    assert result["high_ns"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_runt_partial_pulse_counts_as_zero(tmp_path):
+    result = measure.measure_runt(runt_file(tmp_path / "runt.txt", partial=True))
+    assert result["high_ns"] == 0.0
+    assert result["stopped"] == 0
+
+
+def runt_while_low(tmp_path):
+    return runt_file(tmp_path / "runt.txt", drop_after=40e-9)
+
+
+def runt_en_rises(tmp_path):
+    return runt_file(tmp_path / "runt.txt", en_rises=True)
+
+
+def runt_no_column(tmp_path):
+    lines = runt_file(tmp_path / "full.txt").read_text().splitlines()
+    path = tmp_path / "runt.txt"
+    path.write_text("\n".join(" ".join(line.split()[:2] + line.split()[3:]) for line in lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("broken", [missing_file, garbled_field, runt_while_low, runt_en_rises, runt_no_column],
+                         ids=lambda case: case.__name__)
+def test_runt_broken_input_fails(tmp_path, broken):
+    path = broken(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_runt(path)
+    assert_failed(run("runt", path))

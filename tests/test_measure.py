@@ -62,19 +62,22 @@ def write_wrdata(path, time, **columns):
     return path
 
 
-def clock_file(path, stop=10e-6, clock=None, divided=None, idd=5e-6, iref=1e-6):
+def clock_file(path, stop=10e-6, clock=None, divided=None, idd=5e-6, iref=1e-6, idd_buffer=None):
     if clock is None:
         clock = pulses(pulse_starts(20e-9, stop, PERIOD), PERIOD / 2)
     if divided is None:
         divided = pulses(pulse_starts(23e-9, stop, 2 * PERIOD), PERIOD)
-    waves = [clock, divided] + [wave for wave in (idd, iref) if isinstance(wave, tuple)]
+    waves = [clock, divided] + [wave for wave in (idd, iref, idd_buffer) if isinstance(wave, tuple)]
     time = time_grid(0.0, stop, *waves)
 
     def column(value):
         return sample(time, value) if isinstance(value, tuple) else np.full_like(time, value)
 
+    columns = {"idd": column(idd)}
+    if idd_buffer is not None:
+        columns["idd_buffer"] = column(idd_buffer)
     return write_wrdata(path, time, clk=sample(time, clock), divided=sample(time, divided),
-                        supply=np.full_like(time, SUPPLY), idd=column(idd), iref=column(iref))
+                        supply=np.full_like(time, SUPPLY), **columns, iref=column(iref))
 
 
 def clock_with_switch(first, switch, stop, slow_hz, fast_hz):
@@ -163,6 +166,30 @@ def test_power_square_current_over_whole_cycles(tmp_path):
     idd = pulses(starts[:-1] + 7e-9, PERIOD / 4, low=2e-6, high=10e-6)
     result = measure.measure_clock(clock_file(tmp_path / "clock.txt", idd=idd, iref=1e-6))
     assert result["power_uw"] == pytest.approx(1.8 * (2.0 + 8.0 / 4 + 1.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("core, buffer", [(5e-6, 0.6e-6), (0.6e-6, 5e-6)])
+def test_buffer_current(tmp_path, core, buffer):
+    path = clock_file(tmp_path / "clock.txt", idd=core, iref=1e-6, idd_buffer=buffer)
+    result = measure.measure_clock(path, buffer=True)
+    assert result["buffer_ua"] == pytest.approx(buffer * 1e6, rel=1e-9)
+    assert result["power_uw"] == pytest.approx(1.8 * (core + buffer + 1e-6) * 1e6, rel=1e-9)
+    values = figures(run("clock", "--buffer", path))
+    assert values["buffer_ua"] == pytest.approx(buffer * 1e6, rel=1e-9)
+
+
+def test_buffer_current_over_whole_cycles(tmp_path):
+    starts = pulse_starts(20e-9, 10e-6, PERIOD)
+    buffer = pulses(starts[:-1] + 7e-9, PERIOD / 4, low=0.2e-6, high=4.2e-6)
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", idd_buffer=buffer), buffer=True)
+    assert result["buffer_ua"] == pytest.approx(0.2 + 4.0 / 4, rel=1e-9)
+
+
+def test_buffer_column_missing_fails(tmp_path):
+    path = clock_file(tmp_path / "clock.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_clock(path, buffer=True)
+    assert_failed(run("clock", "--buffer", path))
 
 
 # DIVIDE RATIO

@@ -13,18 +13,20 @@ bclk clk 0 v = v(gate)*v(raw) + v(runt)
 ven en 0 pwl(0 1.8 1.9995u 1.8 2.0005u 0 12.0105u 0 12.0115u 1.8 13.9995u 1.8 14.0005u 0 14.5855u 0 14.5865u 1.8)
 vbyp byp 0 pwl(0 1.8 0.9995u 1.8 1.0005u 0 2.001u 0 2.002u 1.8)
 
-* SUPPLY AND ITS CURRENT, IN AMPS AS VOLTS
+* SUPPLY AND REFERENCE CURRENTS, IN AMPS AS VOLTS
 vsupply supply 0 dc 1.8
 vidd iddv 0 pwl(0 3u 2u 3u 2.0001u 1u 4u 1u 4.0001u 40n 12.011u 40n 12.0111u 3u 14u 3u 14.0001u 40n 14.586u 40n 14.5861u 3u)
+viref irefv 0 pwl(0 1u 2u 1u 2.0001u 1.5u 12.011u 1.5u 12.0111u 1u 14u 1u 14.0001u 1.5u 14.586u 1.5u 14.5861u 1u)
 
 .control
 set num_threads=1
 tran 0.1n 16u
 let idd = v(iddv)
+let iref = v(irefv)
 * The default of 9 digits prints the tiny steps after each breakpoint as equal times.
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata measure_enable_pulses.txt clk en byp supply idd
+wrdata measure_enable_pulses.txt clk en byp supply idd iref
 .endc
 .end
