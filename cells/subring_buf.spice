@@ -21,8 +21,14 @@ XNBYPASSEN bypass_n enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XPHOLD front enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
 
 * SQUARED SIGNAL
-XPS s front vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
-XNS s front vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
+* front moves slowly on both edges (it falls only as fast as the input device's
+* subthreshold current grows), so each side of this inverter has a long, always-on device
+* in series that limits the crossbar current. Their gates are on the rails, so front sees
+* no more gate load.
+XPS s front s_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
+XPSLIMIT s_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while front falls
+XNS s front s_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
+XNSLIMIT s_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while front rises
 
 * ENABLE LATCH
 * enq_b = !(en | s & enq): transparent while s is low, holding a high enq while s is high.
@@ -36,13 +42,24 @@ XPENQ enq enq_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XNENQ enq enq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, enq switches only on enable
 
 * CLOCK GATE
-XPGATES clk_b s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, s load
+XPGATES clk_b s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while s moves
 XPGATEQ clk_b enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XNGATES clk_b s gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, s load
+XNGATES clk_b s gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while s moves
 XNGATEQ gate_n enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * OUTPUT
-XPOUT clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drives one dfxtp_1 CLK pin in under 0.1 ns
-XNOUT clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drives one dfxtp_1 CLK pin in under 0.1 ns
+XPOUT clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drives one dfxtp_1 CLK pin and its wiring in about 0.2 ns
+XNOUT clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drives one dfxtp_1 CLK pin and its wiring in about 0.2 ns
+
+* ESTIMATED WIRE LOADS
+* The buffer is not drawn yet. Its nets stay inside a cell of about 20 by 15 um, so each
+* is taken as 15 um of wiring at 0.1 fF/um, a margin over the 0.08 fF/um that Magic
+* extracts for an isolated 0.3 um metal 2 track.
+Cwire_front front vss 1.5f
+Cwire_s s vss 1.5f
+Cwire_clk_b clk_b vss 1.5f
+Cwire_enq enq vss 1.5f
+Cwire_enq_b enq_b vss 1.5f
+Cwire_clk clk vss 1.5f
 
 .ends

@@ -156,3 +156,33 @@ Fix: the half period is worked out in a function at the start of each half. Wher
 At 40 % core utilisation the detailed router kept a few spacing errors at the edge pins on met3, beside the via stacks under the last met4 strap, for up to 21 iterations, and one run took 8.5 minutes.
 
 Fix: 30 % utilisation with a 5 um core margin (`flow/config.mk`). Routing then ends in 4 iterations with no violation, and the whole flow takes 85 s on two cores.
+
+## Crossbar current in the buffer
+
+With the buffer on its own supply, the clock bench showed it drawing 0.57 uA at tt and 1.82 uA at ff_hot, against the 1.0 uA that the buffer and its load pin may take. At ff_hot the inverter that squares front into s drew 1.12 uA, the input stage 0.29 uA, the clock gate 0.28 uA and the output 0.13 uA (each group on its own probe source, 3 to 5 us).
+
+Cause: front moves slowly on both edges. It rises on the quarter-unit pull-up (20 to 80 % in 16.5 ns at ff_hot), and it falls only as fast as the input device's subthreshold current grows with the ring's ramp, about 6 ns from the top to the inverter's threshold, since the bypass of the starving device acts only once s has risen. The s inverter conducted through both devices for most of each edge, with peaks of 15 uA and more. The estimated wire loads on the buffer's nets slowed front further and raised the buffer's current to 2.41 uA.
+
+What was tried at ff_hot (clock bench from 3 to 5 us, with the buffer's own wire loads but not yet the routes to the core):
+
+| Change | Buffer (uA) | clk high (ns) |
+|---|---|---|
+| none | 2.41 | 35.5 |
+| a long device (0.42 by 8 um, gate on a rail) in series with each side of the s inverter | 1.74 | 36.1 |
+| the same, and the clock gate's s devices 0.5 um long | 1.24 | 36.7 |
+| the same, and the clock gate's s devices 1 um long | 1.37 | 36.9 |
+| the third row with the P side's long device 20 um long | 1.13 | 35.7 |
+
+Limiting the s inverter moves part of the crossbar current into the clock gate, whose input then moves more slowly, and a longer clock gate moves it on into the output inverter. A pull-up on front enabled by s and by a delayed copy of s did square front's rise, but it left the slow fall and its crossbar current untouched (2.4 to 2.8 uA). A starved pull-down on s bypassed by clk_b, tried before the wire loads, left 0.89 uA in the s inverter.
+
+Fix: the last row. With the routes to the core the buffer draws 1.11 uA at ff_hot (0.65 uA at tt, 0.39 uA at ss_cold), so the row `buffer_current` is still missed at ff_hot and stands in `signoff/pending`. Most of what is left is no longer crossbar current. Charging front, s, clk_b and clk (about 19 fF in all, an estimate from device sizes and the wire loads) at 19 MHz and 1.98 V takes about 0.7 uA, and the input stage's quarter-unit pull-up flows for the 71 % of each period that front is low. Meeting 1.0 uA needs smaller loads on s (five gates) or front, or a squarer fall of front, which needs positive feedback that does not pass through the input device and so changes the input stage's hysteresis.
+
+## Glitch phases against a shorter low time
+
+The estimated wire loads on the buffer's nets slow front's rise, so clk stays high longer. At ff_hot the duty rose from 62 % to 71 % and the low time fell to 15.1 ns, under the 15.6 ns gaps between the four glitch phases a quarter of the nominal period apart. The four-phase run still put one glitch of each width in the low time there, by chance of where the phases fell.
+
+Fix: `benches/enable_glitch.sp` tries each width at five phases a fifth of the nominal period apart, so the gaps are at most 12.5 ns.
+
+## Enable bench too long for CI
+
+The enable bench ran 8 drops, the 20 us standby low and 16 glitch events in one transient of about 115 us, some 12 minutes a corner, and the planted clock-gate fault reran all of it at every corner. It is now split. `enable.sp` holds the drops and the standby current, and `enable_glitch.sp` one glitch width a run, set by the rows' `at`, on a common body (`benches/enable_common.spice`). The short `runt.sp` finds a rising edge of clk in a first run and drops en 5 ns after it in a second, and the fault is aimed at its row `runt_high`. Each run now takes at most about 2 minutes (ff_hot, one ngspice run a core).
