@@ -15,7 +15,7 @@ XMnswitch1 n1 out nswitch1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.45 ad=0.37
 XMncasc1 nswitch1 vcn nstarve1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, little headroom
 XMnstarve1a nstarve1 vbn vssr vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ two NMOS units, 2 uA, 34 um2
 XMnstarve1b nstarve1 vbn vssr vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ parallel unit
-XCload1 n1 vssr sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, sets 16 MHz with the switch gates and the drawn wiring
+XCload1 n1 vssr sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 13.5 fF, sets 16 MHz with the switch gates, the drawn wiring and the route to the buffer
 
 * STAGE 2
 XMpstarve2 pstarve2 vbp vddr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one PMOS unit, 1 uA, 36 um2
@@ -24,7 +24,7 @@ XMnswitch2 n2 n1 nswitch2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.45 ad=0.37 
 XMncasc2 nswitch2 vcn nstarve2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, little headroom
 XMnstarve2a nstarve2 vbn vssr vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ two NMOS units, 2 uA, 34 um2
 XMnstarve2b nstarve2 vbn vssr vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ parallel unit
-XCload2 n2 vssr sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, sets 16 MHz with the switch gates and the drawn wiring
+XCload2 n2 vssr sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 13.5 fF, sets 16 MHz with the switch gates, the drawn wiring and the route to the buffer
 
 * STAGE 3
 XMpstarve3 pstarve3 vbp vddr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one PMOS unit, 1 uA, 36 um2
@@ -33,7 +33,7 @@ XMnswitch3 out n2 nswitch3 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.45 ad=0.37
 XMncasc3 nswitch3 vcn nstarve3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, little headroom
 XMnstarve3a nstarve3 vbn vssr vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ two NMOS units, 2 uA, 34 um2
 XMnstarve3b nstarve3 vbn vssr vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ parallel unit
-XCload3 out vssr sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, sets 16 MHz with the switch gates and the drawn wiring
+XCload3 out vssr sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 13.5 fF, sets 16 MHz with the switch gates, the drawn wiring and the route to the buffer
 
 * STOP
 * With en low every starving device is off, and these hold the stopped state with out low.

@@ -21,7 +21,7 @@ W_NCASC, L_NCASC = 4, 0.5
 W_NSWITCH, L_NSWITCH = 1.26, 0.45
 W_MIN, L_MIN = 0.42, 0.15        # logic and switches
 W_NOR_P, L_NOR_P = 0.84, 0.15    # series pull-ups of the NOR
-W_CLOAD, L_CLOAD = 2.5, 2.5      # ring load MIM
+W_CLOAD, L_CLOAD = 2.45, 2.45      # ring load MIM
 W_TIE = 0.46                     # deep n-well tie diode, square
 
 # WIRING RULES (um)

@@ -240,3 +240,7 @@ Fix: `benches/enable_glitch.sp` tries each width at five phases a fifth of the n
 ## Enable bench too long for CI
 
 The enable bench ran 8 drops, the 20 us standby low and 16 glitch events in one transient of about 115 us, some 12 minutes a corner, and the planted clock-gate fault reran all of it at every corner. It is now split. `enable.sp` holds the drops and the standby current, and `enable_glitch.sp` one glitch width a run, set by the rows' `at`, on a common body (`benches/enable_common.spice`). The short `runt.sp` finds a rising edge of clk in a first run and drops en 5 ns after it in a second, and the fault is aimed at its row `runt_high`. Each run now takes at most about 2 minutes (ff_hot, one ngspice run a core).
+
+## Frequency after the estimated wire loads
+
+The estimated wire loads on the top and the buffer (4 fF on `out` and on `enq`, 1.5 fF on each of the buffer's nets) slowed the ring from 16.33 to 15.78 MHz at tt with the `vbp` filter in (clock bench, extracted core). The ring's MIM loads were cut from 2.5 to 2.45 um square in the schematic and the layout script, about 0.5 fF each, which gives 16.09 MHz at tt, 13.25 MHz at ss_cold and 19.61 MHz at ff_hot. A cut to 2.4 um gave 16.43 MHz at tt and was too far.
