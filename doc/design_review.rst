@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work, and again by reading the plan against the
 specification. The first circuit was reviewed once more as netlists and waveforms after it
-worked at every corner on the schematic (rows C1 to C5). The table keeps each finding that
-held, its failing case, severity, the fix and the run or part that covers it. Figures in the
-failing cases are from the schematic at the corner named.
+worked at every corner on the schematic (rows C1 to C5), and the drawn core, the model and
+the datasheet once every row was signed off on the extracted core (rows D1 to D5). The table
+keeps each finding that held, its failing case, severity, the fix and the run or part that
+covers it. Figures in the failing cases are from the schematic at the corner named, except in
+rows D1 to D5, where they are from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +159,51 @@ failing cases are from the schematic at the corner named.
      - The comments give the sizing tables' figures (0.22 to 0.28 V with the node at
        mid-supply) and the supply sensitivity at ``ss_cold`` (1.7 % from 1.62 to 1.98 V).
      - Reading; ``make -C sizing``.
+   * - D1
+     - The phase-noise estimate weights both starving paths +0.5. On the extracted core 10 %
+       wider pull-ups move frequency by +12.4 % at ``tt`` and 10 % wider NMOS pairs by
+       -3.9 %, so the published estimate read 5 to 6 dB low and the filter's benefit about
+       7 dB high. The ``vbp`` path, which sets the phase noise, was the less filtered one.
+     - serious
+     - The ``phase`` bench steps ``vddr`` and ``vssr`` by 3 mV either way on the free ring
+       loaded by the buffer and prints ``sens_p`` and ``sens_n``. ``model/phase_noise.py``
+       adds the paths with these signed weights and their measured cross spectrum. ``vbp``
+       has its own pseudo-resistor filter (``subring_pfilter``). The ring's comments and the
+       design notes say what sets the period.
+     - ``sens_p`` and ``sens_n`` at every corner; ``tests/test_phase_noise.py`` (signed
+       weights on a shared source, swapped weights); ``leakage_offset_vbp`` row;
+       ``noise_reduction_p_goal`` and ``phase_noise_benefit_goal`` stretch rows.
+   * - D2
+     - The buffer draws 1.81 uA at ``ff_hot`` against its 1.0 uA budget, 1.12 uA of it in the
+       ``s`` inverter, because ``front`` rises slowly on its 0.25 uA pull-up.
+     - medium
+     - A long always-on device in series with each side of the ``s`` inverter and 0.5 um
+       clock-gate devices on ``s``. The clock bench runs the buffer on its own supply and
+       prints ``buffer_ua``.
+     - ``buffer_current`` row (at most 1.0 uA) at every corner; the attempts are in the
+       design notes.
+   * - D3
+     - ``out`` leaves the drawn core over a route that no run included; 5 fF there moves
+       ``tt`` by -4.8 %.
+     - medium
+     - Estimated wire loads on the top's and the buffer's schematics (4 fF on ``out`` and
+       ``enq``, 1.5 fF on each of the buffer's nets), the ring's MIM loads cut to 2.45 um
+       square to keep 16 MHz, and the largest route capacitance on ``out`` in the datasheet.
+       The route is drawn when the top is.
+     - ``freq_typ``, ``freq_corners`` and the mismatch rows with the wire loads; open until
+       the top is drawn and extracted.
+   * - D4
+     - With ``en`` low the power-down device sinks the chip's reference into ``vss``, so the
+       standby figure left out about 1.8 uW.
+     - medium
+     - The ``enable`` bench prints the ``iref`` current over the standby window and the sum.
+       The pin table states the rule for the chip's bias. Opening the diode's path instead
+       was weighed and not made, because the forced bypass would carry ``vbn`` to ``vdd``
+       and the cascode-bias device on ``vbn`` would then conduct from ``vcp``.
+     - ``standby_iref_na`` and ``standby_total_na`` at every corner.
+   * - D5
+     - Minor: the PMOS diode's cascode comment, the start-up budget table in the design
+       notes, and the model's 50 % duty against the circuit's 54 to 62 %.
+     - minor
+     - Comment corrected, table brought up to date, model ``DUTY`` parameter at 0.57.
+     - Reading; ``logic`` bench on the model.

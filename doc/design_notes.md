@@ -243,4 +243,4 @@ The enable bench ran 8 drops, the 20 us standby low and 16 glitch events in one 
 
 ## Frequency after the estimated wire loads
 
-The estimated wire loads on the top and the buffer (4 fF on `out` and on `enq`, 1.5 fF on each of the buffer's nets) slowed the ring from 16.33 to 15.78 MHz at tt with the `vbp` filter in (clock bench, extracted core). The ring's MIM loads were cut from 2.5 to 2.45 um square in the schematic and the layout script, about 0.5 fF each, which gives 16.09 MHz at tt, 13.25 MHz at ss_cold and 19.61 MHz at ff_hot. A cut to 2.4 um gave 16.43 MHz at tt and was too far.
+The estimated wire loads on the top and the buffer (4 fF on `out` and on `enq`, 1.5 fF on each of the buffer's nets), with the buffer's longer devices on `s`, slowed the ring from 16.33 to 15.78 MHz at tt with the `vbp` filter in (clock bench, extracted core). The ring's MIM loads were cut from 2.5 to 2.45 um square in the schematic and the layout script, about 0.5 fF each, which gives 16.09 MHz at tt, 13.25 MHz at ss_cold and 19.61 MHz at ff_hot. A cut to 2.4 um gave 16.43 MHz at tt and was too far.
