@@ -1,20 +1,21 @@
 # subring
 
-subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current, so the reference's flicker noise is removed before it reaches the ring. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter". A production test mode in SystemVerilog (`rtl/subring_fcheck.sv`) counts ring cycles within a tester window and compares the count with two limit words, and a real-number model (`model/subring_model.sv`) gives frequency against bias current, supply and corner. The datasheet is `doc/datasheet.md`.
+subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current, so the reference's flicker noise is removed before it reaches the ring. The ring's pull-ups, which set most of its frequency, get a second filter of the same kind between the PMOS diode and their gate, so the flicker noise of the mirror devices is removed too. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter". A production test mode in SystemVerilog (`rtl/subring_fcheck.sv`) counts ring cycles within a tester window and compares the count with two limit words, and a real-number model (`model/subring_model.sv`) gives frequency against bias current, supply and corner. The datasheet is `doc/datasheet.md`.
 
 ```
-             +----------------------------- subring_core -----------------------------+
- iref ------>| input diode --[pseudo-R]-----+-- vbn --> starving mirror --> vbp vcn vcp |
-             |      |         [bypass]     Cf                  |                      |
- byp  ------>|      +------------------------+                 v                      |
-             |                                ring: 3 starved stages (n1 n2 out) --+--+--> out
-             +-------------------------------------------------------------------------+      |
-                     ^ en (enq)                                                                v
- en   ----------------------------------------> subring_buf: starved input, hysteresis, ----> clk
-                                                  enable latch, clock gate                     |
-                                                                                               |
- tck, rst_n, start, lim_lo, lim_hi -------------> subring_fcheck <-- rclk ---------------------+
-                                                  test mode ----> count, done, pass
+             +--------------------------------- subring_core ---------------------------------+
+ iref ------>| input diode --[pseudo-R]--+-- vbn --> sink, PMOS diode --[pseudo-R]--+-- vbp      |
+             |      |        [bypass]   Cf               (vbpd)        [bypass]   Cf          |
+ byp  ------>|      +-------------------+                                                     |
+             |                                                                                |
+             |      ring: 3 starved stages (n1 n2 out), pull-downs on vbn, pull-ups on vbp ---+--> out
+             +--------------------------------------------------------------------------------+     |
+                     ^ en (enq)                                                                      v
+ en   ------------------------------------------------> subring_buf: starved input, hysteresis, ---> clk
+                                                          enable latch, clock gate                   |
+                                                                                                     |
+ tck, rst_n, start, lim_lo, lim_hi --------------------> subring_fcheck <-- rclk --------------------+
+                                                          test mode ----> count, done, pass
 ```
 
 ## Results
@@ -63,17 +64,18 @@ Only `SIGNOFF PASS` is signed off. `signoff/subring.toml` and `signoff/core.toml
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `iref` | input | 1 uA reference, sourced into the pin |
+| `iref` | input | 1 uA reference, sourced into the pin. While `en` is low the pin is pulled to `vss` and sinks the whole reference current, so the chip must switch its bias off with `en` or count that current in its standby budget |
 | `en` | input | enable, active high, asynchronous. A fall takes effect only while `clk` is low, so `clk` stops low with no runt pulse, and then every branch turns off |
-| `byp` | input | filter bypass, active high. The chip holds it for 5 us after `en` rises |
+| `byp` | input | bypass of both filters, active high. The chip holds it for 5 us after `en` rises |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| Input mirror and filter | `cells/subring_inmirror.spice` | `iref vbn en byp vdd vss` |
-| Starving mirror | `cells/subring_starve.spice` | `vbn vbp vcn vcp en vdd vss` |
+| Input mirror and filter | `cells/subring_inmirror.spice` | `iref vbn en byp bypass_on dummy_gate vdd vss` |
+| Starving mirror | `cells/subring_starve.spice` | `vbn vbpd vcn vcp en vdd vss` |
+| Pull-up filter | `cells/subring_pfilter.spice` | `vbpd vbp bypass_on dummy_gate vdd vss` |
 | Ring | `cells/subring_ring.spice` | `vbn vcn vbp vcp en n1 n2 out vddr vssr vdd vss` |
 | Buffer | `cells/subring_buf.spice` | `in vbn vbp en clk enq vdd vss` |
 | Core (drawn) | `cells/subring_core.spice`, `layout/core.py` | `iref en byp out n1 n2 vbn vbp vddr vssr vdd vss` |
@@ -81,11 +83,11 @@ Only `SIGNOFF PASS` is signed off. `signoff/subring.toml` and `signoff/core.toml
 | Test mode | `rtl/subring_fcheck.sv` | `tck rst_n start lim_lo lim_hi rclk count done pass` |
 | Model | `model/subring_model.sv` | `en ibias vdd clk` |
 
-The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low. The core brings the ring nodes `n1` and `n2` out as ports, so that the noise bench holds the same nets on the schematic and on the flat extracted netlist. The ring's NMOS and PMOS bodies are on the core's `vss` and `vdd`, and `vssr` and `vddr` reach only the starving devices' sources, so the layout has one substrate ground.
+The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low. The core brings the ring nodes `n1` and `n2` out as ports, so that the noise bench holds the same nets on the schematic and on the flat extracted netlist. The ring's NMOS and PMOS bodies are on the core's `vss` and `vdd`, and `vssr` and `vddr` reach only the starving devices' sources, so the layout has one substrate ground. The pull-up filter takes its bypass and dummy controls from the input mirror, so both filters are bypassed together.
 
 ## Layout
 
-`layout/core.py` draws `subring_core` with Magic's sky130 device generators and writes `build/layout/subring_core.gds` (`make layout`). The NMOS units on `vbn` (input diode, sink, the ring's starving pairs and the cascode-bias quarter unit) form one row with dummies at its ends, and the PMOS units on `vbp` (diode and the ring's pull-ups) another, in one n-well. The three ring stages are drawn alike with their 14 fF MIM loads. The pseudo-resistor, the bypass switch and its dummy sit in a p-well on `iref` over a deep n-well tied to `vdd`, inside a guard ring. `signoff/core.toml` holds the core's DRC, LVS and extraction and the noise row on the core alone. `make layout-png` draws `doc/layout.png`.
+`layout/core.py` draws `subring_core` with Magic's sky130 device generators and writes `build/layout/subring_core.gds` (`make layout`). The NMOS units on `vbn` (input diode, sink, the ring's starving pairs and the cascode-bias quarter unit) form one row with dummies at its ends, and the PMOS units (the diode on `vbpd` and the ring's pull-ups on `vbp`) another, in one n-well. The three ring stages are drawn alike with their 13.5 fF MIM loads. Each filter's pseudo-resistor, bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well tied to `vdd`, inside a guard ring. The pull-up filter's two 1 pF PMOS-gate capacitors have a tapped n-well of their own beside the `vbn` capacitor. `signoff/core.toml` holds the core's DRC, LVS and extraction and the noise row on the core alone. `make layout-png` draws `doc/layout.png`.
 
 ![subring_core layout](doc/layout.png)
 
@@ -95,16 +97,19 @@ The ring's pull-up in each stage is an always-on current source of 1 uA and only
 
 | Bench | Deck | What it prints |
 |---|---|---|
-| `clock` | `benches/clock.sp` | whole circuit from the operating point into a divide-by-two flip-flop: `freq_mhz`, `power_uw`, `divide_ratio`, `iref_ua`, `vbn_offset_mv` |
-| `noise` | `benches/noise.sp` | core alone, `.noise` of the `vddr` and `vssr` currents with the filter in and bypassed: `reduction_db` and each path's density, and through `model/phase_noise.py` the phase-noise estimate `pn_estimate_*` |
-| `leakage` | `benches/leakage.sp` | core alone with an assumed 1 fA of gate leakage out of `vbn` (the kit's models have no gate tunnelling): `offset_mv` at the operating point and the filter's resistance `filter_r_gohm` at 1 uHz, with gmin at 1e-18 S |
+| `clock` | `benches/clock.sp` | whole circuit from the operating point into a divide-by-two flip-flop, the core and the buffer wired as in the top but the buffer on its own bench supply: `freq_mhz`, `power_uw` (core, buffer and reference), `buffer_ua`, `divide_ratio`, `iref_ua`, `vbn_offset_mv`, `vbn_ripple_mv` |
+| `noise` | `benches/noise.sp` | core alone with its ring nets held, `.noise` of the `vddr` and `vssr` currents with both filters in and bypassed: `reduction_db` (the worse path), `p_reduction_db`, `n_reduction_db` and each path's density |
+| `phase` | `benches/phase.sp` | the same spectra with the buffer as the ring's load, then four runs of the free ring with `vddr` and `vssr` stepped 3 mV either way: `sens_p`, `sens_n`, and through `model/phase_noise.py` the phase-noise estimate `pn_estimate_*` |
+| `leakage` | `benches/leakage.sp` | core alone with an assumed 1 fA of gate leakage out of `vbn` and into `vbp` (the kit's models have no gate tunnelling): `offset_mv` and `vbp_offset_mv` at the operating point and the filters' resistances `filter_r_gohm` and `vbp_filter_r_gohm` at 1 uHz, with gmin at 1e-18 S |
 | `startup` | `benches/startup.sp` | cold enable with `byp` released 5 us after `en`, against a run from the operating point: `error_pct` |
-| `enable` | `benches/enable.sp` | whole circuit with the flip-flop load, `en` dropped at eight phases, then 3 ns and 10 ns glitches, each width at four phases a quarter period apart after equal restarts, `byp` held 5 us after every rise: `min_high_ns`, `stopped`, `restarted`, `glitch_low_min`, `wake_us`, `standby_na`, `duty_pct`, `clk_rise_ns`, `clk_fall_ns` |
+| `enable` | `benches/enable.sp` | whole circuit with the flip-flop load, `en` dropped at eight phases and then held low for 20 us, `byp` held 5 us after every rise: `min_high_ns`, `stopped`, `restarted`, `wake_us`, `standby_na` (from `vdd`), `standby_iref_na`, `standby_total_na`, `duty_pct`, `clk_rise_ns`, `clk_fall_ns` |
+| `enable_glitch` | `benches/enable_glitch.sp` | the same circuit with glitches of one width a run (3 ns and 10 ns), each at five phases 12.5 ns apart after equal restarts: `glitch_low_min` and the same pulse figures |
+| `runt` | `benches/runt.sp` | the clock bench's start, a rising edge of `clk` found in a first run, and `en` dropped 5 ns after that edge in a second: `high_ns`, `stopped` |
 | `model` | `model/fit.py bench` (command) | whole circuit at 0.5, 1 and 2 uA and 0.1 V either side of the corner's supply, fit of F0, A and KV, the model in Icarus against fresh runs at 0.7 and 1.4 uA: `error_pct`, `supply_sign_agrees`, `f0_mhz`, `exponent`, `kv_per_v` |
 | `logic` | `benches/logic.py` (command) | `rtl/tb/subring_fcheck_tb.sv` and the reset test `rtl/tb/subring_fcheck_reset_tb.sv` in Icarus on the model's clock: `failures` |
 | `flow` | `flow/run_flow.py` (command) | the stock OpenROAD flow on `subring_fcheck` (sky130hd), then OpenSTA at the slow and fast corners with a 5 % derate: setup and hold slack, `violations` |
 
-Every bench uses the reference in `benches/reference.spice`: a 1 um x 1 um `nfet_01v8` whose noise is copied into `iref`, with 1 MOhm to `vss`. Its gate is servoed to give exactly 1.000 uA at an operating point with `en` high and then held in every transient. The servo's gate is clamped to 0 to 1.98 V, so a corner where it cannot reach 1 uA fails the diode-current rows. `benches/measure.py` turns the waveforms into figures, and `tests/test_measure.py` and `tests/test_enable_measure.py` test it. The `clock` bench's `stop` parameter shortens the run for the 30-sample rows at ss_cold and ff_hot, which measure from 3 to 5 us.
+Every bench uses the reference in `benches/reference.spice`: a 1 um x 1 um `nfet_01v8` whose noise is copied into `iref`, with 1 MOhm to `vss`. Its gate is servoed to give exactly 1.000 uA at an operating point with `en` high and then held in every transient. The servo's gate is clamped to 0 to 1.98 V, so a corner where it cannot reach 1 uA fails the diode-current rows. `benches/enable_common.spice` holds what the enable decks share, and `benches/noise_spectra.spice` what the noise and phase decks share. `benches/measure.py` turns the waveforms into figures, and `tests/test_measure.py` and `tests/test_enable_measure.py` test it. The `clock` bench's `stop` parameter shortens the run for the 30-sample rows at ss_cold and ff_hot, which measure from 3 to 5 us.
 
 ## Planted faults
 
@@ -112,10 +117,10 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `clock_gate_raw_enable.patch` | the buffer's clock gate takes `en` instead of the latched `enq` | `enable_no_runt` |
+| `clock_gate_raw_enable.patch` | the buffer's clock gate takes `en` instead of the latched `enq` | `runt_high` |
 | `input_diode_half_width.patch` | the drawn input diode at half its width | `freq_typ` |
 | `logic_timeout_keeps_ring_state.patch` | a time-out leaves the ring domain out of reset | `logic_failures` |
-| `filter_without_deep_nwell.patch` | the filter's p-well drawn without its deep n-well | LVS in `signoff/core.toml` |
+| `filter_without_deep_nwell.patch` | the filters' p-wells drawn without their deep n-wells | LVS in `signoff/core.toml` |
 
 ## Use
 
@@ -126,6 +131,6 @@ The project needs `ngspice` (45), Magic and Netgen, Icarus Verilog, OpenROAD-flo
 - `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the real-number model's frequency in MHz at one point, fitting that corner first where its parameters are not built.
 - `make logic` and `make flow` run the test-mode benches and the stock flow outside `signoff`.
 - `make datasheet-plots` runs fresh benches and redraws the datasheet's PNGs with `doc/plots.py`. It is not part of CI.
-- `make crossings` runs the clock, noise, leakage, start-up and enable benches at ten corner crossings on `crossings/crossings.toml`, with the drawn core (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
+- `make crossings` runs the clock, noise, leakage, start-up, enable, enable_glitch and runt benches at ten corner crossings on `crossings/crossings.toml`, with the drawn core (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
 
 The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits, and `benches/subring.benches.toml`, which holds the cells, benches and project rows that `crossings/crossings.toml` shares. The drawn core loses the schematic's estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs about 40 % fast and only the extracted core is signed off.

@@ -137,33 +137,30 @@ The flow times the cells at the kit's nearest views, ss at 100 C and 1.60 V and 
 
 ## Phase noise (estimate)
 
-ngspice has no periodic noise analysis, so the phase noise below is an estimate from `.noise` of the held ring. It covers the noise that reaches the ring through its starving currents, from the reference, the filter and the mirrors. We compare the filter in against the filter bypassed (`byp` high), which is how the ring would run without the pseudo-resistor.
+ngspice has no periodic noise analysis, so the phase noise below is an estimate from `.noise` of the held ring. It covers the noise that reaches the ring through its starving currents, from the reference, the two filters and the mirrors. We compare the filters in against the filters bypassed (`byp` high), which is how the ring would run without the pseudo-resistors.
 
-| Corner | Filtered (dBc/Hz) | Bypassed (dBc/Hz) | Difference (dB) | Filtered, fully correlated bound (dBc/Hz) | Path correlation, filtered | Path correlation, bypassed |
-|---|---|---|---|---|---|---|
-| tt | -63.8 | -43.9 | 19.9 | -61.6 | 0.17 | 0.98 |
-| ss_cold | -63.4 | -43.5 | 19.9 | -61.4 | 0.22 | 0.99 |
-| ff_hot | -61.6 | -44.5 | 17.1 | -60.1 | 0.41 | 0.98 |
+| Corner | Weight of the pull-ups (`sens_p`) | Weight of the NMOS pairs (`sens_n`) | Filtered (dBc/Hz) | Bypassed (dBc/Hz) | Benefit (dB) | Filtered, fully correlated bound (dBc/Hz) | Path correlation, filtered |
+|---|---|---|---|---|---|---|---|
+| tt | PHASE_TT |
+| ss_cold | PHASE_SS |
+| ff_hot | PHASE_FF |
 
-All figures are estimates at 10 kHz offset from a 16 MHz carrier, by `model/phase_noise.py` from the `noise` bench on the extracted core in `make check`.
+All figures are estimates at 10 kHz offset from a 16 MHz carrier, by `model/phase_noise.py` from the `phase` bench in `make check`, on the extracted core with the buffer's schematic as the ring's load. The goal for the benefit is 18 dB (`phase_noise_benefit_goal`, a stretch row).
 
 ![Starving-current noise](noise_spectrum.png)
 
-The `noise` bench holds the ring nets at mid-swing with bench sources, so that both starving paths stay saturated. It takes the noise spectra of the two starving pin currents (`vddr` for the PMOS path, `vssr` for the NMOS path) and of their difference, from 10 Hz to 10 MHz at five points a decade, with the filter in and bypassed. `model/phase_noise.py` turns them into the estimate as follows:
+The `phase` bench holds the ring nets at mid-swing through bench resistors, so that both starving paths stay saturated. It takes the noise spectra of the two starving pin currents (`vddr` for the PMOS path, `vssr` for the NMOS path) and of their difference, from 10 Hz to 10 MHz at five points a decade, with the filters in and bypassed. It then opens the resistors and runs the free ring four times with `byp` high, with `vddr` 3 mV below and above `vdd` (which moves only the pull-ups' current) and `vssr` 3 mV above and below ground (which moves only the NMOS starving current). Each path's weight is the change of ln f over the change of ln I between its two steps, with the currents of the held ring. `model/phase_noise.py` turns this into the estimate as follows:
 
 - Each pin carries three stages, so the mean stage current of a path has a ninth of the pin's noise power and a third of its DC current.
-- Frequency is taken to be proportional to the mean of the two paths' stage currents. The fractional frequency noise is then half the sum of the paths' fractional current noise.
-- The two paths are added with their cross spectrum, which the difference spectrum gives.
+- The fractional frequency noise is wp^2 Sp/Ip^2 + wn^2 Sn/In^2 + 2 wp wn Re(Spn)/(Ip In), with the measured weights wp and wn and the cross spectrum Spn, which the difference spectrum gives.
 - L(fm) = 10 log10(S_f(fm) / (2 fm^2)), where S_f is the frequency noise in Hz^2/Hz.
 
-We use the measured cross spectrum rather than the fully correlated sum of amplitudes, because with the filter in the two paths are only 17 to 41 % correlated at 10 kHz. The filter removes most of the noise that they share through `vbn`, and what is left is mostly uncorrelated between the paths. The bound reads 1.5 to 2.2 dB high there. With the filter bypassed the shared `vbn` noise dominates, and the bound differs by less than 0.05 dB.
-
-The difference of 17.1 to 19.9 dB is larger than the noise-reduction row of the worse path (14.3 to 16.2 dB), because the NMOS path's reduction is larger and the filtered paths add partly in power.
+The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.2 to 1.5). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.3 to -0.6). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads BOUND_GAP dB above the filtered estimate, because with both filters in the paths are only CORR_RANGE correlated at 10 kHz.
 
 The estimate rests on these assumptions:
 
 - The small-signal noise of the held ring stands for the running ring. Cyclostationary noise and the ring devices' own noise are not included.
-- Frequency follows the bias current in proportion. A sensitivity s (fractional frequency over fractional current) other than 1 moves every figure by 20 log10(s). The model's fitted exponent A (0.87 to 0.91) is that sensitivity for the bias current, so the figures read about 1 dB high.
+- The weights are taken on the running ring with 3 mV steps, so they hold for small, slow changes of each path's current.
 - The carrier is 16 MHz at every corner. At another carrier f0 every figure moves by 20 log10(f0 / 16 MHz).
 
 ## Start-up
