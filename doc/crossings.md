@@ -86,6 +86,25 @@ The core (filter, starving mirror and ring) is simulated from its drawn layout w
 
 On the extracted core every row holds at every crossing. Frequency stays within 10 to 24 MHz (13.56 MHz at ss_high_supply to 19.75 MHz at ff_low_supply), the start-up error is at most 0.33 % (ff_passives_high) against 2 %, the noise reduction is at least 14.02 dB (sf_hot) and the leakage offset at most 0.17 mV (fs_cold). The narrowest clk high pulse is at least 29.3 ns (ff_low_supply) against 25 ns. With the half-unit pull-up it had missed at ff_low_supply (22.5 ns) and ff_cold (23.8 ns), each the running clock's own high time, which led to the quarter-unit pull-up (`doc/design_notes.md`). Every glitch width fell at least once while clk was low at every crossing, where it was taken and the clock restarted.
 
+## Extracted core with the pull-up filter
+
+`signoff sim crossings/crossings.toml noise leakage --samples 0` on the core with the pull-up filter drawn (ring loads still 2.5 um square, which neither bench depends on). The noise and leakage benches hold the core alone.
+
+| Crossing | PMOS path reduction (dB) | NMOS path reduction (dB) | `vbn` filter (GOhm) | `vbp` filter (GOhm) | `vbn` offset (mV) | `vbp` offset (mV) |
+|---|---|---|---|---|---|---|
+| ff_low_supply | 22.91 | 17.14 | 0.470 | 0.467 | 0.00047 | -0.00049 |
+| ss_hot | 22.38 | 18.89 | 1.58 | 1.55 | 0.0016 | -0.0016 |
+| ff_cold | 26.84 | 20.38 | 25.6 | 25.7 | 0.025 | -0.026 |
+| ss_high_supply | 24.28 | 20.16 | 126 | 127 | 0.126 | -0.129 |
+| ss_passives_low | 24.14 | 20.04 | 126 | 127 | 0.125 | -0.130 |
+| ff_passives_high | 22.96 | 17.18 | 0.470 | 0.467 | 0.00047 | -0.00049 |
+| fs_hot | 23.41 | 19.26 | 1.97 | 1.92 | 0.0019 | -0.0020 |
+| fs_cold | 24.87 | 20.13 | 170 | 173 | 0.169 | -0.173 |
+| sf_hot | 21.40 | 16.67 | 0.370 | 0.368 | 0.00037 | -0.00038 |
+| sf_cold | 26.02 | 20.27 | 18.8 | 18.8 | 0.019 | -0.019 |
+
+Every row of the two benches holds at every crossing: the worse path's reduction is at least 16.67 dB (sf_hot) against 10 dB, and both offsets stay within 0.2 mV (0.173 mV on `vbp` at fs_cold). The stretch row `noise_reduction_n_goal` (20 dB on the NMOS path) is missed at five crossings, as at ff_hot. The other benches were not run at the crossings with the pull-up filter.
+
 ## Notes on the enable figures
 
 - The standby current is the supply current over the last 5 us of a 20 us low of `en`. It is still falling there, roughly as 1/t, so it bounds the settled leakage from above.
