@@ -229,7 +229,25 @@ What was tried at ff_hot (clock bench from 3 to 5 us, with the buffer's own wire
 
 Limiting the s inverter moves part of the crossbar current into the clock gate, whose input then moves more slowly, and a longer clock gate moves it on into the output inverter. A pull-up on front enabled by s and by a delayed copy of s did square front's rise, but it left the slow fall and its crossbar current untouched (2.4 to 2.8 uA). A starved pull-down on s bypassed by clk_b, tried before the wire loads, left 0.89 uA in the s inverter.
 
-Fix: the last row. With the routes to the core the buffer draws 1.11 uA at ff_hot (0.65 uA at tt, 0.39 uA at ss_cold), so the row `buffer_current` is still missed at ff_hot and stands in `signoff/pending`. Most of what is left is no longer crossbar current. Charging front, s, clk_b and clk (about 19 fF in all, an estimate from device sizes and the wire loads) at 19 MHz and 1.98 V takes about 0.7 uA, and the input stage's quarter-unit pull-up flows for the 71 % of each period that front is low. Meeting 1.0 uA needs smaller loads on s (five gates) or front, or a squarer fall of front, which needs positive feedback that does not pass through the input device and so changes the input stage's hysteresis.
+With the routes to the core, from the fifth row (1.11 uA), we probed each group of the buffer on its own supply at ff_hot from 3 to 5 us. The input stage drew 0.29 uA, the s inverter 0.40 uA, the clock gate 0.20 uA and the output 0.21 uA. The output charges clk, whose load (the flip-flop's clock pin and the wire estimate) is fixed. Further changes from there, in the same window:
+
+| Change | Buffer (uA) |
+|---|---|
+| none | 1.11 |
+| pull-down on front through two minimum devices gated by s and clk_b, to the enable switch, beside the bypass | 1.19 |
+| the same in place of the bypass | 1.17 |
+| pull-up on front through two minimum devices gated by s and clk_b | 1.36 |
+| both of the above, without the bypass | 1.38 |
+| the N side's long device 20 um long | 1.12 |
+| the bypass removed | 1.10 |
+| the clock gate's s devices minimum, each with a long device (0.42 by 4 um, gate on a rail) in series | 1.28 |
+| the same with the long devices 2 um long | 1.25 |
+| the input stage's pull-up a sixth of a unit (1.0 um wide) | 1.10 |
+| the input stage's pull-up an eighth of a unit (0.75 um wide) | no clock |
+
+The pulse pull-down on front acts only from s's rise to clk_b's fall, so it keeps the input stage's hysteresis, but it added 0.03 uA to the s inverter and 0.02 uA to the clock gate rather than saving any. The pulse pull-up fights the input device and its bypass, which still conduct while front rises, and drew 0.34 uA of its own. A P side long device of 40 um found no model bin in the PDK, so 20 um is the longest tried. Minimum clock gate devices behind long ones take about 2.5 fF of gate off s and 0.04 uA off the s inverter, but clk_b then moves more slowly, and the clock gate and the output inverter draw 0.1 to 0.15 uA more. A weaker pull-up on front saves 0.08 uA in the input stage, but front then rises more slowly and the s inverter and the clock gate take all but 0.01 uA of it back. At an eighth of a unit front no longer reaches the s inverter's threshold within a period, and clk stops. Removing the bypass takes one gate off s and saves only 0.01 uA, and leaves front to fall on the one-unit starving device, so it was not kept.
+
+Fix: the fifth row of the first table. With the routes to the core the buffer draws 1.11 uA at ff_hot (0.65 uA at tt, 0.39 uA at ss_cold), so the row `buffer_current` is still missed at ff_hot and stands in `signoff/pending`. Most of what is left is no longer crossbar current. Charging front, s, clk_b and clk (about 19 fF in all, an estimate from device sizes and the wire loads) at 19 MHz and 1.98 V takes about 0.7 uA, and the input stage's quarter-unit pull-up flows for the 71 % of each period that front is low. Meeting 1.0 uA needs smaller loads on s (five gates) or front, or another squaring stage. Positive feedback on front, with or without the input device in its path, has so far only moved the current between groups.
 
 ## Glitch phases against a shorter low time
 
