@@ -20,44 +20,61 @@ subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130
 
 ## Results
 
-All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). The core (filter, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `enable`) add the buffer and the flip-flop load as schematics, so `signoff` labels their rows as schematic. The `noise` and `leakage` benches hold the core alone and are wholly extracted. The `model` bench fits the real-number model at each corner from runs of the whole circuit with the extracted core, and the `logic` and `flow` benches have no analog corner.
+All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). The core (both filters, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `enable`, `enable_glitch`, `runt`) add the buffer and the top, with their estimated wire loads, and the flip-flop load as schematics, so `signoff` labels their rows as schematic. The `phase` bench adds the buffer's schematic as the ring's load. The `noise` and `leakage` benches hold the core alone and are wholly extracted. The `model` bench fits the real-number model at each corner from runs of the whole circuit with the extracted core, and the `logic` and `flow` benches have no analog corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 16.26 | 13.29 | 20.01 | extracted core, `clock` |
-| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 12.58 | 20.81 | extracted core, `clock` (3 to 5 us) |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0150 | | | extracted core, `clock` |
-| Supply power with the reference current (uW) | at most 16 at tt | 10.34 | 8.67 | 13.96 | extracted core, `clock` |
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 16.09 | 13.25 | 19.60 | extracted core, `clock` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 12.25 | 20.67 | extracted core, `clock` (3 to 5 us) |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0212 | | | extracted core, `clock` |
+| Supply power with the reference current (uW) | at most 16 at tt | 10.50 | 8.92 | 12.60 | extracted core, `clock` |
+| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 0.66 | 0.40 | 1.12 (missed, pending) | extracted core, `clock` |
 | Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 15.98 | 16.20 | 14.33 | extracted, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.091 | 0.081 | 0.238 | extracted core, `startup` |
-| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.124 | 0.0005 | extracted, `leakage` |
-| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 34.7 | 40.0 | 30.9 | extracted core, `enable` |
-| `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | extracted core, `enable` |
-| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 2 | 2 | 1 | extracted core, `enable` |
-| Model against fresh transistor runs, worst point (%) | at most 3 | 0.28 | 0.35 | 0.34 | model and extracted core, `model` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.02 | 20.04 | 17.18 | extracted, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.072 | 0.034 | 0.476 | extracted core, `startup` |
+| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | extracted, `leakage` |
+| Offset on `vbp` with an assumed 1 fA of gate leakage (mV) | within 0.2 | -0.009 | -0.130 | -0.0005 | extracted, `leakage` |
+| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 40.2 | 46.6 | 36.5 | extracted core, `enable` |
+| Narrowest `clk` high pulse around every glitch of `en` (ns) | at least 25 | 40.2 | 46.6 | 36.3 | extracted core, `enable_glitch` |
+| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | at least 25 | 40.2 | 46.5 | 36.3 | extracted core, `runt` |
+| `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | extracted core, `enable`, `enable_glitch`, `runt` |
+| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 1 | 1 | 2 | extracted core, `enable_glitch` |
+| Model against fresh transistor runs, worst point (%) | at most 3 | 0.41 | 0.34 | 0.34 | model and extracted core, `model` |
 | Model's supply slope has the transistors' sign | yes | yes | yes | yes | model and extracted core, `model` |
 | Failed checks of the test-mode bench and its reset test | 0 | 0 | | | Icarus on the model, `logic` |
 | Setup and hold slack of the test-mode logic, slow and fast corners with 5 % derate (ns) | at least 0 | setup 11.70 (slow) and 15.08 (fast), hold 0.198 (slow) and 0.146 (fast) | | | OpenROAD flow, `flow` |
 | Routing and antenna violations of the test-mode logic | 0 | 0 | | | OpenROAD flow, `flow` |
+
+Goals that gate nothing (stretch rows):
+
+| Goal | Target | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Noise reduction at 10 kHz, PMOS path (`vddr`) (dB) | at least 20 | 25.14 | 24.14 | 22.96 | extracted, `noise` |
+| Noise reduction at 10 kHz, NMOS path (`vssr`) (dB) | at least 20 | 20.02 | 20.04 | 17.18 (missed) | extracted, `noise` |
+| Phase-noise benefit of the filters at 10 kHz, estimate (dB) | at least 18 | 21.8 | 20.0 | 20.4 | estimate, extracted core with the buffer's schematic, `phase` |
 
 The same run gives these figures, which no row bounds:
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Filter resistance from `vbn` to `iref` (GOhm) | 9.10 | 126 | 0.47 | extracted, `leakage` |
-| Ripple on `vbn` while running (mV peak to peak) | 3.54 | 3.73 | 3.38 | extracted core, `clock` |
-| Wake-up, `en` rising to the first `clk` edge (us) | 1.73 | 1.93 | 1.52 | extracted core, `enable` |
-| Supply current with `en` low (nA) | 0.35 | 0.20 | 7.7 | extracted core, `enable` |
-| `clk` duty (%) | 57.1 | 54.4 | 61.8 | extracted core, `enable` |
-| `clk` rise, 10 to 90 % (ns) | 0.075 | 0.095 | 0.061 | extracted core, `enable` |
-| `clk` fall, 90 to 10 % (ns) | 0.061 | 0.067 | 0.059 | extracted core, `enable` |
-| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -63.8 | -63.4 | -61.6 | estimate from extracted `noise` |
-| The same with the filter bypassed, estimate (dBc/Hz) | -43.9 | -43.5 | -44.5 | estimate from extracted `noise` |
+| Filter resistance from `vbp` to `vbpd` (GOhm) | 9.09 | 127 | 0.47 | extracted, `leakage` |
+| Ripple on `vbn` while running (mV peak to peak) | 3.86 | 4.09 | 3.64 | extracted core, `clock` |
+| Wake-up, `en` rising to the first `clk` edge (us) | 2.11 | 2.32 | 1.87 | extracted core, `enable` |
+| Standby current from `vdd` with `en` low (nA) | 0.61 | 0.20 | 11.2 | extracted core, `enable` |
+| Standby current into `iref` with `en` low (nA) | 1664 | 1693 | 1628 | extracted core, `enable` |
+| Standby current in all, `vdd` and `iref` (nA) | 1665 | 1693 | 1639 | extracted core, `enable` |
+| `clk` duty (%) | 65.1 | 61.7 | 71.5 | extracted core, `enable` |
+| `clk` rise, 10 to 90 % (ns) | 0.158 | 0.207 | 0.132 | extracted core, `enable` |
+| `clk` fall, 90 to 10 % (ns) | 0.153 | 0.181 | 0.142 | extracted core, `enable` |
+| Weight of the pull-ups' current on frequency, `sens_p` | +1.344 | +1.538 | +1.205 | extracted core with the buffer's schematic, `phase` |
+| Weight of the NMOS starving current on frequency, `sens_n` | -0.419 | -0.590 | -0.290 | extracted core with the buffer's schematic, `phase` |
+| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -66.4 | -64.0 | -65.8 | estimate, `phase` |
+| The same with both filters bypassed, estimate (dBc/Hz) | -44.6 | -43.9 | -45.3 | estimate, `phase` |
 
-The noise reduction is the worse of the two starving paths, always the PMOS path (`vddr`). The NMOS path gives 20.0, 20.0 and 17.2 dB. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The supply current with `en` low is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 75.9 um (8333 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`. The phase-noise figures are an estimate from those `.noise` spectra by `model/phase_noise.py`, whose method is in the datasheet. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
+The noise reduction of the worse path is now always the NMOS path (`vssr`), because the pull-ups' gate has its own filter. The NMOS path's 20 dB goal is missed at ff_hot (17.18 dB, as before the pull-up filter), and the `vbn` filter was not changed. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 77.9 um (8553 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
 
-Only `SIGNOFF PASS` is signed off. `signoff/subring.toml` and `signoff/core.toml` both end `SIGNOFF PASS`, with every row met and the four planted faults caught. `signoff/pending` lists what is still open outside the rows, and `make check` prints it. It holds one item, the core's schematic without estimated wire loads, which runs at 23.2 MHz at tt, so only the extracted core is signed off.
+Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met and the four planted faults are caught, except the buffer's supply current at ff_hot (1.12 uA against 1.0 uA), which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`, which also holds the core's schematic without estimated wire loads.
 
 ## Pins
 

@@ -1,17 +1,17 @@
 # subring datasheet
 
-subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a cascoded mirror whose gate is fed through an RC low-pass filter, and the filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current. The filter removes the reference's flicker noise before it reaches the ring. A buffer squares the ring's slow edges into one flip-flop clock pin, and a production test mode in SystemVerilog counts ring cycles within a tester window.
+subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a cascoded mirror whose gate is fed through an RC low-pass filter, and the filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current. The filter removes the reference's flicker noise before it reaches the ring. The ring's pull-ups, which set most of its frequency, have a second filter of the same kind on their gate, so the mirror devices' flicker noise is removed too. A buffer squares the ring's slow edges into one flip-flop clock pin, and a production test mode in SystemVerilog counts ring cycles within a tester window.
 
-Every figure below names the run that made it and whether it comes from the extracted core, the schematic or the real-number model. The core (filter, starving mirror and ring) is drawn, and its extracted netlist with capacitance is what sign-off simulates. The buffer and the flip-flop load stay schematic.
+Every figure below names the run that made it and whether it comes from the extracted core, the schematic or the real-number model. The core (both filters, starving mirror and ring) is drawn, and its extracted netlist with capacitance is what sign-off simulates. The buffer, the top and the flip-flop load stay schematic, and the buffer and the top carry estimated wire loads.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `iref` | input | 1 uA reference, sourced into the pin by the chip's bias |
+| `iref` | input | 1 uA reference, sourced into the pin by the chip's bias. While `en` is low the pin is pulled to `vss` and sinks the whole reference current, so the chip must switch its bias off with `en` or count that current in its standby budget |
 | `en` | input | enable, active high, asynchronous |
-| `byp` | input | filter bypass, active high |
+| `byp` | input | bypass of both filters, active high |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
 ## Operating conditions
@@ -26,16 +26,19 @@ Every figure below names the run that made it and whether it comes from the extr
 
 ## Enable and bypass
 
-A fall of `en` takes effect while `clk` is low, so `clk` stops low after a whole high phase and no runt pulse is made. Every branch then turns off, and the diode node pulls the filter node down through the bypass switch. Any low of `en`, however short, discharges the filter, so every rise of `en` is a cold start. The chip must hold `byp` high for 5 us after every rise of `en`, because the filter's time constant is tens of milliseconds at 27 C and the starving gate must charge through the bypass switch instead.
+A fall of `en` takes effect while `clk` is low, so `clk` stops low after a whole high phase and no runt pulse is made. Every branch of the IP then turns off, the diode node `iref` pulls `vbn` down through its bypass switch, and `vbpd` is pulled to `vdd`, which `vbp` follows through its own bypass switch to within a junction drop. The reference current still flows into `iref` (pin table). Any low of `en`, however short, discharges the filter, so every rise of `en` is a cold start. The chip must hold `byp` high for 5 us after every rise of `en`, because the filter's time constant is tens of milliseconds at 27 C and the starving gate must charge through the bypass switch instead.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Wake-up, `en` rising to the first `clk` edge (us) | 1.73 | 1.93 | 1.52 | extracted core, `enable` |
-| Supply current with `en` low (nA) | 0.35 | 0.20 | 7.7 | extracted core, `enable` |
-| Narrowest `clk` high pulse around a drop of `en` (ns) | 34.7 | 40.0 | 30.9 | extracted core, `enable` |
-| Glitches of `en` (3 ns and 10 ns) taken, of 8 | 4 | 4 | 2 | extracted core, `enable` |
+| Wake-up, `en` rising to the first `clk` edge (us) | 2.11 | 2.32 | 1.87 | extracted core, `enable` |
+| Supply current from `vdd` with `en` low (nA) | 0.61 | 0.20 | 11.2 | extracted core, `enable` |
+| Current into `iref` with `en` low, bench reference (nA) | 1664 | 1693 | 1628 | extracted core, `enable` |
+| Narrowest `clk` high pulse around a drop of `en` (ns) | 40.2 | 46.6 | 36.5 | extracted core, `enable` |
+| Narrowest `clk` high pulse around a glitch of `en` (ns) | 40.2 | 46.6 | 36.3 | extracted core, `enable_glitch` |
+| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | 40.2 | 46.5 | 36.3 | extracted core, `runt` |
+| Glitches of `en` (3 ns and 10 ns) taken, of 10 | 4 | 2 | 6 | extracted core, `enable_glitch` |
 
-A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby current is the mean over the last 5 us of a 20 us low of `en`. It is still falling there, so it is an upper bound.
+A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby currents are the means over the last 5 us of a 20 us low of `en`. The supply current is still falling there, so it is an upper bound. The current into `iref` is the bench reference's with the pin at `vss`, its 1 uA and the held current of its 1 MOhm, so a chip bias that stays on costs at least 1.8 uW while `en` is low.
 
 ## Results
 
@@ -43,35 +46,43 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 16.26 | 13.29 | 20.01 | extracted core, `clock` |
-| Frequency (MHz) | | 23.23 | 18.40 | 29.30 | schematic, `clock` |
-| Frequency (MHz) | | 16.28 | 13.32 | 20.09 | model, `model` |
-| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 12.58 | 20.81 | extracted core, `clock` |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0150 | | | extracted core, `clock` |
-| Supply power (uW) | at most 16 at tt | 10.34 | 8.67 | 13.96 | extracted core, `clock` |
-| Supply power (uW) | | 10.67 | 8.82 | 15.31 | schematic, `clock` |
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 16.09 | 13.25 | 19.60 | extracted core, `clock` |
+| Frequency (MHz) | | 22.56 | 18.16 | 28.21 | schematic, `clock` |
+| Frequency (MHz) | | 16.15 | 13.26 | 19.72 | model, `model` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 12.25 | 20.67 | extracted core, `clock` |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0212 | | | extracted core, `clock` |
+| Supply power (uW) | at most 16 at tt | 10.50 | 8.92 | 12.60 | extracted core, `clock` |
+| Supply power (uW) | | 10.79 | 9.11 | 13.21 | schematic, `clock` |
+| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 0.66 | 0.40 | 1.12 (missed) | extracted core, `clock` |
 | Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 15.98 | 16.20 | 14.33 | extracted, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.091 | 0.081 | 0.238 | extracted core, `startup` |
-| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.124 | 0.0005 | extracted, `leakage` |
-| Model against transistors, worst fresh point (%) | at most 3 | 0.28 | 0.35 | 0.34 | model and extracted core, `model` |
-| Phase noise at 10 kHz, estimate (dBc/Hz) | | -63.8 | -63.4 | -61.6 | estimate from extracted `noise` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.02 | 20.04 | 17.18 | extracted, `noise` |
+| Noise reduction at 10 kHz, PMOS path (dB) | goal 20 | 25.14 | 24.14 | 22.96 | extracted, `noise` |
+| Noise reduction at 10 kHz, NMOS path (dB) | goal 20 | 20.02 | 20.04 | 17.18 | extracted, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.072 | 0.034 | 0.476 | extracted core, `startup` |
+| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | extracted, `leakage` |
+| Offset on `vbp` with 1 fA of assumed gate leakage (mV) | within 0.2 | -0.009 | -0.130 | -0.0005 | extracted, `leakage` |
+| Model against transistors, worst fresh point (%) | at most 3 | 0.41 | 0.34 | 0.34 | model and extracted core, `model` |
+| Phase noise at 10 kHz, estimate (dBc/Hz) | | -66.4 | -64.0 | -65.8 | estimate, extracted core with the buffer's schematic, `phase` |
 
-The schematic of the core carries no estimated wire loads, because LVS of the drawn core does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs about 40 % fast, and only the extracted core is signed off.
+The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with the fitted parameters below. The schematic of the core carries no estimated wire loads, because LVS of the drawn core does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs about 40 % fast, and only the extracted core is signed off. The buffer draws 1.12 uA at ff_hot against its 1.0 uA budget. Most of it charges the buffer's own nets, and the attempts to lower it are in the design notes.
+
+## Route on `out`
+
+Until the top is drawn, the top's schematic carries 4 fF of estimated route capacitance on `out`, from the core to the buffer. The ring's third node is a timing node, so this route sets frequency. At tt frequency falls by about 0.74 % per fF of route (16.09 MHz at 4 fF, 14.66 MHz at 16 fF), and `freq_typ` allows at most 24 fF in all (14.04 MHz at tt), from `signoff sim signoff/subring.toml clock --corner tt --at route_out=16f,20f,24f` on the extracted core. The mismatch rows were not run at that load.
 
 ## Clock output
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| `clk` duty, high (%) | 57.1 | 54.4 | 61.8 | extracted core, `enable` |
-| `clk` rise, 10 to 90 % (ns) | 0.075 | 0.095 | 0.061 | extracted core, `enable` |
-| `clk` fall, 90 to 10 % (ns) | 0.061 | 0.067 | 0.059 | extracted core, `enable` |
+| `clk` duty, high (%) | 65.1 | 61.7 | 71.5 | extracted core, `enable` |
+| `clk` rise, 10 to 90 % (ns) | 0.158 | 0.207 | 0.132 | extracted core, `enable` |
+| `clk` fall, 90 to 10 % (ns) | 0.153 | 0.181 | 0.142 | extracted core, `enable` |
 
 The edges are measured into the flip-flop load on its own supply.
 
 ## Crossings
 
-The benches were also run at ten corner crossings outside CI (`make crossings`, results in `doc/crossings.md`). On the extracted core every row holds at every crossing. Frequency spans 13.56 MHz (ss at 1.98 V) to 19.75 MHz (ff at 1.62 V), the noise reduction is at least 14.02 dB (sf at 70 C) and the leakage offset at most 0.17 mV (fs at 0 C).
+The benches were also run at ten corner crossings outside CI (`make crossings`, results in `doc/crossings.md`). On the extracted core every row held at every crossing before the pull-up filter and the buffer's last change. Frequency spanned 13.56 MHz (ss at 1.98 V) to 19.75 MHz (ff at 1.62 V). With the pull-up filter the noise and leakage benches were run again at every crossing: the worse path's reduction is at least 16.67 dB (sf at 70 C) and both leakage offsets stay within 0.173 mV (fs at 0 C). The other benches were not run again at the crossings.
 
 ## Model
 
@@ -85,10 +96,10 @@ The parameters come from the `model` bench in `make check`, fitted on the extrac
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| F0 (MHz) | 16.276 | 13.417 | 20.010 |
-| A | 0.882 | 0.906 | 0.866 |
-| KV (1/V) | 0.056 | 0.042 | 0.022 |
-| Worst error over the fresh runs (%) | 0.28 | 0.35 | 0.34 |
+| F0 (MHz) | 16.152 | 13.376 | 19.646 |
+| A | 0.880 | 0.902 | 0.859 |
+| KV (1/V) | 0.041 | 0.049 | 0.021 |
+| Worst error over the fresh runs (%) | 0.41 | 0.34 | 0.34 |
 
 The supply moves frequency only about 1 % over 0.2 V, because the ring is starved by cascoded sources. A KV of the wrong sign would therefore still fall within the 3 % row, so the bench also checks that the model's frequency moves with supply the same way as the transistors' at both fresh currents (`model_supply_sign`).
 
@@ -141,9 +152,9 @@ ngspice has no periodic noise analysis, so the phase noise below is an estimate 
 
 | Corner | Weight of the pull-ups (`sens_p`) | Weight of the NMOS pairs (`sens_n`) | Filtered (dBc/Hz) | Bypassed (dBc/Hz) | Benefit (dB) | Filtered, fully correlated bound (dBc/Hz) | Path correlation, filtered |
 |---|---|---|---|---|---|---|---|
-| tt | PHASE_TT |
-| ss_cold | PHASE_SS |
-| ff_hot | PHASE_FF |
+| tt | +1.344 | -0.419 | -66.4 | -44.6 | 21.8 | -62.6 | 0.25 |
+| ss_cold | +1.538 | -0.590 | -64.0 | -43.9 | 20.0 | -59.7 | 0.32 |
+| ff_hot | +1.205 | -0.290 | -65.8 | -45.3 | 20.4 | -62.6 | 0.18 |
 
 All figures are estimates at 10 kHz offset from a 16 MHz carrier, by `model/phase_noise.py` from the `phase` bench in `make check`, on the extracted core with the buffer's schematic as the ring's load. The goal for the benefit is 18 dB (`phase_noise_benefit_goal`, a stretch row).
 
@@ -155,7 +166,7 @@ The `phase` bench holds the ring nets at mid-swing through bench resistors, so t
 - The fractional frequency noise is wp^2 Sp/Ip^2 + wn^2 Sn/In^2 + 2 wp wn Re(Spn)/(Ip In), with the measured weights wp and wn and the cross spectrum Spn, which the difference spectrum gives.
 - L(fm) = 10 log10(S_f(fm) / (2 fm^2)), where S_f is the frequency noise in Hz^2/Hz.
 
-The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.2 to 1.5). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.3 to -0.6). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads BOUND_GAP dB above the filtered estimate, because with both filters in the paths are only CORR_RANGE correlated at 10 kHz.
+The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.2 to 1.5). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.3 to -0.6). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads 3.1 to 4.2 dB above the filtered estimate, because with both filters in the paths are only 18 to 32 % correlated at 10 kHz.
 
 The estimate rests on these assumptions:
 
@@ -178,7 +189,7 @@ Alternate periods differ by about 0.02 %, which the zoomed inset shows as a fine
 
 ## Layout
 
-The core is drawn by `layout/core.py` with Magic's sky130 device generators. Its bounding box is 109.9 by 75.9 um, and `signoff run signoff/core.toml` passes DRC, LVS and extraction on it.
+The core is drawn by `layout/core.py` with Magic's sky130 device generators. Its bounding box is 109.9 by 77.9 um (8553 um2), and `signoff run signoff/core.toml` passes DRC, LVS and extraction on it. Each filter's pseudo-resistor, bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well tied to `vdd`, inside a guard ring. The pull-up filter's two 1 pF PMOS-gate capacitors sit in a tapped n-well of their own beside the `vbn` capacitor.
 
 ![subring_core layout](layout.png)
 

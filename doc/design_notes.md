@@ -62,15 +62,15 @@ Fix: the clock bench holds byp high for the first 2 us of running and measures f
 
 ## Start-up budget by corner
 
-The start-up error splits into the charge injected when byp falls and the leakage offset on vbn. The injection is the clock bench (byp released at 2 us) against the start-up reference run (byp high). The offset is V(iref) - V(vbn) at the operating point times the sensitivity of frequency to vbn, taken as the NMOS unit's gm/ID from the sizing tables. The two runs measure over different windows (3 to 8 us and 10 to 12 us), so the injection figure also holds any slow drift between them.
+The start-up error splits into the charge injected when byp falls, the leakage offset on the filter nodes, and settling. The injection column is the clock bench (byp released at 2 us from the operating point, measured from 3 to 8 us) against the start-up reference run (byp high throughout, 10 to 12 us). The offset is V(iref) - V(vbn) at the operating point of the clock bench, under 3e-11 mV at every corner, which is under 1e-9 % of frequency at the NMOS unit's gm/ID. The two runs measure over different windows, so the injection column also holds any slow drift between them. Figures from the `clock` and `startup` benches of `make check`, extracted core, with both filters and the estimated wire loads:
 
-| Corner | Injection | Offset | Start-up row |
-|---|---|---|---|
-| tt | +0.03 % | under 1e-9 % (3e-12 mV at 1.35 %/mV) | 0.041 % |
-| ss_cold | -0.03 % | under 1e-9 % (2e-12 mV at 1.42 %/mV) | 0.045 % |
-| ff_hot | -0.005 % | under 1e-8 % (3e-9 mV at 1.25 %/mV) | 0.044 % |
+| Corner | Clock bench (MHz) | Reference run (MHz) | Injection | Cold start, 10 to 12 us (MHz) | Start-up row |
+|---|---|---|---|---|---|
+| tt | 16.088 | 16.053 | +0.22 % | 16.041 | 0.072 % |
+| ss_cold | 13.250 | 13.203 | +0.36 % | 13.207 | 0.034 % |
+| ff_hot | 19.605 | 19.551 | +0.28 % | 19.458 | 0.476 % |
 
-Both stay far inside their budgets of 0.5 % and 0.3 %.
+The injection stays inside its 0.5 % budget. At ff_hot the cold start still reads 0.48 % low 5 us after the release, close to the 0.5 % given to settling and measurement. It was 0.24 % before the `vbp` filter and 0.42 % with it before the buffer's last change, and its cause was not isolated further. The row's limit is 2 %.
 
 ## Filter resistance unbounded at cold
 
