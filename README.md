@@ -82,7 +82,7 @@ Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `sig
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `iref` | input | 1 uA reference, sourced into the pin. While `en` is low the pin is pulled to `vss` and sinks the whole reference current, so the chip must switch its bias off with `en` or count that current in its standby budget |
-| `en` | input | enable, active high, asynchronous. A fall takes effect only while `clk` is low, so `clk` stops low with no runt pulse, and then every branch turns off |
+| `en` | input | enable, active high, asynchronous. A fall takes effect only while `clk` is low, so `clk` stops low with no runt pulse, and then every branch of the IP turns off, while the reference current still flows into `iref` |
 | `byp` | input | bypass of both filters, active high. The chip holds it for 5 us after `en` rises |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
@@ -100,7 +100,7 @@ Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `sig
 | Test mode | `rtl/subring_fcheck.sv` | `tck rst_n start lim_lo lim_hi rclk count done pass` |
 | Model | `model/subring_model.sv` | `en ibias vdd clk` |
 
-The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low. The core brings the ring nodes `n1` and `n2` out as ports, so that the noise bench holds the same nets on the schematic and on the flat extracted netlist. The ring's NMOS and PMOS bodies are on the core's `vss` and `vdd`, and `vssr` and `vddr` reach only the starving devices' sources, so the layout has one substrate ground. The pull-up filter takes its bypass and dummy controls from the input mirror, so both filters are bypassed together.
+The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low. The core brings the ring nodes `n1` and `n2` out as ports, so that the noise bench holds the same nets on the schematic and on the flat extracted netlist. The ring's NMOS and PMOS bodies are on the core's `vss` and `vdd`, and `vssr` and `vddr` reach only the starving devices' sources, so the layout has one substrate ground. The pull-up filter takes its bypass and dummy controls from the input mirror, so both filters are bypassed together. Its pseudo-resistor and switch are NMOS devices in a p-well on `vbpd`, as in the `vbn` filter, because a PMOS pseudo-resistor small enough to bound the leakage offset at ss_cold falls to megohms at ff_hot (`doc/design_notes.md`).
 
 ## Layout
 
@@ -108,7 +108,7 @@ The buffer has one port beyond the plan, `enq`. It is the enable after the buffe
 
 ![subring_core layout](doc/layout.png)
 
-The ring's pull-up in each stage is an always-on current source of 1 uA and only the 2 uA pull-down is switched. `doc/design_notes.md` explains why a ring starved and switched on both sides did not work. Sizes come from the gm/ID and ring tables that `make -C sizing` writes to `build/sizing/`.
+The ring's pull-up in each stage is an always-on current source of 1 uA and only the 2 uA pull-down is switched. `doc/design_notes.md` explains why a ring starved and switched on both sides did not work. Sizes come from the gm/ID, ring and pseudo-resistor tables that `make -C sizing` writes to `build/sizing/`.
 
 ## Benches
 

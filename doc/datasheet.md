@@ -176,16 +176,13 @@ The estimate rests on these assumptions:
 
 ## Start-up
 
-After `en` rises the chip holds `byp` high for 5 us, so the starving gate charges through the bypass switch and not through the pseudo-resistor. The figure gives the frequency of `clk`, period by period, from the `startup` bench at tt on the extracted core, with the buffer and the flip-flop load as schematics.
+After `en` rises the chip holds `byp` high for 5 us, so the starving gates charge through the bypass switches and not through the pseudo-resistors. The figure gives the frequency of `clk`, period by period, from the `startup` bench at tt on the extracted core, with the buffer and the flip-flop load as schematics.
 
 ![Start-up at tt](startup.png)
 
-- The first `clk` edge comes 1.74 us after `en` rises.
-- The frequency overshoots to 16.39 MHz at 2.4 us and stays within 0.2 % of its final value from 2.9 us.
-- Releasing `byp` at 5 us lowers the frequency by 0.09 %, from 16.276 to 16.261 MHz.
-- From 10 to 12 us after enable the ring runs at 16.261 MHz against 16.276 MHz in a run from the operating point, an error of 0.091 % (limit 2 %). That run keeps `byp` high, so the error is mostly the step at release.
-
-Alternate periods differ by about 0.02 %, which the zoomed inset shows as a fine ripple.
+- The first `clk` periods, about 2.3 us after `en` rises, run at 4.4 MHz. The frequency then climbs without overshoot as the starving gates settle (`vbpd` and `vbp` come down from `vdd` on the sink's 1 uA), and it is within 0.2 % of its final value from 4.96 us.
+- From 4.5 to 5 us and from 5.5 to 6 us the mean frequency rises by 0.38 %, from 15.979 to 16.039 MHz, the end of that settling and the step at the release of `byp` together.
+- From 10 to 12 us after enable the ring runs at 16.041 MHz against 16.053 MHz in a run from the operating point, an error of 0.072 % (limit 2 %). At ff_hot the same error is 0.476 %.
 
 ## Layout
 

@@ -70,7 +70,7 @@ The start-up error splits into the charge injected when byp falls, the leakage o
 | ss_cold | 13.250 | 13.203 | +0.36 % | 13.207 | 0.034 % |
 | ff_hot | 19.605 | 19.551 | +0.28 % | 19.458 | 0.476 % |
 
-The injection stays inside its 0.5 % budget. At ff_hot the cold start still reads 0.48 % low 5 us after the release, close to the 0.5 % given to settling and measurement. It was 0.24 % before the `vbp` filter and 0.42 % with it before the buffer's last change, and its cause was not isolated further. The row's limit is 2 %.
+The injection stays inside its 0.5 % budget. At ff_hot the cold start still reads 0.48 % low 5 us after the release, close to the 0.5 % given to settling and measurement. It was 0.24 % before the `vbp` filter and 0.42 % with it before the buffer's last change. In the start-up run at tt the frequency now climbs until about 5 us after enable, where it had settled by 2.9 us before. The sink's 1 uA must pull `vbpd`, and through the bypass `vbp`, from `vdd` to about 0.7 V below it, and the filter adds 2 pF there, which alone takes about 1.4 us at 1 uA (reasoned from the sizes, not simulated apart). The row's limit is 2 %, so the 5 us bypass holds, with less margin at ff_hot than before.
 
 ## Filter resistance unbounded at cold
 
