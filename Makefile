@@ -17,7 +17,7 @@ deps:
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "OpenROAD-flow-scripts not found at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-# the six table runs are independent ngspice jobs
+# the table runs are independent ngspice jobs
 sizing: deps
 	$(MAKE) -C sizing -j 6
 
