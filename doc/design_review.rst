@@ -180,8 +180,8 @@ rows D1 to D5, where they are from the extracted core.
      - A long always-on device in series with each side of the ``s`` inverter and 0.5 um
        clock-gate devices on ``s``. The clock bench runs the buffer on its own supply and
        prints ``buffer_ua``.
-     - ``buffer_current`` row (at most 1.0 uA) at every corner; the attempts are in the
-       design notes.
+     - ``buffer_current`` row (at most 1.0 uA) at every corner, missed at ``ff_hot``
+       (1.12 uA) and listed in ``signoff/pending``; the attempts are in the design notes.
    * - D3
      - ``out`` leaves the drawn core over a route that no run included; 5 fF there moves
        ``tt`` by -4.8 %.
