@@ -72,9 +72,9 @@ The same run gives these figures, which no row bounds:
 | Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -66.4 | -64.0 | -65.8 | estimate, `phase` |
 | The same with both filters bypassed, estimate (dBc/Hz) | -44.6 | -43.9 | -45.3 | estimate, `phase` |
 
-The noise reduction of the worse path is now always the NMOS path (`vssr`), because the pull-ups' gate has its own filter. The NMOS path's 20 dB goal is missed at ff_hot (17.18 dB, as before the pull-up filter), and the `vbn` filter was not changed. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 77.9 um (8553 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
+The noise reduction of the worse path is now always the NMOS path (`vssr`), because the pull-ups' gate has its own filter. The NMOS path's 20 dB goal is missed at ff_hot (17.18 dB, as before the pull-up filter), and the `vbn` filter was not changed. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 77.9 um (8553 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`. There every row holds except at the two fs crossings, where a cold start leaves the pull-up filter unsettled when `byp` falls (start-up error 78 and 82 %, and the enable bench's stop and restart counts), and the buffer's current at ff_passives_high (1.002 uA). Both stand in `signoff/pending`. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
 
-Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met and the four planted faults are caught, except the buffer's supply current at ff_hot (1.12 uA against 1.0 uA), which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`, which also holds the core's schematic without estimated wire loads.
+Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met and the four planted faults are caught, except the buffer's supply current at ff_hot (1.12 uA against 1.0 uA), which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`, which also holds the failed cold start at the fs crossings and the core's schematic without estimated wire loads.
 
 ## Pins
 

@@ -105,6 +105,28 @@ On the extracted core every row holds at every crossing. Frequency stays within 
 
 Every row of the two benches holds at every crossing: the worse path's reduction is at least 16.67 dB (sf_hot) against 10 dB, and both offsets stay within 0.2 mV (0.173 mV on `vbp` at fs_cold). The stretch row `noise_reduction_n_goal` (20 dB on the NMOS path) is missed at five crossings, as at ff_hot. The other benches were not run at the crossings with the pull-up filter.
 
+## Whole circuit with the pull-up filter
+
+`signoff sim crossings/crossings.toml clock startup enable enable_glitch runt --samples 0` on commit 2e973ee (pull-up filter, estimated wire loads, ring loads 2.45 um square), extracted core with the buffer, top and flip-flop load as schematics.
+
+| Crossing | Frequency (MHz) | Power (uW) | Buffer (uA) | Start-up error (%) | Narrowest clk high, drops (ns) | Stops, restarts (drops) | Restarts (glitches) | `runt` pulse (ns) | Duty (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 19.42 | 9.60 | 0.71 | 0.48 | 33.4 | yes, yes | yes | 33.4 | 65.7 |
+| ss_hot | 13.93 | 9.00 | 0.48 | 0.34 | 44.8 | yes, yes | yes | 44.7 | 62.6 |
+| ff_cold | 18.61 | 12.29 | 0.94 | 0.011 | 35.9 | yes, yes | yes | 35.9 | 67.2 |
+| ss_high_supply | 13.50 | 11.42 | 0.64 | 0.092 | 48.2 | yes, yes | yes | 48.2 | 65.2 |
+| ss_passives_low | 16.08 | 9.03 | 0.47 | 0.023 | 38.2 | yes, yes | yes | 38.1 | 61.3 |
+| ff_passives_high | 16.31 | 12.36 | 1.002 | 0.43 | 41.6 | yes, yes | yes | 41.5 | 67.9 |
+| fs_hot | 15.83 | 12.08 | 0.93 | **82.1** | 43.7 | **no, no** | yes | 43.7 | 69.8 |
+| fs_cold | 14.81 | 9.12 | 0.48 | **78.1** | 40.4 | **no, no** | **no** | 40.3 | 60.3 |
+| sf_hot | 17.99 | 12.11 | 0.92 | 0.048 | 38.9 | yes, yes | yes | 38.9 | 70.0 |
+| sf_cold | 16.76 | 9.24 | 0.49 | 0.27 | 35.5 | yes, yes | yes | 35.4 | 59.5 |
+
+Every glitch width fell at least once while clk was low at every crossing. Frequency, divide ratio and every pulse-width row hold everywhere. Three kinds of row miss:
+
+- At both fs crossings a cold start fails. When `byp` falls 5 us after `en`, `vbp` still sits 170 mV (fs_cold) above `vbpd`, and the ring then runs at 2.8 to 3.2 MHz. The enable rows that count stops and restarts fail there too. The cause is the pull-up filter's NMOS bypass switch, whose gate drive is only the PMOS diode's VSG, 0.47 to 0.57 V at fs (`doc/design_notes.md`). It stands in `signoff/pending`.
+- The buffer draws 1.002 uA at ff_passives_high, as at ff_hot (pending).
+
 ## Notes on the enable figures
 
 - The standby current is the supply current over the last 5 us of a 20 us low of `en`. It is still falling there, roughly as 1/t, so it bounds the settled leakage from above.
@@ -114,4 +136,5 @@ Every row of the two benches holds at every crossing: the worse path's reduction
 ## Not run
 
 - Mismatch at the crossings.
+- The whole-circuit benches at the crossings with a repaired `vbp` bypass, which is not built yet.
 - The model bench, which fits the model at the three locked corners only.

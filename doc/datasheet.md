@@ -82,7 +82,7 @@ The edges are measured into the flip-flop load on its own supply.
 
 ## Crossings
 
-The benches were also run at ten corner crossings outside CI (`make crossings`, results in `doc/crossings.md`). On the extracted core every row held at every crossing before the pull-up filter and the buffer's last change. Frequency spanned 13.56 MHz (ss at 1.98 V) to 19.75 MHz (ff at 1.62 V). With the pull-up filter the noise and leakage benches were run again at every crossing: the worse path's reduction is at least 16.67 dB (sf at 70 C) and both leakage offsets stay within 0.173 mV (fs at 0 C). The other benches were not run again at the crossings.
+The benches were also run at ten corner crossings outside CI (`make crossings`, results in `doc/crossings.md`). On the extracted core every row held at every crossing before the pull-up filter and the buffer's last change. With the pull-up filter every bench was run again at every crossing. The worse path's reduction is at least 16.67 dB (sf at 70 C), both leakage offsets stay within 0.173 mV (fs at 0 C), and frequency spans 13.50 MHz (ss at 1.98 V) to 19.42 MHz (ff at 1.62 V). A cold start fails at both fs crossings, because the pull-up filter's NMOS bypass switch has too little gate drive there to settle `vbp` within the 5 us of `byp` (start-up error 78 % at 0 C and 82 % at 70 C). This is open, and a PMOS bypass switch is the planned repair.
 
 ## Model
 

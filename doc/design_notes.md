@@ -262,3 +262,19 @@ The enable bench ran 8 drops, the 20 us standby low and 16 glitch events in one 
 ## Frequency after the estimated wire loads
 
 The estimated wire loads on the top and the buffer (4 fF on `out` and on `enq`, 1.5 fF on each of the buffer's nets), with the buffer's longer devices on `s`, slowed the ring from 16.33 to 15.78 MHz at tt with the `vbp` filter in (clock bench, extracted core). The ring's MIM loads were cut from 2.5 to 2.45 um square in the schematic and the layout script, about 0.5 fF each, which gives 16.09 MHz at tt, 13.25 MHz at ss_cold and 19.61 MHz at ff_hot. A cut to 2.4 um gave 16.43 MHz at tt and was too far.
+
+## Pull-up filter's bypass at the fs crossings
+
+At both fs crossings the cold start failed: the start-up error read 78 % at fs_cold and 82 % at fs_hot. The enable bench's stop and restart counts failed there as well (`signoff sim crossings/crossings.toml`, extracted core). Every locked corner passed.
+
+Cause: the `vbp` filter's bypass switch is an nfet_01v8_lvt with its gate at `vdd` and its source on `vbpd`, so its gate drive is the PMOS diode's VSG. At fs that VSG is only 0.57 V (fs_cold) and 0.47 V (fs_hot), against 0.79 V at ss_cold. The switch then stays near threshold. `vbp` starts at `vdd` and was still 170 mV above `vbpd` at fs_cold when `byp` fell, 5 us after `en`.
+
+What was tried (start-up deck with `vbp` and `vbpd` saved, extracted core):
+
+| Switch and dummy | fs_cold, `vbp` - `vbpd` at release | fs_hot, the same |
+|---|---|---|
+| 2 and 1 um (built) | 170 mV | fails, 82 % error |
+| 6 and 3 um | 2.1 mV | 14 mV |
+| 16 and 8 um | not run: the device does not fit the filter's p-well as drawn, and LVS and extraction failed | |
+
+Widening the switch alone does not reach the fs_hot case in 5 us. The fix is a PMOS bypass switch and dummy in an n-well on `vbpd`, with the switch's gate pulled to `vss` (VSG about 1 V or more), as the plan had it. That needs its own well and taps in the layout script, and it is not built yet. The item stands in `signoff/pending`.
