@@ -34,6 +34,7 @@ Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 .ic v(xdut.n1)=0
 
 .save v(clk) v(en) v(vdd) i(v.xref.vpin) v(ref_in) v(xdut.vbn) v(xref.gate) v(xref.track)
++ v(byp_drive) v(xdut.vbp) v(xdut.xcore.vbpd)
 
 .control
 set num_threads=1
@@ -57,6 +58,14 @@ reset
 tran 0.1n 12.8u
 let supply = v(vdd)
 wrdata cold.txt clk supply en
+
+* vbp against vbpd 5 ns before byp starts to fall
+* The difference is taken before meas, which rounds what it finds to seven digits.
+let byp_half = v(vdd)[0]/2
+meas tran byp_fall_s when v(byp_drive)=$&byp_half fall=1
+let release_s = byp_fall_s - 5e-9
+let vbp_above_vbpd = (v(xdut.vbp) - v(xdut.xcore.vbpd))*1e3
+meas tran vbp_release_mv find vbp_above_vbpd at=$&release_s
 
 alterparam cold = 0
 reset

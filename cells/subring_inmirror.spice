@@ -1,4 +1,4 @@
-.subckt subring_inmirror iref vbn en byp bypass_on dummy_gate vdd vss
+.subckt subring_inmirror iref vbn en byp bypass_on bypass_off dummy_gate vdd vss
 
 * INPUT DIODE
 XMdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ NMOS unit, 1 uA at gm/ID 13.5, 17 um2 for mismatch
@@ -26,8 +26,8 @@ XMpd iref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * BYPASS CONTROL
 * bypass_on = byp or not en. The dummy gate comes after the switch gate, so the dummy turns
-* on only once the switch is off and takes its charge from vbn. Both gates also drive the
-* vbp filter's switch and dummy.
+* on only once the switch is off and takes its charge from vbn. The three gates also drive
+* the vbp filter's switches and dummies.
 XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 XMnorp1 nor_mid byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, doubled

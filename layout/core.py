@@ -11,6 +11,7 @@ W_CF, L_CF = 12, 15              # MOS filter capacitors, NMOS on vbn and PMOS o
 W_BYPASS, L_BYPASS = 0.84, 0.15
 W_DUMMY, L_DUMMY = 0.42, 0.15
 W_BYPASS_VBP, W_DUMMY_VBP = 2, 1 # lvt, for the diode's small gate drive
+W_BYPASSP_VBP, W_DUMMYP_VBP = 0.84, 0.42  # PMOS half of the vbp bypass
 W_SINKC, L_SINKC = 2, 0.5
 W_DIODEC, L_DIODEC = 4, 0.5
 W_CASP, L_CASP = 0.84, 6
@@ -34,6 +35,7 @@ HOLE_MARGIN = 0.5    # devices to the n-well ring of the deep n-well
 RING_NWELL = 1.03    # n-well ring inside the deep n-well edge, 0.4 outside it
 GUARD = 1.3          # guard ring centre outside the deep n-well edge
 TIE_RING = 1.2       # extra n-well ring width on the left, for the tie diode
+RING_DEVICE_MARGIN = 0.6  # devices in the n-well ring to the p-well and to the ring's taps
 MIM_CLEAR = 1.5      # MIM plate to unrelated m3 (capm.11 asks 1.34)
 HALF_STEP = 0.665    # half the pitch of minimum devices
 GUARD_MARGIN = HOLE_MARGIN + RING_NWELL + GUARD + 0.3   # filter devices to the row's edge
@@ -125,6 +127,9 @@ def filter_devices(suffix, source, node, switch, w_bypass, w_dummy):
 
 FILTER = filter_devices("", "iref", "vbn", NFET, W_BYPASS, W_DUMMY)
 FILTER_VBP = filter_devices("_vbp", "vbpd", "vbp", NLVT, W_BYPASS_VBP, W_DUMMY_VBP)
+# The PMOS half of the vbp bypass sits in the n-well ring, whose well is vbpd.
+RING_VBP = [Fet("Mbypassp_vbp", PFET, W_BYPASSP_VBP, L_BYPASS, "vbpd", "bypass_off", "vbp", False),
+            Fet("Mdummyp_vbp", PFET, W_DUMMYP_VBP, L_DUMMY, "vbp", "bypass_on", "vbp", False)]
 
 CAPACITOR = Fet("Mcf", NLVT, W_CF, L_CF, "vss", "vbn", "vss", True)
 CAPACITORS_VBP = [Fet(f"Mcf{k}_vbp", PLVT, W_CF, L_CF, "vdd", "vbp", "vdd", True) for k in (1, 2)]
@@ -334,19 +339,26 @@ def row_place(devices, left, base, height):
     return x - GAP
 
 
-def place_filter(devices, left, base, height):
-    """Places a filter's devices in the hole of an isolated p-well starting at left."""
+def place_filter(devices, left, base, height, ring_devices=()):
+    """Places a filter's devices in the hole of an isolated p-well starting at left, and any
+    ring devices in the n-well ring to the right of the hole. Returns the hole, the p-well
+    tap's x and the right edge of the deep n-well."""
     hole = [left + GUARD_MARGIN - HOLE_MARGIN + TIE_RING, base + GUARD_MARGIN - HOLE_MARGIN, 0,
             base + height - GUARD_MARGIN + HOLE_MARGIN]
-    x = row_place(devices, hole[0] + HOLE_MARGIN, hole[1] + HOLE_MARGIN, hole[3] - hole[1] - 2 * HOLE_MARGIN)
+    inside = hole[3] - hole[1] - 2 * HOLE_MARGIN
+    x = row_place(devices, hole[0] + HOLE_MARGIN, hole[1] + HOLE_MARGIN, inside)
     tap_x = x + 0.6
     hole[2] = tap_x + 0.2 + HOLE_MARGIN
-    return hole, tap_x
+    dnwell_right = hole[2] + RING_NWELL
+    if ring_devices:
+        x = row_place(ring_devices, hole[2] + RING_DEVICE_MARGIN, hole[1] + HOLE_MARGIN, inside)
+        dnwell_right = max(dnwell_right, x + RING_DEVICE_MARGIN + 0.3)
+    return hole, tap_x, dnwell_right
 
 
-def draw_filter(lay, connect, hole, tap_x, well_net):
-    """Deep n-well, its n-well ring tied to vdd, the p-well tap and the guard ring."""
-    dnwell = (hole[0] - RING_NWELL - TIE_RING, hole[1] - RING_NWELL, hole[2] + RING_NWELL, hole[3] + RING_NWELL)
+def draw_filter(lay, connect, hole, tap_x, well_net, dnwell_right, ring_net="vdd"):
+    """Deep n-well, its n-well ring tied to ring_net, the p-well tap and the guard ring."""
+    dnwell = (hole[0] - RING_NWELL - TIE_RING, hole[1] - RING_NWELL, dnwell_right, hole[3] + RING_NWELL)
     lay.rect("dnwell", *dnwell)
     for x0, y0, x1, y1 in (
             (dnwell[0] - 0.4, dnwell[1] - 0.4, dnwell[2] + 0.4, hole[1]),
@@ -362,14 +374,14 @@ def draw_filter(lay, connect, hole, tap_x, well_net):
     lay.rect("li", tap_x - 0.085, hole[1] + 0.92, tap_x + 0.085, hole[3] - 0.92)
     lay.rect("psd", tap_x - 0.145, hole[1] + 0.88, tap_x + 0.145, hole[3] - 0.88)
     # A p+ diode from vss in the n-well ring gives LVS a device on that ring, so a
-    # missing tie of the deep n-well to vdd shows up as a mismatch.
+    # missing tie of the deep n-well shows up as a mismatch.
     tie_x, tie_y = hole[0] - 0.5 - W_TIE / 2, (hole[1] + hole[3]) / 2
     lay.rect("pdiode", tie_x - W_TIE / 2, tie_y - W_TIE / 2, tie_x + W_TIE / 2, tie_y + W_TIE / 2)
     lay.rect("pdiodec", tie_x - 0.085, tie_y - 0.085, tie_x + 0.085, tie_y + 0.085)
     lay.rect("li", tie_x - 0.085, tie_y - 0.165, tie_x + 0.085, tie_y + 0.165)
     ties = [(well_net, tap_x, hole[3] - 1.1, 2),
             ("vss", tie_x, tie_y, 1),
-            ("vdd", dnwell[0] + 0.3, ntie[1], 1),
+            (ring_net, dnwell[0] + 0.3, ntie[1], 1),
             ("vss", guard[0] + 0.6, guard[1], 1)]
     for net, x, y0, k in ties:
         lay.mcon(x, y0)
@@ -384,7 +396,8 @@ def build(out_dir):
 
     # FLOORPLAN
     channel_height = [MARGIN * 2 + PITCH * (len(tracks) - 1) for tracks in CHANNELS]
-    rows = [ROW_INMIRROR_P, ROW_INMIRROR_N + FILTER + [CAPACITOR] + CAPACITORS_VBP + FILTER_VBP, ROW_NARRAY,
+    rows = [ROW_INMIRROR_P, ROW_INMIRROR_N + FILTER + [CAPACITOR] + CAPACITORS_VBP + FILTER_VBP + RING_VBP,
+            ROW_NARRAY,
             STOP_N + STAGES_N + SLOTS_N + STARVE_N, STOP_P + STAGES_P + SLOTS_P + STARVE_P, ROW_PARRAY]
     row_height = [max(d.height for d in row) for row in rows]
     row_height[1] = max(row_height[1], max(d.height for d in FILTER) + 2 * GUARD_MARGIN)
@@ -403,7 +416,7 @@ def build(out_dir):
     row_place(ROW_INMIRROR_P, x_start, row_base[0], row_height[0])
     # Half a pitch off the p-row, so gate straps from both rows pass each other.
     x = row_place(ROW_INMIRROR_N, x_start + HALF_STEP, row_base[1], row_height[1]) + 6.0
-    hole, tap_iref_x = place_filter(FILTER, x, row_base[1], row_height[1])
+    hole, tap_iref_x, ring_iref = place_filter(FILTER, x, row_base[1], row_height[1])
     CAPACITOR.place(hole[2] + GUARD_MARGIN + 3.0, row_base[1], row_base[1] + row_height[1])
     # The vbp capacitors share an n-well on vdd with a tap column at each side of each, so
     # no p+ is far from a tap (LU.3), and the vbp filter keeps the deep n-well spacing.
@@ -413,8 +426,8 @@ def build(out_dir):
         device.place(cap_taps[-1] + CAP_TAP - 0.6, row_base[1], row_base[1] + row_height[1])
         cap_taps.append(device.x + device.half + CAP_TAP - 0.6)
     cap_well_right = cap_taps[-1] + 0.6
-    hole_vbp, tap_vbpd_x = place_filter(FILTER_VBP, cap_well_right + DNWELL_CLEAR - GUARD - 0.3,
-                                        row_base[1], row_height[1])
+    hole_vbp, tap_vbpd_x, ring_vbp = place_filter(FILTER_VBP, cap_well_right + DNWELL_CLEAR - GUARD - 0.3,
+                                                  row_base[1], row_height[1], RING_VBP)
     array_right = row_place(ROW_NARRAY, x_start, row_base[2], row_height[2])
 
     # Each stage has its own m3 column on its output, next to the switch drain, and
@@ -491,8 +504,9 @@ def build(out_dir):
     lay.rect("m1", strip - 0.115, gate_edge, diode.x, diode.flip(diode.gate0))
 
     # FILTER BLOCKS
-    draw_filter(lay, connect, hole, tap_iref_x, "iref")
-    draw_filter(lay, connect, hole_vbp, tap_vbpd_x, "vbpd")
+    draw_filter(lay, connect, hole, tap_iref_x, "iref", ring_iref)
+    # The vbp filter's ring holds the PMOS half of its bypass, so it is tied to vbpd.
+    draw_filter(lay, connect, hole_vbp, tap_vbpd_x, "vbpd", ring_vbp, "vbpd")
 
     # VBP CAPACITOR WELL
     cap_bottom, cap_top = row_base[1] + 0.4, row_base[1] + row_height[1] - 0.4

@@ -62,15 +62,16 @@ Fix: the clock bench holds byp high for the first 2 us of running and measures f
 
 ## Start-up budget by corner
 
-The start-up error splits into the charge injected when byp falls, the leakage offset on the filter nodes, and settling. The injection column is the clock bench (byp released at 2 us from the operating point, measured from 3 to 8 us) against the start-up reference run (byp high throughout, 10 to 12 us). The offset is V(iref) - V(vbn) at the operating point of the clock bench, under 3e-11 mV at every corner, which is under 1e-9 % of frequency at the NMOS unit's gm/ID. The two runs measure over different windows, so the injection column also holds any slow drift between them. Figures from the `clock` and `startup` benches of `make check`, extracted core, with both filters and the estimated wire loads:
+The start-up error splits into the charge injected when byp falls, the leakage offset on the filter nodes, and settling. The injection column is the clock bench (byp released at 2 us from the operating point, measured from 3 to 8 us) against the start-up reference run (byp high throughout, 10 to 12 us). The offset is V(iref) - V(vbn) at the operating point of the clock bench, under 3e-11 mV at every corner, which is under 1e-9 % of frequency at the NMOS unit's gm/ID. The two runs measure over different windows, so the injection column also holds any slow drift between them. The last column is the start-up bench's `vbp_release_mv`, V(vbp) - V(vbpd) in the cold run 5 ns before byp falls. Figures from `signoff sim signoff/subring.toml clock startup --samples 0` at each corner, extracted core, with both filters, the `vbp` transmission gate and the estimated wire loads:
 
-| Corner | Clock bench (MHz) | Reference run (MHz) | Injection | Cold start, 10 to 12 us (MHz) | Start-up row |
-|---|---|---|---|---|---|
-| tt | 16.088 | 16.053 | +0.22 % | 16.041 | 0.072 % |
-| ss_cold | 13.250 | 13.203 | +0.36 % | 13.207 | 0.034 % |
-| ff_hot | 19.605 | 19.551 | +0.28 % | 19.458 | 0.476 % |
+| Corner | Clock bench (MHz) | Reference run (MHz) | Injection | Cold start, 10 to 12 us (MHz) | Start-up row | `vbp` - `vbpd` at release (mV) |
+|---|---|---|---|---|---|---|
+| tt | 16.053 | 16.053 | +0.004 % | 16.034 | 0.115 % | +0.009 |
+| ss_cold | 13.182 | 13.202 | -0.156 % | 13.138 | 0.485 % | +0.038 |
+| ff_hot | 19.584 | 19.550 | +0.171 % | 19.545 | 0.029 % | +0.057 |
+| fs_hot | 15.642 | 15.595 | +0.300 % | 15.573 | 0.139 % | -0.087 |
 
-The injection stays inside its 0.5 % budget. At ff_hot the cold start still reads 0.48 % low 5 us after the release, close to the 0.5 % given to settling and measurement. It was 0.24 % before the `vbp` filter and 0.42 % with it before the buffer's last change. In the start-up run at tt the frequency now climbs until about 5 us after enable, where it had settled by 2.9 us before. The sink's 1 uA must pull `vbpd`, and through the bypass `vbp`, from `vdd` to about 0.7 V below it, and the filter adds 2 pF there, which alone takes about 1.4 us at 1 uA (reasoned from the sizes, not simulated apart). The row's limit is 2 %, so the 5 us bypass holds, with less margin at ff_hot than before.
+With the NMOS switch alone the injection was +0.22 % at tt, +0.36 % at ss_cold and +0.28 % at ff_hot, and the start-up row read 0.072, 0.034 and 0.476 %. The PMOS half of the transmission gate injects charge of the other sign, so a release now moves frequency by at most 0.30 %, and at ss_cold it lowers it. What remains of the row at ss_cold is mostly settling. In the cold run the frequency from 4 to 5 us after enable, just before the release, was 13.13 MHz against 13.20 MHz in the reference run, and after the release it stayed at 13.14 MHz, so about 0.33 % was left unsettled when byp fell. With the NMOS switch alone its injection of +0.36 % hid that deficit. At tt the cold run also still climbs until about 5 us after enable. The sink's 1 uA must pull `vbpd`, and through the bypass `vbp`, from `vdd` to about 0.7 V below it, and the filter adds 2 pF there, which alone takes about 1.4 us at 1 uA (reasoned from the sizes, not simulated apart). The row's limit is 2 %, so the 5 us bypass holds at every corner, with the least margin at ss_cold.
 
 ## Filter resistance unbounded at cold
 
@@ -119,7 +120,7 @@ The noise bench holds n1, n2 and out at mid-swing with bench sources. It reached
 
 ## Deep n-well tie invisible to LVS
 
-Magic's sky130 rules extract no well diode for an ordinary deep n-well, so LVS passed with the n-well ring's tie to vdd removed, and a floating isolation well would have gone unseen. A small p+ diode from vss in the n-well ring (sky130_fd_pr__diode_pd2nw_05v5, 0.21 um2) is drawn and kept in the schematic, so the ring's net must be vdd for LVS to match. It leaks 2.3 pA at 1.98 V and 70 C.
+Magic's sky130 rules extract no well diode for an ordinary deep n-well, so LVS passed with the n-well ring's tie to vdd removed, and a floating isolation well would have gone unseen. A small p+ diode from vss in the n-well ring (sky130_fd_pr__diode_pd2nw_05v5, 0.21 um2) is drawn and kept in the schematic, so the ring's net must be vdd for LVS to match. It leaks 2.3 pA at 1.98 V and 70 C. The `vbp` filter's ring is tied to `vbpd`, and its diode's cathode with it.
 
 ## Enable rows on the whole circuit
 
@@ -273,8 +274,19 @@ What was tried (start-up deck with `vbp` and `vbpd` saved, extracted core):
 
 | Switch and dummy | fs_cold, `vbp` - `vbpd` at release | fs_hot, the same |
 |---|---|---|
-| 2 and 1 um (built) | 170 mV | fails, 82 % error |
+| 2 and 1 um, NMOS alone (as first built) | 170 mV | fails, 82 % error |
 | 6 and 3 um | 2.1 mV | 14 mV |
 | 16 and 8 um | not run: the device does not fit the filter's p-well as drawn, and LVS and extraction failed | |
 
-Widening the switch alone does not reach the fs_hot case in 5 us. The fix is a PMOS bypass switch and dummy in an n-well on `vbpd`, with the switch's gate pulled to `vss` (VSG about 1 V or more), as the plan had it. That needs its own well and taps in the layout script, and it is not built yet. The item stands in `signoff/pending`.
+Widening the switch alone does not reach the fs_hot case in 5 us.
+
+Fix: the bypass of `vbp` is a transmission gate. The NMOS half (2 um, and its 1 um dummy) stays in the p-well on `vbpd`. The PMOS half is a pfet_01v8 of 0.84 by 0.15 um with its gate on `bypass_off`, the complement of `bypass_on` in the input mirror, and a 0.42 um dummy with its gate on `bypass_on`, which falls only after `bypass_off` has turned the switch off. Both sit in the n-well ring of the filter's deep n-well, widened on the right for them, and that ring is tied to `vbpd` instead of `vdd`, so no junction on `vbp` is biased and no new well is needed. The tie diode from `vss` stays in the ring, so LVS still fails if the ring loses its tie. The gate drives of the two halves add up to `vdd`. At fs_hot the PMOS half sees about 1.5 V, and at ss_cold each half sees about 0.8 V. While `en` is low the PMOS half holds `vbp` at `vdd`, where the NMOS half alone left it within a junction drop. The standard pfet_01v8 at its shortest length was taken because the pfet_01v8_lvt's bins start at L = 0.35 um, which more than doubles the channel charge at the same width (reasoned, not simulated).
+
+Start-up bench, extracted core (`signoff sim crossings/crossings.toml startup` at fs_cold, `signoff sim signoff/subring.toml startup` at fs_hot):
+
+| Corner | `vbp` - `vbpd` at release | Start-up error |
+|---|---|---|
+| fs_cold | +0.121 mV | 0.071 % |
+| fs_hot | -0.087 mV | 0.139 % |
+
+At fs_hot the enable bench's stop and restart counts now pass, and its narrowest `clk` high pulse is 44.5 ns. The leakage bench's `vbp` offset is -0.0093 mV at tt, -0.130 mV at ss_cold, -0.0005 mV at ff_hot and -0.0019 mV at fs_hot, with 9.08, 126.7, 0.465 and 1.87 GOhm from `vbp` to `vbpd` (extracted core). At the locked corners that is the offset of the NMOS switch alone to the digits given before (-0.009, -0.130 and -0.0005 mV). The PMOS dummy's gate is on `bypass_on`, which sits at `vss` while the filter is in, so its inverted channel couples `vbp` to `vss` by about 0.7 fF (estimated from its size). That adds to the coupling that lets a supply step move `vbp`. fs at 1.98 V and 70 C is now a corner of `signoff/subring.toml`, so every row without its own corners runs there.
