@@ -416,7 +416,7 @@ def build(out_dir):
     row_place(ROW_INMIRROR_P, x_start, row_base[0], row_height[0])
     # Half a pitch off the p-row, so gate straps from both rows pass each other.
     x = row_place(ROW_INMIRROR_N, x_start + HALF_STEP, row_base[1], row_height[1]) + 6.0
-    hole, tap_iref_x, ring_iref = place_filter(FILTER, x, row_base[1], row_height[1])
+    hole, tap_iref_x, dnwell_iref_right = place_filter(FILTER, x, row_base[1], row_height[1])
     CAPACITOR.place(hole[2] + GUARD_MARGIN + 3.0, row_base[1], row_base[1] + row_height[1])
     # The vbp capacitors share an n-well on vdd with a tap column at each side of each, so
     # no p+ is far from a tap (LU.3), and the vbp filter keeps the deep n-well spacing.
@@ -426,8 +426,9 @@ def build(out_dir):
         device.place(cap_taps[-1] + CAP_TAP - 0.6, row_base[1], row_base[1] + row_height[1])
         cap_taps.append(device.x + device.half + CAP_TAP - 0.6)
     cap_well_right = cap_taps[-1] + 0.6
-    hole_vbp, tap_vbpd_x, ring_vbp = place_filter(FILTER_VBP, cap_well_right + DNWELL_CLEAR - GUARD - 0.3,
-                                                  row_base[1], row_height[1], RING_VBP)
+    vbp_left = cap_well_right + DNWELL_CLEAR - GUARD - 0.3
+    hole_vbp, tap_vbpd_x, dnwell_vbp_right = place_filter(FILTER_VBP, vbp_left, row_base[1], row_height[1],
+                                                          RING_VBP)
     array_right = row_place(ROW_NARRAY, x_start, row_base[2], row_height[2])
 
     # Each stage has its own m3 column on its output, next to the switch drain, and
@@ -504,9 +505,9 @@ def build(out_dir):
     lay.rect("m1", strip - 0.115, gate_edge, diode.x, diode.flip(diode.gate0))
 
     # FILTER BLOCKS
-    draw_filter(lay, connect, hole, tap_iref_x, "iref", ring_iref)
+    draw_filter(lay, connect, hole, tap_iref_x, "iref", dnwell_iref_right)
     # The vbp filter's ring holds the PMOS half of its bypass, so it is tied to vbpd.
-    draw_filter(lay, connect, hole_vbp, tap_vbpd_x, "vbpd", ring_vbp, "vbpd")
+    draw_filter(lay, connect, hole_vbp, tap_vbpd_x, "vbpd", dnwell_vbp_right, "vbpd")
 
     # VBP CAPACITOR WELL
     cap_bottom, cap_top = row_base[1] + 0.4, row_base[1] + row_height[1] - 0.4
