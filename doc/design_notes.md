@@ -289,4 +289,4 @@ Start-up bench, extracted core (`signoff sim crossings/crossings.toml startup` a
 | fs_cold | +0.121 mV | 0.071 % |
 | fs_hot | -0.087 mV | 0.139 % |
 
-At fs_hot the enable bench's stop and restart counts now pass, and its narrowest `clk` high pulse is 44.5 ns. The leakage bench's `vbp` offset is -0.0093 mV at tt, -0.130 mV at ss_cold, -0.0005 mV at ff_hot and -0.0019 mV at fs_hot, with 9.08, 126.7, 0.465 and 1.87 GOhm from `vbp` to `vbpd` (extracted core). At the locked corners that is the offset of the NMOS switch alone to the digits given before (-0.009, -0.130 and -0.0005 mV). The PMOS dummy's gate is on `bypass_on`, which sits at `vss` while the filter is in, so its inverted channel couples `vbp` to `vss` by about 0.7 fF (estimated from its size). That adds to the coupling that lets a supply step move `vbp`. fs at 1.98 V and 70 C is now a corner of `signoff/subring.toml`, so every row without its own corners runs there.
+The enable bench's stop and restart counts now pass at both fs crossings, with the narrowest `clk` high pulse 44.5 ns at fs_hot and 40.9 ns at fs_cold. The leakage bench's `vbp` offset is -0.0093 mV at tt, -0.130 mV at ss_cold, -0.0005 mV at ff_hot, -0.0019 mV at fs_hot and -0.178 mV at fs_cold, with 9.08, 126.7, 0.465, 1.87 and 172.5 GOhm from `vbp` to `vbpd` (extracted core). At the locked corners that is the offset of the NMOS switch alone to the digits given before (-0.009, -0.130 and -0.0005 mV). At fs_cold it was -0.173 mV in the last crossing run, so the margin to the 0.2 mV row is smallest there. The PMOS dummy's gate is on `bypass_on`, which sits at `vss` while the filter is in, so its inverted channel couples `vbp` to `vss` by about 0.7 fF (estimated from its size). That adds to the coupling that lets a supply step move `vbp`. fs at 1.98 V and 70 C is now a corner of `signoff/subring.toml`, so every row without its own corners runs there.
