@@ -23,7 +23,7 @@ XMdummy vbp dummy_gate vbp vbpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 a
 * The PMOS pair sits in the n-well ring of the p-well's deep n-well, which is tied to vbpd,
 * so no junction on vbp is biased. Its dummy's gate is bypass_on, which falls only after
 * bypass_off has turned the switch off.
-XMbypassp vbpd bypass_off vbp vbpd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy
+XMbypassp vbpd bypass_off vbp vbpd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy, which is at the least width
 XMdummyp vbp bypass_on vbp vbpd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half size, in antiphase
 
 * DEEP N-WELL TIE

@@ -280,7 +280,7 @@ What was tried (start-up deck with `vbp` and `vbpd` saved, extracted core):
 
 Widening the switch alone does not reach the fs_hot case in 5 us.
 
-Fix: the bypass of `vbp` is a transmission gate. The NMOS half (2 um, and its 1 um dummy) stays in the p-well on `vbpd`. The PMOS half is a pfet_01v8 of 0.84 by 0.15 um with its gate on `bypass_off`, the complement of `bypass_on` in the input mirror, and a 0.42 um dummy with its gate on `bypass_on`, which falls only after `bypass_off` has turned the switch off. Both sit in the n-well ring of the filter's deep n-well, widened on the right for them, and that ring is tied to `vbpd` instead of `vdd`, so no junction on `vbp` is biased and no new well is needed. The tie diode from `vss` stays in the ring, so LVS still fails if the ring loses its tie. The gate drives of the two halves add up to `vdd`. At fs_hot the PMOS half sees about 1.5 V, and at ss_cold each half sees about 0.8 V. While `en` is low the PMOS half holds `vbp` at `vdd`, where the NMOS half alone left it within a junction drop. The standard pfet_01v8 at its shortest length was taken because the pfet_01v8_lvt's bins start at L = 0.35 um, which more than doubles the channel charge at the same width (reasoned, not simulated).
+Fix: the bypass of `vbp` is a transmission gate. The NMOS half (2 um, and its 1 um dummy) stays in the p-well on `vbpd`. The PMOS half is a pfet_01v8 of 0.84 by 0.15 um with its gate on `bypass_off`, the complement of `bypass_on` in the input mirror, and a 0.42 um dummy with its gate on `bypass_on`, which falls only after `bypass_off` has turned the switch off. Both sit in the n-well ring of the filter's deep n-well, widened on the right for them, and that ring is tied to `vbpd` instead of `vdd`, so no junction on `vbp` is biased and no new well is needed. The tie diode from `vss` stays in the ring, so LVS still fails if the ring loses its tie. The gate drives of the two halves add up to `vdd`. At fs_hot the PMOS half sees about 1.5 V, and at ss_cold each half sees about 0.8 V. While `en` is low the PMOS half holds `vbp` at `vdd`, where the NMOS half alone left it within a junction drop. The switch is 0.84 um wide so that its dummy can be half its size at the kit's least width of 0.42 um, and it is the standard pfet_01v8 at its shortest length because the pfet_01v8_lvt's bins start at L = 0.35 um, which more than doubles the channel charge at the same width (reasoned, not simulated). No other size was simulated, since the smallest pair already settles `vbp` to within 0.13 mV of `vbpd` at every corner run.
 
 Start-up bench, extracted core (`signoff sim crossings/crossings.toml startup` at fs_cold, `signoff sim signoff/subring.toml startup` at fs_hot):
 
@@ -289,4 +289,4 @@ Start-up bench, extracted core (`signoff sim crossings/crossings.toml startup` a
 | fs_cold | +0.121 mV | 0.071 % |
 | fs_hot | -0.087 mV | 0.139 % |
 
-The enable bench's stop and restart counts now pass at both fs crossings, with the narrowest `clk` high pulse 44.5 ns at fs_hot and 40.9 ns at fs_cold. The leakage bench's `vbp` offset is -0.0093 mV at tt, -0.130 mV at ss_cold, -0.0005 mV at ff_hot, -0.0019 mV at fs_hot and -0.178 mV at fs_cold, with 9.08, 126.7, 0.465, 1.87 and 172.5 GOhm from `vbp` to `vbpd` (extracted core). At the locked corners that is the offset of the NMOS switch alone to the digits given before (-0.009, -0.130 and -0.0005 mV). At fs_cold it was -0.173 mV in the last crossing run, so the margin to the 0.2 mV row is smallest there. The PMOS dummy's gate is on `bypass_on`, which sits at `vss` while the filter is in, so its inverted channel couples `vbp` to `vss` by about 0.7 fF (estimated from its size). That adds to the coupling that lets a supply step move `vbp`. fs at 1.98 V and 70 C is now a corner of `signoff/subring.toml`, so every row without its own corners runs there.
+The enable bench's stop and restart counts now pass at both fs crossings, with the narrowest `clk` high pulse 44.5 ns at fs_hot and 40.9 ns at fs_cold. The leakage bench's `vbp` offset is -0.0093 mV at tt, -0.130 mV at ss_cold, -0.0005 mV at ff_hot, -0.0019 mV at fs_hot and -0.178 mV at fs_cold, with 9.08, 126.7, 0.465, 1.87 and 172.5 GOhm from `vbp` to `vbpd` (extracted core). At the locked corners that is the offset of the NMOS switch alone to the digits given before (-0.009, -0.130 and -0.0005 mV). At fs_cold it was -0.173 mV in the last crossing run, so the margin to the 0.2 mV row is smallest there. The PMOS dummy's gate is on `bypass_on`, which sits at `vss` while the filter is in, so its inverted channel couples `vbp` to `vss` by about 0.7 fF (estimated from its size). The PMOS pair's straps and the 4 um longer `vbp` track raise the extracted wiring capacitance from `vbp` to `vss` from 13.77 to 15.13 fF (`signoff extract signoff/core.toml`, before and after). Both add to the coupling that lets a supply step move `vbp`. fs at 1.98 V and 70 C is now a corner of `signoff/subring.toml`, so every row without its own corners runs there.
