@@ -59,7 +59,7 @@ tran 0.1n 12.8u
 let supply = v(vdd)
 wrdata cold.txt clk supply en
 
-* vbp against vbpd 5 ns before byp starts to fall
+* vbp against vbpd 5 ns before the falling edge of byp
 * The difference is taken before meas, which rounds what it finds to seven digits.
 let byp_half = v(vdd)[0]/2
 meas tran byp_fall_s when v(byp_drive)=$&byp_half fall=1

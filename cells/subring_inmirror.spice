@@ -26,8 +26,8 @@ XMpd iref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * BYPASS CONTROL
 * bypass_on = byp or not en. The dummy gate comes after the switch gate, so the dummy turns
-* on only once the switch is off and takes its charge from vbn. The three gates also drive
-* the vbp filter's switches and dummies.
+* on only once the switch is off and takes its charge from vbn. bypass_on, bypass_off and
+* dummy_gate also drive the vbp filter's switches and dummies.
 XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 XMnorp1 nor_mid byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, doubled
