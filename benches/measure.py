@@ -11,6 +11,9 @@ COLD_COLUMNS = ("clk", "supply", "en")
 REFERENCE_COLUMNS = ("clk", "supply")
 ENABLE_COLUMNS = ("clk", "en", "byp", "supply", "idd")
 RUNT_COLUMNS = ("clk", "en", "supply")
+STEP_COLUMNS = ("clk", "supply")
+STEP_SETTLED = 1e-3  # V, supply within this of its final value ends the step
+STEP_LEAST = 0.1  # V, smallest supply step that counts as one
 EDGE_LOW = 0.1  # rise time, stopped level and runt floor, as shares of the supply
 EDGE_HIGH = 0.9
 BYPASS_HOLD = 5e-6  # byp stays high this long after every rise of en
@@ -268,6 +271,46 @@ def measure_startup(cold_path, reference_path, start=10e-6, stop=12e-6):
     }, cold_path)
 
 
+def measure_supply_step(stepped_path, held_path, start=2e-6, stop=4e-6):
+    """Frequency in a window after the supply step of one run against a run held at the new
+    supply, over the same times."""
+    if not start < stop:
+        raise MeasureError(f"window start {start:g} s is not before its end {stop:g} s")
+    stepped = read_wrdata(stepped_path, STEP_COLUMNS)
+    held = read_wrdata(held_path, STEP_COLUMNS)
+
+    # end of the step, after which the supply stays at its final value
+    supply = stepped["supply"]
+    final = float(supply[-1])
+    if abs(final - supply[0]) < STEP_LEAST:
+        raise MeasureError(f"{stepped_path}: supply moves {final - supply[0]:+.3g} V, "
+                           f"a step of at least {STEP_LEAST:g} V is needed")
+    away = np.flatnonzero(np.abs(supply - final) > STEP_SETTLED)
+    end = stepped["time"][away[-1] + 1]
+    off = np.max(np.abs(held["supply"] - final))
+    if off > STEP_SETTLED:
+        raise MeasureError(f"{held_path}: supply is up to {off * 1e3:.3g} mV from the stepped run's "
+                           f"final {final:g} V")
+
+    results = []
+    for path, waves in ((stepped_path, stepped), (held_path, held)):
+        if waves["time"][-1] < end + stop:
+            raise MeasureError(f"{path}: file ends at {waves['time'][-1]:g} s, before the window's "
+                               f"end at {end + stop:g} s")
+        crossings = rising_crossings(waves["time"], waves["clk"], final)
+        inside = crossings[(crossings >= end + start) & (crossings <= end + stop)]
+        results.append(frequency(inside, f"{path}: clk in the window"))
+    stepped_hz, held_hz = results
+
+    return check_finite({
+        "freq_stepped_mhz": stepped_hz / 1e6,
+        "freq_held_mhz": held_hz / 1e6,
+        "error_pct": (stepped_hz / held_hz - 1) * 100,
+        "supply_from_v": float(supply[0]),
+        "supply_to_v": final,
+    }, stepped_path)
+
+
 def measure_enable(path, standby=True):
     """Figures of a run that drops en and ends with a long low for the standby current, or
     with standby=False, of a run that glitches en between reset drops."""
@@ -435,7 +478,7 @@ def measure_runt(path):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Clock, start-up and enable figures from wrdata waveforms.")
+    parser = argparse.ArgumentParser(description="Clock, start-up, enable and supply-step figures from wrdata waveforms.")
     commands = parser.add_subparsers(dest="command", required=True)
     clock = commands.add_parser("clock", help="frequency, power and divide ratio")
     clock.add_argument("file")
@@ -452,6 +495,11 @@ def main(argv=None):
     glitch.add_argument("file")
     runt = commands.add_parser("runt", help="the clk pulse in progress when en falls once")
     runt.add_argument("file")
+    step = commands.add_parser("supply_step", help="frequency after a supply step against a run held at the new supply")
+    step.add_argument("stepped")
+    step.add_argument("held")
+    step.add_argument("--from", dest="start", type=float, default=2e-6, help="window start after the step, s")
+    step.add_argument("--to", dest="stop", type=float, default=4e-6, help="window end after the step, s")
     args = parser.parse_args(argv)
 
     try:
@@ -463,6 +511,8 @@ def main(argv=None):
             figures = measure_enable(args.file, standby=False)
         elif args.command == "runt":
             figures = measure_runt(args.file)
+        elif args.command == "supply_step":
+            figures = measure_supply_step(args.stepped, args.held, args.start, args.stop)
         else:
             figures = measure_startup(args.cold, args.reference, args.start, args.stop)
     except MeasureError as error:

@@ -211,7 +211,7 @@ ROW_PARRAY = [
 CHANNELS = [
     ["vdd*", "en_b_i", "nor_mid", "bypass_off", "bypass_on", "dummy_gate"],
     ["vss", "en", "byp", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref", "vbpd", "vdd"],
-    ["vss*", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref", "vss", "vbp", "vbpd", "vbn"],
+    ["vss*", "en_b_i shield", "bypass_off vbp", "bypass_on shield", "dummy_gate vbpd", "iref", "vss", "vbn"],
     ["vss*", "vssr", "sink1", "sink2", "vcp", "sink", "nstarve1", "nstarve2", "nstarve3",
      "vbpd", "vcn", "en_b_s", "en_b_r", "vssr", "vss", "nswitch1 nswitch2 nswitch3", "n1 n2 out"],
     ["vss*", "en", "", "n1", "", "en_b_r", "", "n2", "", "en_b_s", "", "out", "", "vcn", "vcp"],
@@ -222,7 +222,17 @@ CHANNELS = [
 
 LEFT_COLUMNS = ["vss", "vdd", "en", "byp", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref",
                 "en_b_r", "vddr"]
-RIGHT_COLUMNS = ["vcn", "vcp", "vbpd", "en_b_s", "vbp"]
+RIGHT_COLUMNS = ["vcn", "vcp", "en_b_s", "vbpd", "vbp"]
+
+# SHIELDS
+# A filter node coupled to a net that does not follow its own reference takes a share of
+# every supply step and gives it back only over its filter's time constant, seconds at 27 C.
+# vbp therefore runs between "shield" tracks on vdd over an m1 plate and beside a vdd
+# column, vbn runs between vss and iref, and vbpd's main column stays clear of the vbn
+# capacitor by a short jumper of its own beside the vbp filter.
+SHIELD_CHANNEL = 2
+SHIELD_NODE, SHIELD_NET = "vbp", "vdd"
+JUMPER_NET, JUMPER_CHANNELS = "vbpd", (1, 2)
 
 # Each distinct device is generated once and then placed by its origin.
 PLACE = """
@@ -496,7 +506,11 @@ def build(out_dir):
 
     # VBP CAPACITOR WELL
     cap_bottom, cap_top = row_base[1] + 0.4, row_base[1] + row_height[1] - 0.4
-    lay.rect("nwell", cap_well, row_base[1] - 0.2, cap_well_right, row_base[1] + row_height[1] + 0.2)
+    # The well reaches down past the channel below and up under vbp's tracks. Magic puts the
+    # fringe of the capacitors' poly and of the tracks on whatever lies several microns
+    # around them, so a well only as large as the devices left about 4 fF from vbp to vss.
+    well_top = max(track_y[(SHIELD_CHANNEL, "shield")]) + PITCH / 2
+    lay.rect("nwell", cap_well, channel_base[0] + 0.2, cap_well_right, well_top)
     for x in cap_taps:
         lay.rect("nsc", x - 0.085, cap_bottom + 0.1, x + 0.085, cap_top - 0.1)
         lay.rect("li", x - 0.085, cap_bottom + 0.02, x + 0.085, cap_top - 0.02)
@@ -520,6 +534,9 @@ def build(out_dir):
             net = entry.replace("*", "")
             ty = channel_base[k] + MARGIN + PITCH * t
             x1 = tap_right.get(k, right_edge - 1.5)
+            if k == SHIELD_CHANNEL:  # the vbp capacitors' well crosses this tap
+                lay.tap("p", cap_well_right + 0.6, x1, ty)
+                x1 = cap_well - 0.6
             lay.tap("p" if net == "vss" else "n", x_start - 0.4, x1, ty)
             lay.mcon(x_start - 0.4, ty)
             lay.via1(x_start - 0.4, ty)
@@ -540,6 +557,41 @@ def build(out_dir):
     lay.rect("m3", ring_x["n1"] + 0.195 - plate_half, plate_top - 0.6, bar + 0.3, plate_top)
     lay.rect("m3", bar - 0.3, track(3, "vssr") - 0.19, bar + 0.3, plate_top)
 
+    # SHIELDS
+    # The shield tracks reach vdd only through their own column, so they end with vbp's track.
+    node_key = next(key for key in spans if key[:2] == (SHIELD_CHANNEL, SHIELD_NODE))
+    shield_column = right_x[SHIELD_NODE] + COLUMN
+    ends = (min(spans[node_key] + [right_x[SHIELD_NODE]]), max(spans[node_key] + [shield_column]))
+    shield_y = track_y[(SHIELD_CHANNEL, "shield")]
+    for ty in shield_y:
+        spans[(SHIELD_CHANNEL, "shield", ty)] = list(ends)
+    supply_y = track(len(CHANNELS) - 1, SHIELD_NET)
+    spans[(len(CHANNELS) - 1, SHIELD_NET, supply_y)].append(shield_column)
+    lay.rect("m3", shield_column - 0.21, min(shield_y) - 0.21, shield_column + 0.21, supply_y + 0.21)
+    for ty in shield_y + [supply_y]:
+        lay.via2(shield_column, ty)
+
+    # The m1 plate under vbp stops 0.14 um short of every strap that crosses it, and each
+    # piece is tied to the lower shield track.
+    plate = (min(shield_y) - STRAP / 2, max(shield_y) + STRAP / 2)
+    blocked = sorted((x0 - 0.14, x1 + 0.14) for _, x0, y0, x1, y1 in lay.m1
+                     if y0 < plate[1] + 0.14 and plate[0] < y1 + 0.14)
+    x = ends[0] - 0.2
+    for x0, x1 in blocked + [(ends[1] + 0.2, ends[1] + 0.2)]:
+        if x0 - x >= 1.0:
+            lay.rect("m1", x, plate[0], x0, plate[1])
+            lay.m1.append(("shield", x, plate[0], x0, plate[1]))
+            lay.via1((x + x0) / 2, min(shield_y))
+        x = max(x, x1)
+
+    # vbpd jumper, midway between the capacitors' well and the vbp filter's guard ring
+    jumper_x = snap((cap_well_right + hole_vbp[0] - HOLE_MARGIN - RING_NWELL - TIE_RING - GUARD) / 2)
+    jumper_y = [track(k, JUMPER_NET) for k in JUMPER_CHANNELS]
+    for k, ty in zip(JUMPER_CHANNELS, jumper_y):
+        spans[(k, JUMPER_NET, ty)].append(jumper_x)
+        lay.via2(jumper_x, ty)
+    lay.rect("m3", jumper_x - 0.21, min(jumper_y) - 0.21, jumper_x + 0.21, max(jumper_y) + 0.21)
+
     # COLUMNS AND TRACKS
     # On each channel the tracks of n1, n2 and out are drawn to the longest of the three,
     # grown equally at both ends.
@@ -551,7 +603,7 @@ def build(out_dir):
             ring_span[k] = max(ring_span.get(k, 0), length)
     column_y = {}
     for (k, net, ty), xs in spans.items():
-        if net in column_x:
+        if net in column_x and (net, k) != (JUMPER_NET, JUMPER_CHANNELS[0]):
             xs.append(column_x[net])
             column_y.setdefault(net, []).append(ty)
         x0, x1 = min(xs), max(xs)

@@ -278,3 +278,76 @@ What was tried (start-up deck with `vbp` and `vbpd` saved, extracted core):
 | 16 and 8 um | not run: the device does not fit the filter's p-well as drawn, and LVS and extraction failed | |
 
 Widening the switch alone does not reach the fs_hot case in 5 us. The fix is a PMOS bypass switch and dummy in an n-well on `vbpd`, with the switch's gate pulled to `vss` (VSG about 1 V or more), as the plan had it. That needs its own well and taps in the layout script, and it is not built yet. The item stands in `signoff/pending`.
+
+## Filter nodes moved by a supply step
+
+The `supply_step` bench (`benches/supply_step.sp`) runs the whole circuit from the operating point with both filters in and `byp` released at 2 us. `vdd`, with the buffer and the flip-flop load, then moves in 1 us from the corner's supply to the far end of 1.62 to 1.98 V. The frequency 2 to 4 us after the step is compared with a run held at the new supply from its own operating point, over the same times. With the first layout the frequency after the step missed the row's 1 % at every corner but tt (extracted core):
+
+| Corner | Supply (V) | After the step (MHz) | Held (MHz) | Error |
+|---|---|---|---|---|
+| tt | 1.80 to 1.98 | 16.363 | 16.184 | +1.11 % |
+| ss_cold | 1.62 to 1.98 | 13.911 | 13.497 | +3.07 % |
+| ff_hot | 1.98 to 1.62 | 19.068 | 19.417 | -1.80 % |
+| fs_hot | 1.98 to 1.62 | 15.338 | 15.596 | -1.65 % |
+
+fs_hot was run on `crossings/crossings.toml`, the others on `signoff/subring.toml`.
+
+Cause: wiring capacitance from `vbp` to nets held near `vss`, and from `vbn` to nets that follow `vdd`. Each node takes its share of the step through that capacitance and gives it back only over its filter's time constant, seconds at 27 C. At tt, 2 to 4 us after the step, `vdd` - `vbp` stood 1.31 mV above the held run and `vbn` 0.73 mV above it. The two shifts move frequency in opposite directions, and the `vbp` shift is the larger.
+
+We read the coupling of each node from the extracted netlist (`signoff extract signoff/core.toml`, `build/extracted/subring_core.spice`), summing the capacitors between the node and each other net. In fF, with the nets that do not follow the node's own reference (`vdd` for `vbp`, `vss` for `vbn`) marked "yes":
+
+| Net of `vbp` | Does not follow `vdd` | Before | After |
+|---|---|---|---|
+| `vss` | yes | 13.77 | 2.58 |
+| `en_b` of the starving mirror | yes | 2.23 | 0.00 |
+| `vbn` | yes | 0.45 | 0.30 |
+| `iref` | yes | 0.29 | 0.10 |
+| `bypass_on` | yes | 0.22 | 0.22 |
+| `vssr` | yes | 0.20 | 0.18 |
+| `nstarve1` to `nstarve3` | yes | 0.17 | 0.11 |
+| `sink`, `sink1`, `sink2` | yes | 0.15 | 0.10 |
+| `pstarve1` to `pstarve3` | no | 1.64 | 1.62 |
+| `vddr` | no | 1.63 | 1.61 |
+| `diode`, `diode1`, `diode2` | no | 0.30 | 0.24 |
+| `dummy_gate`, `vcp`, `en`, `n2` | no | 0.19 | 0.17 |
+| All nets but `vdd` and `vbpd` | | 21.24 | 7.24 |
+| Nets that do not follow `vdd` | | 17.50 | 3.61 |
+
+| Net of `vbn` | Follows `vdd` | Before | After |
+|---|---|---|---|
+| `vbpd` | yes | 6.38 | 0.36 |
+| `vdd` | yes | 0.72 | 1.81 |
+| `vbp` | yes | 0.45 | 0.30 |
+| `vcp` | yes | 0.09 | 0.09 |
+| `dummy_gate` | yes | 0.07 | 0.07 |
+| `vssr` | no | 1.63 | 1.63 |
+| `sink`, `sink1`, `sink2` | no | 1.57 | 1.57 |
+| `nstarve1` to `nstarve3` | no | 1.54 | 1.54 |
+| `bypass_on`, `vcn` | no | 0.26 | 0.26 |
+| All nets but `vss` and `iref` | | 12.70 | 7.64 |
+| Nets that follow `vdd` | | 7.70 | 2.64 |
+
+The `pstarve`, `vddr`, `vssr`, `nstarve` and `sink` entries sit inside the mirror and pull-up units, between each gate and the contacts of its own source and drain, where no routing reaches. `vddr` and `vssr` are the supplies in the top cell, the cascodes hold `pstarve1` to `pstarve3` near `vdd`, and `nstarve` and `sink` stay near `vss`. `bypass_on` on `vbp` sits inside the `vbp` filter block.
+
+What was tried, in order (each step extracted and read as above):
+
+- The channel under the NMOS array was reordered so that `vbpd` no longer runs beside `vbn`, and the right-hand columns so that `vbp`'s column has `vbpd`'s beside it instead of `en_b`'s. `vbn` to `vbpd` fell from 6.4 to 1.6 fF and `vbp` to `en_b` from 2.2 to 0 fF, while `vbp` to `vss` fell only from 13.8 to 9.9 fF.
+- A `vdd` track on each side of `vbp`'s track, an m1 plate on `vdd` under them, and a `vdd` column beside `vbp`'s column brought `vbp` to `vss` to 6.6 fF. The first version took the shield track from the `vdd` column on the left, and that track's run across the channel raised `vbn` to `vdd` from 0.7 to 2.0 fF. The shield tracks now reach `vdd` only through their own column, and they end with `vbp`'s track.
+- `vbpd`'s column ran down over the `vbn` capacitor to the channel under the filters. A short column of its own beside the `vbp` filter now makes that connection, and `vbn` to `vbpd` fell from 1.6 to 0.36 fF.
+- With those changes the `supply_step` errors were +0.45 % at tt, +1.41 % at ss_cold, -0.75 % at ff_hot and -0.68 % at fs_hot, so ss_cold still missed. The rest of `vbp` to `vss` (5.8 fF) was found by extracting a copy with the nets split apart. The two capacitors' gates carried 1.9 fF each and the pull-ups' gates 0.2 fF each. Magic puts the fringe of a conductor on whatever lies under it for several microns around. A lone 12 by 15 um pfet_01v8_lvt in an n-well about 1 um larger than the device extracted 2.46 fF from its gate to the substrate, and 1.42 fF with the well reaching 13.5 um further above and below it. The `vbp` capacitors' well now reaches down through the channel below them and up under `vbp`'s tracks, and the `vss` tap of that channel stops short of it. `vbp` to `vss` fell to 2.6 fF. The well keeps the 4.5 um spacing to the `vbp` filter's deep n-well, so it cannot reach further to the right.
+- Without the m1 plate `vbp`'s coupling to nets that do not follow `vdd` rose by 0.6 fF and `vbn`'s to nets that follow `vdd` fell by 0.2 fF, so the plate stays. A plate under `vbp`'s track alone changed either sum by under 0.05 fF.
+
+After the change (`signoff sim ... supply_step --samples 0`, extracted core, fs_hot on `crossings/crossings.toml`):
+
+| Corner | Supply (V) | After the step (MHz) | Held (MHz) | Error | `vdd` - `vbp`, stepped less held (mV) | `vbn`, stepped less held (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1.80 to 1.98 | 16.214 | 16.183 | +0.19 % | +0.33 (was +1.31) | +0.32 (was +0.73) |
+| ss_cold | 1.62 to 1.98 | 13.597 | 13.498 | +0.73 % | +0.95 (was +3.00) | +0.77 (was +1.59) |
+| ff_hot | 1.98 to 1.62 | 19.346 | 19.417 | -0.36 % | -0.70 (was -2.59) | -0.73 (was -1.52) |
+| fs_hot | 1.98 to 1.62 | 15.553 | 15.596 | -0.28 % | -0.67 (was -2.52) | -0.74 (was -1.52) |
+
+The held run releases `byp` at the new supply, so any change of the switches' injected charge with supply is part of the error as well.
+
+The ring nets keep their wiring (`n1` 7.92, `n2` 7.71, `out` 8.20 fF) and the clock bench gives 16.088 MHz at tt, 13.250 MHz at ss_cold and 19.605 MHz at ff_hot, as before. The start-up bench gives 0.035 % at tt (16.047 MHz 10 to 12 us after enable against 16.053 MHz). The channel lost two tracks, so the core is 1 um lower (8443 um2). `signoff run signoff/core.toml --only drc,lvs,pex` passes.
+
+The bench sets a 0.5 ns step ceiling with `trtol=1`, as the enable decks do. On the first layout at tt it gave +1.110 % in about 1 minute, against +1.121 % in about 2 minutes with the 0.1 ns ceiling and default `trtol` of the clock bench.
