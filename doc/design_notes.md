@@ -346,6 +346,22 @@ After the change (`signoff sim ... supply_step --samples 0`, extracted core, fs_
 | ff_hot | 1.98 to 1.62 | 19.346 | 19.417 | -0.36 % | -0.70 (was -2.59) | -0.73 (was -1.52) |
 | fs_hot | 1.98 to 1.62 | 15.553 | 15.596 | -0.28 % | -0.67 (was -2.52) | -0.74 (was -1.52) |
 
+At the other crossings of `crossings/crossings.toml` the error after the change is (same bench, extracted core):
+
+| Crossing | Supply (V) | Error |
+|---|---|---|
+| ff_low_supply | 1.62 to 1.98 | +0.36 % |
+| ss_hot | 1.62 to 1.98 | +0.41 % |
+| ss_passives_low | 1.62 to 1.98 | +0.44 % |
+| fs_cold | 1.62 to 1.98 | +0.44 % |
+| sf_cold | 1.62 to 1.98 | +0.67 % |
+| ff_cold | 1.98 to 1.62 | -0.48 % |
+| ss_high_supply | 1.98 to 1.62 | -0.76 % |
+| ff_passives_high | 1.98 to 1.62 | -0.32 % |
+| sf_hot | 1.98 to 1.62 | -0.47 % |
+
+The largest errors are at ss_cold (+0.73 %) and ss_high_supply (-0.76 %), both at 0 C with the slow process.
+
 The held run releases `byp` at the new supply, so any change of the switches' injected charge with supply is part of the error as well.
 
 The ring nets keep their wiring (`n1` 7.92, `n2` 7.71, `out` 8.20 fF) and the clock bench gives 16.088 MHz at tt, 13.250 MHz at ss_cold and 19.605 MHz at ff_hot, as before. The start-up bench gives 0.035 % at tt (16.047 MHz 10 to 12 us after enable against 16.053 MHz). The channel lost two tracks, so the core is 1 um lower (8443 um2). `signoff run signoff/core.toml --only drc,lvs,pex` passes.
