@@ -60,15 +60,16 @@ flow:
 # or prints no figures, or a missed row, fails the target. The last results are recorded
 # in doc/crossings.md.
 CROSSINGS_CONFIG := crossings/crossings.toml
-CROSSINGS_BENCHES := clock noise leakage startup enable enable_glitch runt
+CROSSINGS_BENCHES := clock noise leakage startup enable enable_glitch runt supply_step powerup
 # enable_glitch runs twice a corner, once for each glitch width
 CROSSINGS_SWEPT := enable_glitch
 CROSSINGS_VIEW ?= extracted
+CROSSINGS_JOBS ?= 3
 crossings: deps $(if $(filter extracted,$(CROSSINGS_VIEW)),layout)
 	$(if $(filter schematic extracted,$(CROSSINGS_VIEW)),,$(error CROSSINGS_VIEW is schematic or extracted))
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) $(if $(filter schematic,$(CROSSINGS_VIEW)),--schematic) \
-	  --samples 0 -j 3 --out build/crossings/$(CROSSINGS_VIEW) > build/crossings/$(CROSSINGS_VIEW).log 2>&1; status=$$?; \
+	  --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings/$(CROSSINGS_VIEW) > build/crossings/$(CROSSINGS_VIEW).log 2>&1; status=$$?; \
 	cat build/crossings/$(CROSSINGS_VIEW).log; \
 	pattern=$$(echo $(CROSSINGS_BENCHES) | tr ' ' '|'); \
 	runs=$$(( ($(words $(CROSSINGS_BENCHES) $(CROSSINGS_SWEPT))) * $$(grep -c '^\[\[corner\]\]' $(CROSSINGS_CONFIG)) )); \
