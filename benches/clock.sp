@@ -44,6 +44,10 @@ Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 * KICK
 .ic v(n1)=0
 
+* The ring's edges take nanoseconds, so a 0.5 ns step ceiling with a loose truncation
+* check, as in the enable decks, moves frequency by about 0.05 % at twice the speed.
+.option trtol=1
+
 .save v(clk) v(q) v(vdd) i(vdd) i(vbuffer) i(v.xref.vpin) v(iref) v(vbn) v(xref.gate) v(xref.track)
 
 .control
@@ -59,7 +63,7 @@ alter vgate_held dc = gate
 alter vcomp_held dc = track
 alter vhold dc = 1
 
-tran 0.1n $&stop 3u
+tran 0.05n $&stop 3u 0.5n
 let vbn_pp = -1
 meas tran vbn_pp pp v(vbn) from=3u to=$&stop > /dev/null
 if vbn_pp lt 0

@@ -33,6 +33,9 @@ Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 * KICK
 .ic v(xdut.n1)=0
 
+* step ceiling and truncation check as in benches/clock.sp
+.option trtol=1
+
 .save v(clk) v(en) v(vdd) i(v.xref.vpin) v(ref_in) v(xdut.vbn) v(xref.gate) v(xref.track)
 + v(byp_drive) v(xdut.vbp) v(xdut.xcore.vbpd)
 
@@ -55,7 +58,7 @@ alterparam hold = 1
 
 alterparam cold = 1
 reset
-tran 0.1n 12.8u
+tran 0.05n 12.8u 0 0.5n
 let supply = v(vdd)
 wrdata cold.txt clk supply en
 
@@ -69,7 +72,7 @@ meas tran vbp_release_mv find vbp_above_vbpd at=$&release_s
 
 alterparam cold = 0
 reset
-tran 0.1n 12.4u
+tran 0.05n 12.4u 0 0.5n
 let supply = v(vdd)
 wrdata reference.txt clk supply
 .endc

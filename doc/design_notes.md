@@ -379,3 +379,19 @@ The held run releases `byp` at the new supply, so any change of the switches' in
 The ring nets keep their wiring (`n1` 7.92, `n2` 7.71, `out` 8.20 fF) and the clock bench gives 16.088 MHz at tt, 13.250 MHz at ss_cold and 19.605 MHz at ff_hot, as before. The start-up bench gives 0.035 % at tt (16.047 MHz 10 to 12 us after enable against 16.053 MHz). The channel lost two tracks, so the core is 1 um lower (8443 um2). `signoff run signoff/core.toml --only drc,lvs,pex` passes.
 
 The bench sets a 0.5 ns step ceiling with `trtol=1`, as the enable decks do. On the first layout at tt it gave +1.110 % in about 1 minute, against +1.121 % in about 2 minutes with the 0.1 ns ceiling and default `trtol` of the clock bench.
+
+## CI time with a fourth corner
+
+With the fs_hot corner and the supply-step and power-up benches, a whole `signoff run signoff/subring.toml` would have taken about 24 minutes on 8 cores, and `make check` near the 30 minutes that CI allows. Half of the simulation time was the 90 mismatch samples of the clock bench, each about 75 s at a step ceiling of 0.1 ns.
+
+Fix: the clock and start-up decks use the enable decks' 0.5 ns step ceiling with `trtol=1`. The ring's edges take nanoseconds, so the step size hardly moves the figures. Extracted core, before and after:
+
+| Run | 0.1 ns ceiling | 0.5 ns ceiling, `trtol=1` |
+|---|---|---|
+| `clock` at tt | 16.053 MHz, 74 s | 16.044 MHz, 40 s |
+| `clock` at ff_hot | 19.584 MHz | 19.574 MHz |
+| `startup` at tt, error | 0.064 % | 0.049 % |
+| `startup` at ss_cold, error | 0.247 % | 0.170 % |
+| `startup` at tt and ss_cold, both runs | about 200 s a corner | about 90 s a corner |
+
+Frequency moves by about 0.05 % and the start-up error by under 0.1 %, against rows of several percent.
