@@ -382,7 +382,7 @@ The bench sets a 0.5 ns step ceiling with `trtol=1`, as the enable decks do. On 
 
 ## CI time with a fourth corner
 
-With the fs_hot corner and the supply-step and power-up benches, a whole `signoff run signoff/subring.toml` would have taken about 24 minutes on 8 cores, and `make check` near the 30 minutes that CI allows. Half of the simulation time was the 90 mismatch samples of the clock bench, each about 75 s at a step ceiling of 0.1 ns.
+With the fs_hot corner and the supply-step bench, a whole `signoff run signoff/subring.toml -j 6` took 1733 s on a machine shared with one more job, before the power-up bench was added. Of the 8647 s that its ngspice runs took in all, 5307 s were the 90 mismatch samples of the clock bench, each 45 to 108 s at a step ceiling of 0.1 ns. That left `make check` close to the 30 minutes that CI allows.
 
 Fix: the clock and start-up decks use the enable decks' 0.5 ns step ceiling with `trtol=1`. The ring's edges take nanoseconds, so the step size hardly moves the figures. Extracted core, before and after:
 
