@@ -8,6 +8,7 @@ LOW_FRACTION = 0.3  # a clock must fall below this share of the supply to re-arm
 CLOCK_COLUMNS = ("clk", "divided", "supply", "idd", "iref")
 BUFFER_COLUMN = "idd_buffer"  # the buffer's own supply current, where the bench gives it one
 COLD_COLUMNS = ("clk", "supply", "en")
+POWERUP_COLUMNS = ("clk", "supply", "byp")
 REFERENCE_COLUMNS = ("clk", "supply")
 ENABLE_COLUMNS = ("clk", "en", "byp", "supply", "idd")
 RUNT_COLUMNS = ("clk", "en", "supply")
@@ -208,6 +209,26 @@ def check_bypass(time, bypass, level, falls, rises, path):
             raise MeasureError(f"{path}: byp falls within {BYPASS_HOLD * 1e6:g} us of the rise of en at {rise:.9g} s")
 
 
+def clock_phases(time, signal, level, first, last, path):
+    """Share of time above mid-level and the narrowest low phase, from the mid-level rise
+    nearest first to the one nearest last."""
+    rises = level_crossings(time, signal, 0.5 * level, True)
+    falls = level_crossings(time, signal, 0.5 * level, False)
+    if len(rises) < 2:
+        raise MeasureError(f"{path}: clk rises through mid-level {len(rises)} times, at least 2 are needed")
+    start = rises[np.argmin(np.abs(rises - first))]
+    stop = rises[np.argmin(np.abs(rises - last))]
+    rises = rises[(rises >= start) & (rises <= stop)]
+    falls = falls[(falls > start) & (falls < stop)]
+
+    # mid-level crossings alternate, so each rise but the last has its fall before the next rise
+    if len(falls) != len(rises) - 1 or np.any(falls <= rises[:-1]) or np.any(falls >= rises[1:]):
+        raise MeasureError(f"{path}: clk rises and falls through mid-level out of turn")
+    high = np.sum(falls - rises[:-1])
+    lows = rises[1:] - falls
+    return high / (stop - start), float(np.min(lows))
+
+
 def check_finite(figures, source):
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -230,11 +251,16 @@ def measure_clock(path, buffer=False):
     current = waves["idd"] + waves["iref"] + (waves[BUFFER_COLUMN] if buffer else 0)
     power_w = time_average(time, waves["supply"] * current, clock[0], clock[-1])
 
+    duty, narrowest_low = clock_phases(time, waves["clk"], level, clock[0], clock[-1], path)
+    period = (clock[-1] - clock[0]) / (len(clock) - 1)
+
     figures = {
         "freq_mhz": clock_hz / 1e6,
         "power_uw": power_w * 1e6,
         "divide_ratio": clock_hz / divided_hz,
         "clk_cycles": len(clock) - 1,
+        "duty_pct": 100 * duty,
+        "low_pct": 100 * narrowest_low / period,
     }
     if buffer:
         figures["buffer_ua"] = time_average(time, waves[BUFFER_COLUMN], clock[0], clock[-1]) * 1e6
@@ -242,22 +268,42 @@ def measure_clock(path, buffer=False):
 
 
 def measure_startup(cold_path, reference_path, start=10e-6, stop=12e-6):
-    if not start < stop:
-        raise MeasureError(f"window start {start:g} s is not before its end {stop:g} s")
     cold = read_wrdata(cold_path, COLD_COLUMNS)
-    reference = read_wrdata(reference_path, REFERENCE_COLUMNS)
-
-    cold_level = supply_level(cold, cold_path)
-    enable = rising_crossings(cold["time"], cold["en"], cold_level)
+    enable = rising_crossings(cold["time"], cold["en"], supply_level(cold, cold_path))
     if len(enable) == 0:
         raise MeasureError(f"{cold_path}: en never rises")
+    return compare_windows(cold_path, cold, enable[0], reference_path, start, stop)
 
-    # windows from enable and from the reference start
+
+def measure_powerup(cold_path, reference_path, start=10e-6, stop=12e-6, reference_start=None, reference_stop=None):
+    """Frequency from start to stop after byp falls in a power-up run, against the reference
+    run from reference_start to reference_stop after its start (by default the same window)."""
+    cold = read_wrdata(cold_path, POWERUP_COLUMNS)
+    level = supply_level(cold, cold_path)
+    falls = level_crossings(cold["time"], cold["byp"], 0.5 * level, False)
+    if len(falls) != 1:
+        raise MeasureError(f"{cold_path}: byp must fall once, it falls {len(falls)} times")
+    rises = level_crossings(cold["time"], cold["byp"], 0.5 * level, True)
+    if cold["byp"][0] > 0.5 * level or len(rises) != 1 or not rises[0] < falls[0]:
+        raise MeasureError(f"{cold_path}: byp must start low, rise with the supply and fall once")
+    return compare_windows(cold_path, cold, falls[0], reference_path, start, stop, reference_start, reference_stop)
+
+
+def compare_windows(cold_path, cold, origin, reference_path, start, stop, reference_start=None, reference_stop=None):
+    reference_start = start if reference_start is None else reference_start
+    reference_stop = stop if reference_stop is None else reference_stop
+    for first, last in ((start, stop), (reference_start, reference_stop)):
+        if not first < last:
+            raise MeasureError(f"window start {first:g} s is not before its end {last:g} s")
+    reference = read_wrdata(reference_path, REFERENCE_COLUMNS)
+
+    # windows from the cold run's origin and from the reference start
     results = []
-    for path, waves, origin in ((cold_path, cold, enable[0]),
-                                (reference_path, reference, reference["time"][0])):
+    for path, waves, zero, first, last in ((cold_path, cold, origin, start, stop),
+                                           (reference_path, reference, reference["time"][0],
+                                            reference_start, reference_stop)):
         crossings = rising_crossings(waves["time"], waves["clk"], supply_level(waves, path))
-        inside = crossings[(crossings >= origin + start) & (crossings <= origin + stop)]
+        inside = crossings[(crossings >= zero + first) & (crossings <= zero + last)]
         results.append(frequency(inside, f"{path}: clk in the window"))
     cold_hz, reference_hz = results
 
@@ -446,6 +492,15 @@ def main(argv=None):
     startup.add_argument("reference")
     startup.add_argument("--from", dest="start", type=float, default=10e-6, help="window start after enable, s")
     startup.add_argument("--to", dest="stop", type=float, default=12e-6, help="window end after enable, s")
+    powerup = commands.add_parser("powerup", help="frequency after the fall of byp in a power-up run against a reference run")
+    powerup.add_argument("cold")
+    powerup.add_argument("reference")
+    powerup.add_argument("--from", dest="start", type=float, default=10e-6, help="window start after byp falls, s")
+    powerup.add_argument("--to", dest="stop", type=float, default=12e-6, help="window end after byp falls, s")
+    powerup.add_argument("--reference-from", dest="reference_start", type=float,
+                         help="window start in the reference run, s (default: --from)")
+    powerup.add_argument("--reference-to", dest="reference_stop", type=float,
+                         help="window end in the reference run, s (default: --to)")
     enable = commands.add_parser("enable", help="clk pulses, stop and restart around each fall of en, standby current")
     enable.add_argument("file")
     glitch = commands.add_parser("glitch", help="clk pulses, stop and restart around glitches of en and reset drops")
@@ -463,6 +518,9 @@ def main(argv=None):
             figures = measure_enable(args.file, standby=False)
         elif args.command == "runt":
             figures = measure_runt(args.file)
+        elif args.command == "powerup":
+            figures = measure_powerup(args.cold, args.reference, args.start, args.stop,
+                                      args.reference_start, args.reference_stop)
         else:
             figures = measure_startup(args.cold, args.reference, args.start, args.stop)
     except MeasureError as error:

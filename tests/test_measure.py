@@ -126,7 +126,7 @@ def test_clock_command_line(tmp_path):
     result = run("clock", clock_file(tmp_path / "clock.txt"))
     assert result.stderr == ""
     values = figures(result)
-    assert list(values) == ["freq_mhz", "power_uw", "divide_ratio", "clk_cycles"]
+    assert list(values) == ["freq_mhz", "power_uw", "divide_ratio", "clk_cycles", "duty_pct", "low_pct"]
     assert values["freq_mhz"] == pytest.approx(16.0, rel=1e-6)
     assert values["power_uw"] == pytest.approx(10.8, rel=1e-6)
     assert values["divide_ratio"] == pytest.approx(2.0, rel=1e-6)
@@ -144,6 +144,44 @@ def test_glitch_below_low_band_counts(tmp_path):
     clock = pulses(pulse_starts(20e-9, 10e-6, PERIOD), PERIOD / 2, dip=0.25 * SUPPLY)
     result = measure.measure_clock(clock_file(tmp_path / "clock.txt", clock=clock))
     assert result["clk_cycles"] == 2 * len(pulse_starts(20e-9, 10e-6, PERIOD)) - 1
+
+
+# DUTY AND LOW PHASE
+
+@pytest.mark.parametrize("share", [0.3, 0.7])
+def test_duty_and_low_phase(tmp_path, share):
+    clock = pulses(pulse_starts(20e-9, 10e-6, PERIOD), share * PERIOD)
+    values = figures(run("clock", clock_file(tmp_path / "clock.txt", clock=clock)))
+    assert values["duty_pct"] == pytest.approx(100 * share, abs=1e-4)
+    assert values["low_pct"] == pytest.approx(100 * (1 - share), abs=1e-4)
+
+
+@pytest.mark.parametrize("widths", [(20e-9, 40e-9), (40e-9, 20e-9)])
+def test_narrowest_low_phase_in_either_order(tmp_path, widths):
+    # Pulses of two widths in turn leave low phases of 42.5 and 22.5 ns in turn.
+    starts = pulse_starts(20e-9, 10e-6, PERIOD)
+    clock = pulses(starts, np.resize(widths, len(starts)))
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", clock=clock))
+    cycles = result["clk_cycles"]
+    high = np.resize(widths, cycles).sum()
+    assert result["duty_pct"] == pytest.approx(100 * high / (cycles * PERIOD), rel=1e-6)
+    assert result["low_pct"] == pytest.approx(100 * (PERIOD - 40e-9) / PERIOD, abs=1e-4)
+
+
+def test_duty_counts_whole_cycles(tmp_path):
+    # The file opens in a high phase and ends in one, and neither may count.
+    stop = 10e-6 + PERIOD / 8
+    clock = pulses(pulse_starts(-10e-9, stop, PERIOD), PERIOD / 4)
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", stop=stop, clock=clock))
+    assert result["duty_pct"] == pytest.approx(25.0, abs=1e-4)
+    assert result["low_pct"] == pytest.approx(75.0, abs=1e-4)
+
+
+def test_dip_through_mid_level_is_a_low_phase(tmp_path):
+    clock = pulses(pulse_starts(20e-9, 10e-6, PERIOD), PERIOD / 2, dip=0.4 * SUPPLY)
+    result = measure.measure_clock(clock_file(tmp_path / "clock.txt", clock=clock))
+    assert result["low_pct"] < 100 * 4e-9 / PERIOD
+    assert result["duty_pct"] < 50
 
 
 # POWER
@@ -236,6 +274,88 @@ def test_startup_short_window_fails(tmp_path):
     assert_failed(result)
 
 
+# POWER-UP
+
+RAMP = 10e-6
+RELEASE = 14e-6  # byp falls here, 5 us after the supply passes 1.62 V of 1.8 V
+
+
+def powerup_file(path, cold_hz, release=RELEASE, stop=26.5e-6, byp=None):
+    # The clock runs at 10 MHz until 9 us after the release, and at cold_hz from there.
+    clock = clock_with_switch(0.2e-6, release + 9e-6, stop, 10e6, cold_hz)
+    supply = (np.array([0.0, RAMP, stop]), np.array([0.0, SUPPLY, SUPPLY]))
+    if byp is None:
+        byp = (np.array([0.0, RAMP, release, release + EDGE, stop]), np.array([0.0, SUPPLY, SUPPLY, 0.0, 0.0]))
+    time = time_grid(0.0, stop, clock, supply, byp)
+    return write_wrdata(path, time, clk=sample(time, clock), supply=sample(time, supply), byp=sample(time, byp))
+
+
+@pytest.mark.parametrize("cold_hz", [16e6 * 1.01, 16e6 * 0.99])
+def test_powerup_error(tmp_path, cold_hz):
+    # Timed from the rise of byp (5 us) the window would hold the 10 MHz clock.
+    result = measure.measure_powerup(powerup_file(tmp_path / "cold.txt", cold_hz),
+                                     reference_file(tmp_path / "reference.txt"))
+    assert result["freq_cold_mhz"] == pytest.approx(cold_hz / 1e6, rel=1e-6)
+    assert result["freq_reference_mhz"] == pytest.approx(16.0, rel=1e-6)
+    assert result["error_pct"] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_powerup_reference_window(tmp_path):
+    # The reference runs its 12 MHz clock from 0 to 9.8 us after its start.
+    result = run("powerup", powerup_file(tmp_path / "cold.txt", 16e6), reference_file(tmp_path / "reference.txt"),
+                 "--reference-from", "2e-6", "--reference-to", "8e-6")
+    values = figures(result)
+    assert list(values) == ["freq_cold_mhz", "freq_reference_mhz", "error_pct"]
+    assert values["freq_cold_mhz"] == pytest.approx(16.0, rel=1e-6)
+    assert values["freq_reference_mhz"] == pytest.approx(12.0, rel=1e-6)
+    assert values["error_pct"] == pytest.approx(100 * (16 / 12 - 1), rel=1e-6)
+
+
+def byp_held(tmp_path):
+    byp = (np.array([0.0, RAMP, 26.5e-6]), np.array([0.0, SUPPLY, SUPPLY]))
+    return powerup_file(tmp_path / "cold.txt", 16e6, byp=byp)
+
+
+def byp_falls_twice(tmp_path):
+    byp = (np.array([0.0, RAMP, 12e-6, 12e-6 + EDGE, 13e-6, 13e-6 + EDGE, RELEASE, RELEASE + EDGE, 26.5e-6]),
+           np.array([0.0, SUPPLY, SUPPLY, 0.0, 0.0, SUPPLY, SUPPLY, 0.0, 0.0]))
+    return powerup_file(tmp_path / "cold.txt", 16e6, byp=byp)
+
+
+def byp_high_from_start(tmp_path):
+    byp = (np.array([0.0, RELEASE, RELEASE + EDGE, 26.5e-6]), np.array([SUPPLY, SUPPLY, 0.0, 0.0]))
+    return powerup_file(tmp_path / "cold.txt", 16e6, byp=byp)
+
+
+def byp_missing(tmp_path):
+    return cold_file(tmp_path / "cold.txt", 16e6)
+
+
+def byp_garbled(tmp_path):
+    path = powerup_file(tmp_path / "cold.txt", 16e6)
+    lines = path.read_text().splitlines()
+    fields = lines[300].split()
+    fields[3] = fields[3].replace("e", "x")
+    lines[300] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("broken", [byp_held, byp_falls_twice, byp_high_from_start, byp_missing, byp_garbled],
+                         ids=lambda case: case.__name__)
+def test_powerup_broken_input_fails(tmp_path, broken):
+    path = broken(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_powerup(path, reference_file(tmp_path / "reference.txt"))
+    assert_failed(run("powerup", path, reference_file(tmp_path / "reference.txt")))
+
+
+def test_powerup_reversed_reference_window_fails(tmp_path):
+    result = run("powerup", powerup_file(tmp_path / "cold.txt", 16e6), reference_file(tmp_path / "reference.txt"),
+                 "--reference-from", "8e-6", "--reference-to", "2e-6")
+    assert_failed(result)
+
+
 # FAILURES
 
 def missing_file(tmp_path):
@@ -321,7 +441,8 @@ def test_ngspice_pulses(tmp_path):
     output = tmp_path / "measure_pulses.txt"
 
     # 23 whole cycles of a 62.5 ns clock, idd of 2 uA plus 8 uA for 21 ns in 62.5 ns, iref of 1 uA
+    # clk is high from 11 to 42.25 ns of each period at mid-level
     expected = {"freq_mhz": 16.0, "power_uw": 1.8 * (2.0 + 8.0 * 21 / 62.5 + 1.0),
-                "divide_ratio": 2.0, "clk_cycles": 23}
+                "divide_ratio": 2.0, "clk_cycles": 23, "duty_pct": 50.0, "low_pct": 50.0}
     assert measure.measure_clock(output) == pytest.approx(expected, rel=1e-6)
     assert figures(run("clock", output)) == pytest.approx(expected, rel=1e-6)
