@@ -1,14 +1,14 @@
 .subckt subring_buf in vbn vbp en clk enq vdd vss
 
 * INPUT STAGE
-* The pull-up is starved at a quarter of the pull-down's current, so front falls as soon as
+* The pull-up is starved at a third of the pull-down's current, so front falls as soon as
 * the lvt input device turns on, as in a ring stage. The threshold then sits well inside the
 * ring's swing, whose top follows the ring's own switches and not the supply. s bypasses
 * the pull-down's starving device once front moves, which snaps it low.
-* A weak pull-up also lowers the threshold and slows front's rise, which keeps clk high for
-* over half the period. At half a unit the high time was 23 ns at ff_hot (20 MHz).
-XPSTARVE tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit of vbp, 0.25 uA
-XPIN front in tail_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while in is high
+* front's rise after the ring's out falls sets when clk falls, so this current sets the
+* duty. A quarter of a unit kept clk high for 71 % of the period at ff_hot.
+XPSTARVE tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of a vbp unit, 0.33 uA
+XPIN front in tail_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while in is high, at ss_cold only
 XNIN front in tail_n vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.45 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ same device as the ring's pull-down switch
 XNSTARVE tail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ one unit of vbn, 1 uA
 XNBYPASS tail_n s bypass_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
@@ -24,11 +24,15 @@ XPHOLD front enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * front moves slowly on both edges (it falls only as fast as the input device's
 * subthreshold current grows), so each side of this inverter has a long, always-on device
 * in series that limits the crossbar current. Their gates are on the rails, so front sees
-* no more gate load.
+* no more gate load. The P side is two 20 um devices in series, since the kit has no longer
+* bin at this width. It slows the rise of s, which delays clk's rise by a few nanoseconds and
+* keeps the clock gate's crossbar current in bounds. The lvt N side trips at a lower front,
+* so clk falls sooner after out falls.
 XPS s front s_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
-XPSLIMIT s_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while front falls
-XNS s front s_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
-XNSLIMIT s_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while front rises
+XPSLIMIT s_p vss s_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while front falls
+XPSLIMIT2 s_p2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series, 40 um in all
+XNS s front s_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, trips s near 0.7 V of front at ff_hot
+XNSLIMIT s_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while front rises
 
 * ENABLE LATCH
 * enq_b = !(en | s & enq): transparent while s is low, holding a high enq while s is high.

@@ -278,3 +278,63 @@ What was tried (start-up deck with `vbp` and `vbpd` saved, extracted core):
 | 16 and 8 um | not run: the device does not fit the filter's p-well as drawn, and LVS and extraction failed | |
 
 Widening the switch alone does not reach the fs_hot case in 5 us. The fix is a PMOS bypass switch and dummy in an n-well on `vbpd`, with the switch's gate pulled to `vss` (VSG about 1 V or more), as the plan had it. That needs its own well and taps in the layout script, and it is not built yet. The item stands in `signoff/pending`.
+
+## Clock duty at the fast corners
+
+The quarter-unit pull-up that met the 25 ns rows left `clk` high for 71 % of the period at ff_hot and 70 % at fs_hot, 14.5 ns of low phase at ff_hot, where microcontroller clock inputs often ask for 40 to 60 % or 45 to 55 %. The clock bench now prints `duty_pct` (mean high time over the mean period) and `low_pct` (the narrowest low phase over the mean period), both over whole cycles at mid-level. The row `clk_low_phase` holds the low phase to at least 40 % at every corner, and the stretch row `clk_duty_goal` asks for 45 to 55 %.
+
+Cause: `clk` falls once `front` has risen to the `s` inverter's threshold after the ring's `out` falls. On a quarter unit (0.25 uA) into about 3.6 fF, `front` rose at 70 mV/ns and crossed that threshold (0.92 V at ff_hot) 16 ns after `out` fell. `out` itself stays above 0.5 V for about 48 % of the period. A stronger pull-up rises sooner, but its current flows through the input device for the whole high phase, so the input stage draws about the pull-up's current at every corner.
+
+What was tried, at ff_hot (a copy of the clock bench stopped at 5 us and timed from 3 us, extracted core with the buffer's schematic, each group of the buffer on its own probe source):
+
+| Change from the quarter-unit buffer | Duty (%) | Narrowest high (ns) | Buffer (uA) |
+|---|---|---|---|
+| none | 71.5 | 36.5 | 1.124 |
+| pull-up 2 um (a third of a unit) | 62.2 | 31.6 | 1.167 |
+| pull-up 2.5 um | 54.8 | 27.6 | 1.223 |
+| pull-up 3 um (half a unit) | 49.2 | 24.7 | 1.264 |
+| pull-up 2.5 um, `XPIN` an hvt device | 55.0 | 27.7 | 1.207 |
+| `s` inverter's N side lvt | 68.9 | 35.1 | 1.142 |
+| the same, its limiting device 3 um long | 66.3 | 33.8 | 1.149 |
+| the same, both `s` inverter inputs 0.15 um long | 64.4 | 32.8 | 1.278 |
+| pull-up 2.25 um, `XPIN`'s gate on `front` as a clamp | 68.6 | 34.8 | 1.254 |
+| pull-up 2.5 um, hvt `XPIN`, clock gate's `s` devices 0.15 um long | 54.6 | 27.5 | 1.557 |
+| lvt N side, P side's limit two 20 um devices in series | 64.7 | 32.9 | 1.039 |
+| the same, pull-up 2 um, hvt `XPIN` | 56.5 | 28.6 | 1.085 |
+| the same with three 20 um devices | 53.6 | 27.0 | 1.089 |
+| three 20 um devices, pull-up 1.5 um, hvt `XPIN` | 61.4 | 31.3 | 1.039 |
+| the same, N limit 2 um | 59.6 | 30.3 | 1.013 |
+| the same with four 20 um devices, N limit 1 um, standard `XPIN` | 55.8 | 28.4 | 1.201 |
+| three 20 um devices, N limit 2 um, pull-up 1.75 um, standard `XPIN` | 55.7 | 28.2 | 1.044 |
+| two 20 um devices, N limit 2 um, pull-up 1.75 um | 58.1 | 29.5 | 1.049 |
+| two 20 um devices, N limit 2 um, pull-up 2 um (built) | 54.4 | 27.5 | 1.081 |
+
+A weaker P side in the `s` inverter lowers its threshold, delays the rise of `s` and so of `clk` by a few nanoseconds, and takes the inverter's own current down from 0.41 to 0.29 uA at ff_hot, which pays for a third of a unit on `front`. Three devices in series left `s` so slow that the duty fell to 41 % at ss_cold, and with four the clock gate drew 0.46 uA. The hvt `XPIN` saved 0.015 uA at ff_hot, but at ss_cold it no longer cut the pull-up while `in` was high: with the 2 um pull-up the buffer drew 0.557 uA there (input stage 0.294 uA) against 0.387 uA (0.125 uA) with the standard device. Shorter `s` inverter inputs take gate load off `front`, and shorter clock gate inputs take it off `s`, but each raised the crossbar current more than it saved.
+
+Fix: the last row. The pull-up is 2 um (0.33 uA), the `s` inverter's N side is an lvt device behind a 2 um limit, and its P side is two 20 um devices in series. The duty is 54.4 % at ff_hot and 54.6 % at fs_hot, and the buffer draws less than before at every corner:
+
+| Corner | Frequency (MHz) | Duty (%) | Low phase (%) | Narrowest high (ns) | Buffer (uA), before | Buffer (uA), now |
+|---|---|---|---|---|---|---|
+| tt | 16.09 | 52.6 | 47.4 | 32.6 | 0.658 | 0.652 |
+| ss_cold | 13.20 | 51.3 | 48.7 | 38.9 | 0.403 | 0.387 |
+| ff_hot | 19.77 | 54.4 | 45.6 | 27.4 | 1.125 | 1.081 |
+| fs_hot | 15.91 | 54.6 | 45.4 | 34.2 | 0.927 | 0.909 |
+
+Frequency, duty, low phase and current are from the `clock` bench (3 to 8 us), and the narrowest high pulse is the least of the `enable`, `enable_glitch` (3 ns and 10 ns) and `runt` benches, all on the extracted core with the buffer's schematic (`signoff sim`, fs_hot through `crossings/crossings.toml`). Every 25 ns row and every glitch row is met at the four corners. At fs_hot the `enable` bench still misses its stop and restart rows, as before this change (see "Pull-up filter's bypass at the fs crossings"). The row `buffer_current` is still missed at ff_hot. The 25 ns rows keep 2.4 ns at ff_hot. With the 1.75 um pull-up the clock bench gave 29.5 ns there, at 58 % duty.
+
+## Power-up with en high
+
+When the supply ramps with `en` already high, the enable latch sets `enq` and holds it, so only `byp` closes the filters' bypass. The `powerup` bench ramps `vdd` and the load's supply from 0 V in 10 us with `en` tied to `vdd` through 1 kOhm, and `byp` follows `vdd` until 5 us after `vdd` passes 1.62 V. It times `clk` from 10 to 12 us after `byp` falls against a run from the operating point with the bench reference held as in the start-up bench, and the row `powerup` holds the error to 2 %.
+
+Run once at tt without the hold (a copy of the bench with `byp` low throughout, cold run only, 40 us, extracted core), the ring did not start. `clk` rose once at 6.5 us, with `vdd` near 1.17 V, and stayed high, and `out` sat at 0.31 V, below the switches' threshold. `vbp` followed `vdd` 47 mV below it and stayed 647 mV above `vbpd`, falling at about 7 mV per ms from 10 to 40 us, about 18 pA from 2.6 pF, much of it ngspice's default gmin across the junctions on `vbp`. The pseudo-resistor's own off current of about 3 pA would take 2.6 pF by 0.65 V in about 0.6 s at tt (reasoned, not simulated), and the pull-ups stay off until then. The hold in the pin rule is therefore needed at power-up as at every rise of `en`.
+
+The reference run settles quickly. With the start-up bench's settings and the buffer as it was, at tt it read 16.05292 MHz from 4 to 6 us and 16.05290 MHz from 10 to 12 us, so the reference run stops at 6.4 us and is timed from 4 to 6 us. The bench also takes the enable benches' 0.5 ns step ceiling with `trtol` = 1. With the start-up bench's 0.1 ns ceiling the whole bench took 6 minutes at tt, and with the buffer as it was the error read 0.321 % (16.104 against 16.053 MHz) against 0.227 % (16.082 against 16.046 MHz) with the 0.5 ns ceiling, which takes about 110 s. With the new buffer (`signoff sim` on one core, extracted core):
+
+| Corner | Cold (MHz) | Reference (MHz) | Error | Run time |
+|---|---|---|---|---|
+| tt | 16.108 | 16.052 | 0.350 % | 102 s |
+| ss_cold | 13.183 | 13.141 | 0.314 % | 92 s |
+| ff_hot | 19.718 | 19.696 | 0.115 % | 113 s |
+| fs_hot | 15.240 | 15.685 | 2.83 % | 96 s |
+
+At fs_hot the row is missed for the reason of the cold start at the fs crossings: the `vbp` bypass switch is still the NMOS on the diode's VSG (see "Pull-up filter's bypass at the fs crossings").
