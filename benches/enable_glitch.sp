@@ -9,7 +9,7 @@ subring enable glitches at five phases of the running clock, each after a reset 
 * 10 ns at mid-level, one width a run) is tried at five phases a fifth of the nominal
 * period apart. Each glitch follows a 0.5 us reset drop and a run, and so falls at a known
 * phase of the restarted clock. The phases leave gaps of at most 12.5 ns, under the low time
-* of clk at the three corners (15 ns at ff_hot), so at least one glitch falls while clk is low.
+* of clk (23 ns at ff_hot, the shortest), so at least one glitch falls while clk is low.
 .param width=3n
 .param glitch={width}
 .param release=2u
