@@ -481,9 +481,9 @@ def measure_runt(path):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Clock, start-up and enable figures from wrdata waveforms.")
+    parser = argparse.ArgumentParser(description="Clock, start-up, power-up and enable figures from wrdata waveforms.")
     commands = parser.add_subparsers(dest="command", required=True)
-    clock = commands.add_parser("clock", help="frequency, power and divide ratio")
+    clock = commands.add_parser("clock", help="frequency, power, divide ratio, duty and narrowest low phase")
     clock.add_argument("file")
     clock.add_argument("--buffer", action="store_true",
                        help=f"the file has the buffer's supply current as {BUFFER_COLUMN}, which power includes")
