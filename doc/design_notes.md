@@ -322,7 +322,7 @@ Fix: the last row. The pull-up is 2 um (0.33 uA), the `s` inverter's N side is a
 
 Frequency, duty, low phase and current are from the `clock` bench (3 to 8 us), and the narrowest high pulse is the least of the `enable`, `enable_glitch` (3 ns and 10 ns) and `runt` benches, all on the extracted core with the buffer's schematic (`signoff sim`, fs_hot through `crossings/crossings.toml`). Every 25 ns row and every glitch row is met at the four corners. At fs_hot the `enable` bench still misses its stop and restart rows, as before this change (see "Pull-up filter's bypass at the fs crossings"). The row `buffer_current` is still missed at ff_hot. The 25 ns rows keep 2.4 ns at ff_hot. With the 1.75 um pull-up the clock bench gave 29.5 ns there, at 58 % duty.
 
-Under mismatch the margin is thinner. The 30 fixed-seed samples of `freq_mismatch_fast` (clock bench at ff_hot, 3 to 5 us, extracted core) gave a duty of 54.6 % mean with a sigma of 1.4 %, from 50.8 % (a high time of 25.4 ns at 19.97 MHz) to 57.4 % (a low phase of 42.5 %). The 25 ns rows are judged on the nominal circuit only. Mean plus three sigma of frequency there is 20.87 MHz, against 20.81 MHz before the change.
+Under mismatch the margin is thinner. The 30 fixed-seed samples of `freq_mismatch_fast` (clock bench at ff_hot, 3 to 5 us, extracted core) gave a duty of 54.6 % mean with a sigma of 1.4 %, from 50.8 % (a high time of 25.4 ns at 19.97 MHz) to 57.4 % (a low phase of 42.5 %). The 25 ns rows are judged on the nominal circuit only. Mean plus three sigma of frequency there is 20.87 MHz.
 
 ## Power-up with en high
 
