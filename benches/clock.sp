@@ -44,8 +44,8 @@ Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 * KICK
 .ic v(n1)=0
 
-* The ring's edges take nanoseconds, so a 0.5 ns step ceiling with a loose truncation
-* check, as in the enable decks, moves frequency by about 0.05 % at twice the speed.
+* The ring's edges take nanoseconds, so a 0.5 ns step ceiling with the tighter truncation
+* check of the enable decks moves frequency by only about 0.05 % and halves the run time.
 .option trtol=1
 
 .save v(clk) v(q) v(vdd) i(vdd) i(vbuffer) i(v.xref.vpin) v(iref) v(vbn) v(xref.gate) v(xref.track)
