@@ -14,7 +14,9 @@ subring enable dropped at eight phases of the running clock, then held low for s
 .param first=3.5u
 .param standby=20u
 .param low=0.5u
-.param run=3.5u
+* A restart gets 4 us before the next drop. At ss_cold the first clk edge comes 2.5 us after
+* en, with vbp starting from vdd, and ten periods of the settling clock take 1.1 us more.
+.param run=4u
 .param step=10n
 .param bypass_hold=5u
 .param edge=1n

@@ -15,7 +15,9 @@ subring enable glitches at five phases of the running clock, each after a reset 
 .param release=2u
 .param first=3.5u
 .param low=0.5u
-.param run=3.5u
+* A restart gets 4 us before the next drop. At ss_cold the first clk edge comes 2.5 us after
+* en, with vbp starting from vdd, and ten periods of the settling clock take 1.1 us more.
+.param run=4u
 .param fifth={62.5n/5}
 .param bypass_hold=5u
 .param edge=1n

@@ -457,3 +457,11 @@ The reference run settles quickly. With the start-up bench's settings and the bu
 | fs_hot | 15.240 | 15.685 | 2.83 % | 96 s |
 
 At fs_hot the row is missed for the reason of the cold start at the fs crossings: the `vbp` bypass switch is still the NMOS on the diode's VSG (see "Pull-up filter's bypass at the fs crossings").
+
+## Restart at ss_cold with the transmission gate
+
+With the transmission gate in the `vbp` filter the enable and glitch benches failed their restart rows at ss_cold: after a rise of `en` the clock gave 8 or 9 pulses, not 10, before the next drop 3.5 us later (extracted core). The wake-up to the first `clk` edge went from 2.12 us (the NMOS switch alone, with the shielded layout) to 2.46 to 2.50 us, and the first periods run at 230, 140 and 120 ns before the clock settles near 76 ns.
+
+Cause: while `en` is low, `vbpd` is pulled to `vdd`. The PMOS half now carries `vbp` all the way to `vdd`, where the NMOS half alone left it a junction drop below, so after the rise the sink must pull both nodes and their 2.6 pF further. The sink itself starts only once `vbn`, `vcp` and `vcn` have come up on 1 uA and two 0.25 uA branches (about 1.5 us at ss_cold). After a low longer than the filter's time constant the old switch also left `vbp` near `vdd` through the pseudo-resistor, so its shorter wake-up held only for the benches' 0.5 us and 20 us lows.
+
+Fix: the enable decks give each restart 4 us before the next drop instead of 3.5 us, and a project row `enable_wake` holds the longest wake-up to 3 us at every corner.
