@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work, and again by reading the plan against the
 specification. The first circuit was reviewed once more as netlists and waveforms after it
 worked at every corner on the schematic (rows C1 to C5), and the drawn core, the model and
-the datasheet once every row was signed off on the extracted core (rows D1 to D5). The table
-keeps each finding that held, its failing case, severity, the fix and the run or part that
-covers it. Figures in the failing cases are from the schematic at the corner named, except in
-rows D1 to D5, where they are from the extracted core.
+the datasheet once every row was signed off on the extracted core (rows D1 to D5). The pull-up
+filter was read again once it was drawn, and the trim plan before any trim design (rows E1 to
+E7). The table keeps each finding that held, its failing case, severity, the fix and the run or
+part that covers it. Figures in the failing cases are from the schematic at the corner named,
+except in rows D1 to E7, where they are from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +208,65 @@ rows D1 to D5, where they are from the extracted core.
      - minor
      - Comment corrected, table brought up to date, model ``DUTY`` parameter at 0.57.
      - Reading; ``logic`` bench on the model.
+   * - E1
+     - A cold start fails at fs, 1.62 V, 0 C and fs, 1.98 V, 70 C: the ``vbp`` filter's NMOS
+       bypass switch has only the PMOS diode's VSG (0.57 and 0.47 V) of gate drive, ``vbp`` is
+       still 170 mV above ``vbpd`` when ``byp`` falls, and the start-up error reads 78 and
+       82 %.
+     - serious
+     - The bypass of ``vbp`` is a transmission gate. The PMOS half and its half-size dummy sit
+       in the n-well ring of the filter's deep n-well, now tied to ``vbpd``. The start-up bench
+       prints ``vbp_release_mv`` just before ``byp`` falls. fs at 1.98 V and 70 C is a corner
+       of ``signoff/subring.toml``. The enable decks give each restart 4 us, since ``vbp`` now
+       starts from ``vdd`` after every low of ``en`` and the wake-up at ``ss_cold`` is 2.5 us.
+     - Every row at ``fs_hot`` in CI; ``vbp_release_offset`` and ``enable_wake`` rows;
+       ``make crossings`` at both fs crossings (``doc/crossings.md``).
+   * - E2
+     - A supply step from 1.62 to 1.98 V at ``tt`` leaves frequency 2.3 % high for seconds,
+       because ``vbp`` has 13.8 fF to ``vss`` and 2.2 fF to ``en_b`` and ``vbn`` 6.4 fF to
+       ``vbpd``.
+     - medium
+     - ``vbp`` is routed between ``vdd`` shields over ``vdd`` metal and well, ``vbn`` between
+       ``vss`` and ``iref``, and ``vbpd`` has a column of its own. The ``supply_step`` bench
+       steps ``vdd`` in 1 us to the far end of the supply range.
+     - ``supply_step`` row (within 1 %) at every corner; the coupling per net in the design
+       notes.
+   * - E3
+     - Power-up with ``en`` high never closes the bypass, so the pull-ups stay off for about
+       0.6 s at ``tt`` behind the pseudo-resistor.
+     - medium
+     - Pin rule: ``byp`` is held for 5 us after ``vdd`` passes 1.62 V, as after every rise of
+       ``en``. The ``powerup`` bench ramps ``vdd`` in 10 us with ``en`` high. A settle timer
+       in the logic is part of the trim work, not built.
+     - ``powerup`` row (at most 2 %) at every corner; the run without the rule in the design
+       notes.
+   * - E4
+     - Every ``clk`` high must last 25 ns, and the buffer was slowed until the duty was 62 to
+       71 %, leaving 14.5 ns of low phase at ``ff_hot``.
+     - medium
+     - The buffer's pull-up on ``front`` is a third of a unit, and the ``s`` inverter has an
+       lvt N side and a longer P-side limit, which centres the duty near 55 % at the fast
+       corners with every 25 ns row met.
+     - ``clk_low_phase`` row (at least 40 %) and the ``clk_duty_goal`` stretch row (45 to
+       55 %) at every corner.
+   * - E5
+     - A six-bit trim linear in current cannot hold 1 % steps: codes 0 to 24 step by more than
+       1 %.
+     - serious (plan)
+     - Seven bits, or overlapping steps, with the largest gap between neighbouring codes as
+       the figure.
+     - Open: the trim is not built.
+   * - E6
+     - Trim units hung on the diode's gate add about 15 pF on ``iref`` and break the 5 us cold
+       start.
+     - serious (plan)
+     - Fine steps from a current divider or switched shares in the sink's drains, with the
+       cold start run at the lowest and highest code.
+     - Open: the trim is not built.
+   * - E7
+     - The trim search cannot run from a 32.768 kHz clock: 4096 cycles give 2 million counts
+       against a 16-bit counter, and a keep-or-clear search ends up to a whole step off.
+     - serious (plan)
+     - A run-time window and a wide counter, a final comparison with the neighbouring code,
+       and the release offset printed by the trim bench.
+     - Open: the trim search is not built.

@@ -83,16 +83,16 @@ Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `sig
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `iref` | input | 1 uA reference, sourced into the pin. While `en` is low the pin is pulled to `vss` and sinks the whole reference current, so the chip must switch its bias off with `en` or count that current in its standby budget |
 | `en` | input | enable, active high, asynchronous. A fall takes effect only while `clk` is low, so `clk` stops low with no runt pulse, and then every branch of the IP turns off, while the reference current still flows into `iref` |
-| `byp` | input | bypass of both filters, active high. The chip holds it for 5 us after `en` rises |
+| `byp` | input | bypass of both filters, active high. The chip holds it high for 5 us after every rise of `en`, and, where `en` is already high while the supply ramps, for 5 us after `vdd` first passes 1.62 V. It is low in normal operation |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| Input mirror and filter | `cells/subring_inmirror.spice` | `iref vbn en byp bypass_on dummy_gate vdd vss` |
+| Input mirror and filter | `cells/subring_inmirror.spice` | `iref vbn en byp bypass_on bypass_off dummy_gate vdd vss` |
 | Starving mirror | `cells/subring_starve.spice` | `vbn vbpd vcn vcp en vdd vss` |
-| Pull-up filter | `cells/subring_pfilter.spice` | `vbpd vbp bypass_on dummy_gate vdd vss` |
+| Pull-up filter | `cells/subring_pfilter.spice` | `vbpd vbp bypass_on bypass_off dummy_gate vdd vss` |
 | Ring | `cells/subring_ring.spice` | `vbn vcn vbp vcp en n1 n2 out vddr vssr vdd vss` |
 | Buffer | `cells/subring_buf.spice` | `in vbn vbp en clk enq vdd vss` |
 | Core (drawn) | `cells/subring_core.spice`, `layout/core.py` | `iref en byp out n1 n2 vbn vbp vddr vssr vdd vss` |
@@ -100,11 +100,11 @@ Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `sig
 | Test mode | `rtl/subring_fcheck.sv` | `tck rst_n start lim_lo lim_hi rclk count done pass` |
 | Model | `model/subring_model.sv` | `en ibias vdd clk` |
 
-The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low. The core brings the ring nodes `n1` and `n2` out as ports, so that the noise bench holds the same nets on the schematic and on the flat extracted netlist. The ring's NMOS and PMOS bodies are on the core's `vss` and `vdd`, and `vssr` and `vddr` reach only the starving devices' sources, so the layout has one substrate ground. The pull-up filter takes its bypass and dummy controls from the input mirror, so both filters are bypassed together. Its pseudo-resistor and switch are NMOS devices in a p-well on `vbpd`, as in the `vbn` filter, because a PMOS pseudo-resistor small enough to bound the leakage offset at ss_cold falls to megohms at ff_hot (`doc/design_notes.md`).
+The buffer has one port beyond the plan, `enq`. It is the enable after the buffer's latch, and the top wires it to the core's `en`, so the core is only powered down while `clk` is low. The core brings the ring nodes `n1` and `n2` out as ports, so that the noise bench holds the same nets on the schematic and on the flat extracted netlist. The ring's NMOS and PMOS bodies are on the core's `vss` and `vdd`, and `vssr` and `vddr` reach only the starving devices' sources, so the layout has one substrate ground. The pull-up filter takes its bypass and dummy controls from the input mirror, so both filters are bypassed together. Its pseudo-resistor is an NMOS device in a p-well on `vbpd`, as in the `vbn` filter, because a PMOS pseudo-resistor small enough to bound the leakage offset at ss_cold falls to megohms at ff_hot. Its bypass is a transmission gate, since the NMOS half alone has only the PMOS diode's VSG of gate drive and failed to settle `vbp` at the fs process. The PMOS half sits in the n-well ring of the filter's deep n-well, which is tied to `vbpd`, so no junction on `vbp` is biased (`doc/design_notes.md`).
 
 ## Layout
 
-`layout/core.py` draws `subring_core` with Magic's sky130 device generators and writes `build/layout/subring_core.gds` (`make layout`). The NMOS units on `vbn` (input diode, sink, the ring's starving pairs and the cascode-bias quarter unit) form one row with dummies at its ends, and the PMOS units (the diode on `vbpd` and the ring's pull-ups on `vbp`) another, in one n-well. The three ring stages are drawn alike with their 13.5 fF MIM loads. Each filter's pseudo-resistor, bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well tied to `vdd`, inside a guard ring. The pull-up filter's two 1 pF PMOS-gate capacitors have a tapped n-well of their own beside the `vbn` capacitor. `signoff/core.toml` holds the core's DRC, LVS and extraction and the noise row on the core alone. `make layout-png` draws `doc/layout.png`.
+`layout/core.py` draws `subring_core` with Magic's sky130 device generators and writes `build/layout/subring_core.gds` (`make layout`). The NMOS units on `vbn` (input diode, sink, the ring's starving pairs and the cascode-bias quarter unit) form one row with dummies at its ends, and the PMOS units (the diode on `vbpd` and the ring's pull-ups on `vbp`) another, in one n-well. The three ring stages are drawn alike with their 13.5 fF MIM loads. Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`. The `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its bypass and that half's dummy. The pull-up filter's two 1 pF PMOS-gate capacitors have a tapped n-well of their own beside the `vbn` capacitor, which reaches under the `vbp` tracks. Both filter nodes are shielded so that a supply step does not move them: `vbp` runs between `vdd` tracks over `vdd` metal and well, and `vbn` between `vss` and `iref`. `signoff/core.toml` holds the core's DRC, LVS and extraction and the noise row on the core alone. `make layout-png` draws `doc/layout.png`.
 
 ![subring_core layout](doc/layout.png)
 
@@ -114,12 +114,14 @@ The ring's pull-up in each stage is an always-on current source of 1 uA and only
 
 | Bench | Deck | What it prints |
 |---|---|---|
-| `clock` | `benches/clock.sp` | whole circuit from the operating point into a divide-by-two flip-flop, the core and the buffer wired as in the top but the buffer on its own bench supply: `freq_mhz`, `power_uw` (core, buffer and reference), `buffer_ua`, `divide_ratio`, `iref_ua`, `vbn_offset_mv`, `vbn_ripple_mv` |
+| `clock` | `benches/clock.sp` | whole circuit from the operating point into a divide-by-two flip-flop, the core and the buffer wired as in the top but the buffer on its own bench supply: `freq_mhz`, `power_uw` (core, buffer and reference), `buffer_ua`, `divide_ratio`, `duty_pct` and `low_pct` (the narrowest low phase as a share of the period), `iref_ua`, `vbn_offset_mv`, `vbn_ripple_mv` |
 | `noise` | `benches/noise.sp` | core alone with its ring nets held, `.noise` of the `vddr` and `vssr` currents with both filters in and bypassed: `reduction_db` (the worse path), `p_reduction_db`, `n_reduction_db` and each path's density |
 | `phase` | `benches/phase.sp` | the same spectra with the buffer as the ring's load, then four runs of the free ring with `vddr` and `vssr` stepped 3 mV either way: `sens_p`, `sens_n`, and through `model/phase_noise.py` the phase-noise estimate `pn_estimate_*` |
 | `leakage` | `benches/leakage.sp` | core alone with an assumed 1 fA of gate leakage out of `vbn` and into `vbp` (the kit's models have no gate tunnelling): `offset_mv` and `vbp_offset_mv` at the operating point and the filters' resistances `filter_r_gohm` and `vbp_filter_r_gohm` at 1 uHz, with gmin at 1e-18 S |
-| `startup` | `benches/startup.sp` | cold enable with `byp` released 5 us after `en`, against a run from the operating point: `error_pct` |
-| `enable` | `benches/enable.sp` | whole circuit with the flip-flop load, `en` dropped at eight phases and then held low for 20 us, `byp` held 5 us after every rise: `min_high_ns`, `stopped`, `restarted`, `wake_us`, `standby_na` (from `vdd`), `standby_iref_na`, `standby_total_na`, `duty_pct`, `clk_rise_ns`, `clk_fall_ns` |
+| `startup` | `benches/startup.sp` | cold enable with `byp` released 5 us after `en`, against a run from the operating point: `error_pct`, and `vbp_release_mv`, V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls |
+| `powerup` | `benches/powerup.sp` | `vdd` ramped from 0 V in 10 us with `en` high and `byp` held 5 us after `vdd` passes 1.62 V, against a run from the operating point: `error_pct` over 10 to 12 us after the release |
+| `supply_step` | `benches/supply_step.sp` | whole circuit running with both filters in, `vdd` stepped in 1 us to the far end of 1.62 to 1.98 V, against a run held at the new supply: `error_pct` over 2 to 4 us after the step |
+| `enable` | `benches/enable.sp` | whole circuit with the flip-flop load, `en` dropped at eight phases and then held low for 20 us, `byp` held 5 us after every rise, 4 us from each rise to the next drop: `min_high_ns`, `stopped`, `restarted`, `wake_us`, `standby_na` (from `vdd`), `standby_iref_na`, `standby_total_na`, `duty_pct`, `clk_rise_ns`, `clk_fall_ns` |
 | `enable_glitch` | `benches/enable_glitch.sp` | the same circuit with glitches of one width a run (3 ns and 10 ns), each at five phases 12.5 ns apart after equal restarts: `glitch_low_min` and the same pulse figures |
 | `runt` | `benches/runt.sp` | the clock bench's start, a rising edge of `clk` found in a first run, and `en` dropped 5 ns after that edge in a second: `high_ns`, `stopped` |
 | `model` | `model/fit.py bench` (command) | whole circuit at 0.5, 1 and 2 uA and 0.1 V either side of the corner's supply, fit of F0, A and KV, the model in Icarus against fresh runs at 0.7 and 1.4 uA: `error_pct`, `supply_sign_agrees`, `f0_mhz`, `exponent`, `kv_per_v` |
@@ -148,6 +150,6 @@ The project needs `ngspice` (45), Magic and Netgen, Icarus Verilog, OpenROAD-flo
 - `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the real-number model's frequency in MHz at one point, fitting that corner first where its parameters are not built.
 - `make logic` and `make flow` run the test-mode benches and the stock flow outside `signoff`.
 - `make datasheet-plots` runs fresh benches and redraws the datasheet's PNGs with `doc/plots.py`. It is not part of CI.
-- `make crossings` runs the clock, noise, leakage, start-up, enable, enable_glitch and runt benches at ten corner crossings on `crossings/crossings.toml`, with the drawn core (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
+- `make crossings` runs the clock, noise, leakage, start-up, enable, enable_glitch, runt, supply-step and power-up benches at ten corner crossings on `crossings/crossings.toml`, with the drawn core (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
 
 The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits, and `benches/subring.benches.toml`, which holds the cells, benches and project rows that `crossings/crossings.toml` shares. The drawn core loses the schematic's estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs about 40 % fast and only the extracted core is signed off.

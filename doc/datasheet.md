@@ -11,7 +11,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `iref` | input | 1 uA reference, sourced into the pin by the chip's bias. While `en` is low the pin is pulled to `vss` and sinks the whole reference current, so the chip must switch its bias off with `en` or count that current in its standby budget |
 | `en` | input | enable, active high, asynchronous |
-| `byp` | input | bypass of both filters, active high |
+| `byp` | input | bypass of both filters, active high. Held high for 5 us after every rise of `en` and after `vdd` first passes 1.62 V, low in normal operation |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
 ## Operating conditions
@@ -26,7 +26,9 @@ Every figure below names the run that made it and whether it comes from the extr
 
 ## Enable and bypass
 
-A fall of `en` takes effect while `clk` is low, so `clk` stops low after a whole high phase and no runt pulse is made. Every branch of the IP then turns off, the diode node `iref` pulls `vbn` down through its bypass switch, and `vbpd` is pulled to `vdd`, which `vbp` follows through its own bypass switch to within a junction drop. The reference current still flows into `iref` (pin table). Any low of `en`, however short, discharges the filter, so every rise of `en` is a cold start. The chip must hold `byp` high for 5 us after every rise of `en`, because the filter's time constant is tens of milliseconds at 27 C and the starving gate must charge through the bypass switch instead.
+A fall of `en` takes effect while `clk` is low, so `clk` stops low after a whole high phase and no runt pulse is made. Every branch of the IP then turns off, the diode node `iref` pulls `vbn` down through its bypass switch, and `vbpd` is pulled to `vdd`, which `vbp` follows through its own bypass, a transmission gate. The reference current still flows into `iref` (pin table). Any low of `en`, however short, discharges the filter, so every rise of `en` is a cold start. The chip must hold `byp` high for 5 us after every rise of `en`, because the filter's time constant is tens of milliseconds at 27 C and the starving gate must charge through the bypass switch instead.
+
+The same holds at power-up. Where `en` is already high while the supply ramps, the enable latch never sees a fall of `en`, so only `byp` closes the bypass. The chip must then hold `byp` high for 5 us after `vdd` first passes 1.62 V. Without it `vbp` rises with `vdd` through its 2 pF and can only come down through the pseudo-resistor, and in a 40 us run at tt with `byp` low the ring gave no clock (`vbp` stayed 0.65 V above `vbpd`, which at the pseudo-resistor's few picoamperes takes about 0.6 s to recover, a figure reasoned from the sizes).
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|

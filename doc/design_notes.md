@@ -437,7 +437,7 @@ Fix: the last row. The pull-up is 2 um (0.33 uA), the `s` inverter's N side is a
 | ff_hot | 19.77 | 54.4 | 45.6 | 27.4 | 1.125 | 1.081 |
 | fs_hot | 15.91 | 54.6 | 45.4 | 34.2 | 0.927 | 0.909 |
 
-Frequency, duty, low phase and current are from the `clock` bench (3 to 8 us), and the narrowest high pulse is the least of the `enable`, `enable_glitch` (3 ns and 10 ns) and `runt` benches, all on the extracted core with the buffer's schematic (`signoff sim`, fs_hot through `crossings/crossings.toml`). Every 25 ns row and every glitch row is met at the four corners. At fs_hot the `enable` bench still misses its stop and restart rows, as before this change (see "Pull-up filter's bypass at the fs crossings"). The row `buffer_current` is still missed at ff_hot. The 25 ns rows keep 2.4 ns at ff_hot. With the 1.75 um pull-up the clock bench gave 29.5 ns there, at 58 % duty.
+Frequency, duty, low phase and current are from the `clock` bench (3 to 8 us), and the narrowest high pulse is the least of the `enable`, `enable_glitch` (3 ns and 10 ns) and `runt` benches, all on the extracted core with the buffer's schematic (`signoff sim`, fs_hot through `crossings/crossings.toml`). Every 25 ns row and every glitch row is met at the four corners. At fs_hot the `enable` bench missed its stop and restart rows while the `vbp` bypass was the NMOS switch alone, and meets them with the transmission gate. The row `buffer_current` is still missed at ff_hot. The 25 ns rows keep 2.4 ns at ff_hot. With the 1.75 um pull-up the clock bench gave 29.5 ns there, at 58 % duty.
 
 Under mismatch the margin is thinner. The 30 fixed-seed samples of `freq_mismatch_fast` (clock bench at ff_hot, 3 to 5 us, extracted core) gave a duty of 54.6 % mean with a sigma of 1.4 %, from 50.8 % (a high time of 25.4 ns at 19.97 MHz) to 57.4 % (a low phase of 42.5 %). The 25 ns rows are judged on the nominal circuit only. Mean plus three sigma of frequency there is 20.87 MHz.
 
@@ -456,7 +456,7 @@ The reference run settles quickly. With the start-up bench's settings and the bu
 | ff_hot | 19.718 | 19.696 | 0.115 % | 113 s |
 | fs_hot | 15.240 | 15.685 | 2.83 % | 96 s |
 
-At fs_hot the row is missed for the reason of the cold start at the fs crossings: the `vbp` bypass switch is still the NMOS on the diode's VSG (see "Pull-up filter's bypass at the fs crossings").
+At fs_hot the row was missed for the reason of the cold start at the fs crossings, while the `vbp` bypass switch was the NMOS on the diode's VSG alone. With the transmission gate ("Pull-up filter's bypass at the fs crossings") the bench reads 0.279 % there (15.694 against 15.651 MHz), 0.109 % at tt and 0.142 % at ss_cold.
 
 ## Restart at ss_cold with the transmission gate
 
