@@ -378,6 +378,8 @@ The held run releases `byp` at the new supply, so any change of the switches' in
 
 The ring nets keep their wiring (`n1` 7.92, `n2` 7.71, `out` 8.20 fF) and the clock bench gives 16.088 MHz at tt, 13.250 MHz at ss_cold and 19.605 MHz at ff_hot, as before. The start-up bench gives 0.035 % at tt (16.047 MHz 10 to 12 us after enable against 16.053 MHz). The channel lost two tracks, so the core is 1 um lower (8443 um2). `signoff run signoff/core.toml --only drc,lvs,pex` passes.
 
+With the transmission gate of the `vbp` filter added to this layout, the extracted coupling from `vbp` to `vss` is 3.10 fF (the PMOS pair's straps and a longer `vbp` track), to `bypass_on` 0.27 fF and to `vbn` 0.30 fF, and `vbn` keeps 1.82 fF to `vdd` and 0.36 fF to `vbpd`. The PMOS dummy's gate sits at `vss` while the filter is in and adds about 0.7 fF of its own (estimated from its size, inside the device model). The supply-step bench then gave +0.25 % at tt, +0.84 % at ss_cold, -0.50 % at ff_hot and -0.45 % at fs_hot (extracted core, the buffer before its duty change).
+
 The bench sets a 0.5 ns step ceiling with `trtol=1`, as the enable decks do. On the first layout at tt it gave +1.110 % in about 1 minute, against +1.121 % in about 2 minutes with the 0.1 ns ceiling and default `trtol` of the clock bench.
 
 ## CI time with a fourth corner
