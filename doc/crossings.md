@@ -1,6 +1,6 @@
 # Corner crossings
 
-The locked corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. A crossing moves one of those conditions to the other end of its range, or skews the transistors (fs, sf), so that a block which only works because its conditions move together shows up. We run the clock, noise, leakage, start-up and enable benches at every crossing with `make crossings`, which calls `signoff sim` on `crossings/crossings.toml`. It is not part of CI.
+The locked corners pair slow transistors with low supply, cold and high passives, and fast transistors with high supply, heat and low passives. A crossing moves one of those conditions to the other end of its range, or skews the transistors (fs, sf), so that a block which only works because its conditions move together shows up. We run the clock, noise, leakage, start-up, enable, runt, supply-step and power-up benches at every crossing with `make crossings`, which calls `signoff sim` on `crossings/crossings.toml`. It is not part of CI.
 
 The configuration holds the specification's rows that apply at every corner (frequency, divide ratio, noise reduction, start-up error) with the specification's limits, and the project's rows. The rows bound at tt alone are left out. A run that fails or prints no figures, or a missed row, fails the target.
 
@@ -124,17 +124,54 @@ Every row of the two benches holds at every crossing: the worse path's reduction
 
 Every glitch width fell at least once while clk was low at every crossing. Frequency, divide ratio and every pulse-width row hold everywhere. Three kinds of row miss:
 
-- At both fs crossings a cold start fails. When `byp` falls 5 us after `en`, `vbp` still sits 170 mV (fs_cold) above `vbpd`, and the ring then runs at 2.8 to 3.2 MHz. The enable rows that count stops and restarts fail there too. The cause is the pull-up filter's NMOS bypass switch, whose gate drive is only the PMOS diode's VSG, 0.47 to 0.57 V at fs (`doc/design_notes.md`). It stands in `signoff/pending`.
+- At both fs crossings a cold start fails. When `byp` falls 5 us after `en`, `vbp` still sits 170 mV (fs_cold) above `vbpd`, and the ring then runs at 2.8 to 3.2 MHz. The enable rows that count stops and restarts fail there too. The cause is the pull-up filter's NMOS bypass switch, whose gate drive is only the PMOS diode's VSG, 0.47 to 0.57 V at fs (`doc/design_notes.md`). It stood in `signoff/pending` until the transmission gate of the next section.
 - The buffer draws 1.002 uA at ff_passives_high, as at ff_hot (pending).
+
+## Every bench with the transmission gate
+
+`make crossings CROSSINGS_JOBS=8` on commit 494d330, from 23:44 to 00:01 UTC on 25 and 26 December 2026: the `vbp` bypass as a transmission gate, the shielded filter nodes, the buffer with its duty centred, and the supply-step and power-up benches. Extracted core with the buffer, top and flip-flop load as schematics (the noise and leakage benches hold the core alone). fs_hot is also a corner of `signoff/subring.toml` now.
+
+| Crossing | Frequency (MHz) | Power (uW) | Buffer (uA) | Duty (%) | Low phase (%) | Start-up error (%) | `vbp` - `vbpd` at release (mV) | Power-up error (%) | Supply-step error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 19.46 | 9.60 | 0.708 | 49.6 | 50.4 | 0.108 | -0.123 | 0.075 | +0.49 |
+| ss_hot | 13.84 | 8.97 | 0.467 | 49.7 | 50.2 | 0.390 | +0.038 | 0.145 | +0.66 |
+| ff_cold | 18.74 | 12.26 | 0.928 | 52.4 | 47.6 | 0.129 | +0.071 | 0.188 | -0.64 |
+| ss_high_supply | 13.42 | 11.40 | 0.639 | 53.7 | 46.3 | 0.119 | +0.045 | 0.041 | **-1.01** |
+| ss_passives_low | 15.95 | 8.98 | 0.449 | 46.1 | 53.9 | 0.225 | +0.156 | 0.339 | +0.79 |
+| ff_passives_high | 16.39 | 12.31 | 0.978 | 53.1 | 46.9 | 0.004 | -0.097 | 0.103 | -0.33 |
+| fs_hot | 15.70 | 11.99 | 0.904 | 54.5 | 45.5 | 0.204 | +0.008 | 0.279 | -0.48 |
+| fs_cold | 14.63 | 9.07 | 0.463 | 49.7 | 50.3 | 0.058 | +0.312 | 0.052 | +0.80 |
+| sf_hot | 18.04 | 12.06 | 0.898 | 53.6 | 46.4 | 0.000 | +0.070 | 0.040 | -0.77 |
+| sf_cold | 16.67 | 9.20 | 0.470 | 42.4 | 57.6 | 0.116 | +0.014 | 0.308 | **+1.13** |
+
+| Crossing | Narrowest clk high, drops (ns) | Narrowest, glitches (ns) | `runt` pulse (ns) | Wake-up (us) | Fewest glitches of a width while clk is low | Worse noise path (dB) | `vbn` offset (mV) | `vbp` offset (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 25.5 | 25.3 | 25.3 | 1.81 | 3 | 17.12 | 0.0005 | -0.0005 |
+| ss_hot | 35.9 | 35.9 | 35.9 | 2.28 | 3 | 18.88 | 0.0016 | -0.0015 |
+| ff_cold | 27.9 | 27.9 | 27.8 | 2.01 | 3 | 20.38 | 0.0254 | -0.0258 |
+| ss_high_supply | 40.0 | 39.9 | 40.0 | 2.47 | 2 | 20.16 | 0.1250 | -0.1310 |
+| ss_passives_low | 28.9 | 28.7 | 28.9 | 2.48 | 3 | 20.03 | 0.1245 | -0.1271 |
+| ff_passives_high | 32.3 | 32.3 | 32.3 | 1.83 | 2 | 17.17 | 0.0005 | -0.0005 |
+| fs_hot | 34.6 | 34.6 | 34.5 | 1.86 | 2 | 19.25 | 0.0020 | -0.0019 |
+| fs_cold | 34.0 | 33.9 | 33.9 | 2.09 | 2 | 20.13 | 0.1682 | -0.1758 |
+| sf_hot | 29.7 | 29.7 | 29.7 | 2.20 | 2 | 16.65 | 0.0004 | -0.0004 |
+| sf_cold | 25.4 | 25.4 | 25.4 | 2.41 | 3 | 20.26 | 0.0186 | -0.0191 |
+
+Every glitch run stopped and restarted the clock, and every drop of `en` stopped it low and restarted it, at every crossing. Every row holds at every crossing except the supply step at two of them:
+
+- The `supply_step` row (within 1 %) is missed at sf_cold (+1.13 %) and ss_high_supply (-1.01 %), both at 0 C. It is listed in `signoff/pending`. At the four corners of `signoff/subring.toml` the row holds.
+- Both fs crossings now start. The start-up error is 0.058 % at fs_cold and 0.204 % at fs_hot, and `vbp` is within 0.32 mV of `vbpd` when `byp` falls.
+- The 25 ns pulse rows keep the least margin at ff_low_supply (25.25 ns, the `runt` pulse) and sf_cold (25.41 ns), the running clock's own high time at 1.62 V.
+- The buffer's current is at most 0.978 uA (ff_passives_high), under its 1.0 uA row at every crossing.
+- Two stretch rows miss at some crossings: the NMOS path's 20 dB noise goal at five (16.65 dB at sf_hot), as before, and the 45 to 55 % duty goal at one (42.4 % at sf_cold).
 
 ## Notes on the enable figures
 
 - The standby current is the supply current over the last 5 us of a 20 us low of `en`. It is still falling there, roughly as 1/t, so it bounds the settled leakage from above.
-- A glitch that falls while clk is high is held off by the enable latch and does not restart the ring. A glitch counts as taken when clk then misses two periods. In the schematic runs each width (3 ns and 10 ns) was tried twice, the second half a nominal period later after the rise before it, and where the narrowest glitch taken is 10 ns both 3 ns glitches fell while clk was high. In the extracted runs each width is tried at four phases a quarter of the nominal 62.5 ns apart, each after an identical restart.
+- A glitch that falls while clk is high is held off by the enable latch and does not restart the ring. A glitch counts as taken when clk then misses two periods. In the schematic runs each width (3 ns and 10 ns) was tried twice, the second half a nominal period later after the rise before it, and where the narrowest glitch taken is 10 ns both 3 ns glitches fell while clk was high. In the extracted runs each width is tried at four phases a quarter of the nominal 62.5 ns apart (five phases a fifth apart since the glitch bench was split), each after an identical restart.
 - The wake-up time runs from the rise of `en` to the first clk rising edge, with `byp` held high as the chip holds it.
 
 ## Not run
 
 - Mismatch at the crossings.
-- The whole-circuit benches at the crossings with a repaired `vbp` bypass, which is not built yet.
-- The model bench, which fits the model at the three locked corners only.
+- The model bench at the crossings. It fits the model at the four corners of `signoff/subring.toml` only.
