@@ -84,7 +84,7 @@ The edges are measured into the flip-flop load on its own supply.
 
 ## Crossings
 
-The benches were also run at ten corner crossings outside CI (`make crossings`, results in `doc/crossings.md`). On the extracted core every row held at every crossing before the pull-up filter and the buffer's last change. With the pull-up filter every bench was run again at every crossing. The worse path's reduction is at least 16.67 dB (sf at 70 C), both leakage offsets stay within 0.173 mV (fs at 0 C), and frequency spans 13.50 MHz (ss at 1.98 V) to 19.42 MHz (ff at 1.62 V). A cold start fails at both fs crossings, because the pull-up filter's NMOS bypass switch has too little gate drive there to settle `vbp` within the 5 us of `byp` (start-up error 78 % at 0 C and 82 % at 70 C). This is open, and a PMOS bypass switch is the planned repair.
+The benches were also run at ten corner crossings outside CI (`make crossings` on commit 494d330, results in `doc/crossings.md`), with the `vbp` bypass as a transmission gate, the shielded filter nodes and the buffer with its duty centred. Every row holds at every crossing except the supply step at two. Frequency spans 13.42 MHz (ss at 1.98 V) to 19.46 MHz (ff at 1.62 V), the start-up error is at most 0.39 % (ss at 70 C), the power-up error at most 0.34 %, the worse noise path's reduction at least 16.65 dB (sf at 70 C) and both leakage offsets within 0.176 mV (fs at 0 C). Both fs crossings start, where the NMOS bypass switch alone had failed (78 and 82 %). The narrowest `clk` high pulse is 25.25 ns (ff at 1.62 V) against 25 ns. The supply step misses its 1 % at sf, 1.62 V, 0 C (+1.13 %) and ss, 1.98 V, 0 C (-1.01 %), which is listed as open.
 
 ## Model
 
@@ -188,7 +188,7 @@ After `en` rises the chip holds `byp` high for 5 us, so the starving gates charg
 
 ## Layout
 
-The core is drawn by `layout/core.py` with Magic's sky130 device generators. Its bounding box is 109.9 by 77.9 um (8553 um2), and `signoff run signoff/core.toml` passes DRC, LVS and extraction on it. Each filter's pseudo-resistor, bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well tied to `vdd`, inside a guard ring. The pull-up filter's two 1 pF PMOS-gate capacitors sit in a tapped n-well of their own beside the `vbn` capacitor.
+The core is drawn by `layout/core.py` with Magic's sky130 device generators. Its bounding box is 109.9 by 76.9 um (8446 um2), and `signoff run signoff/core.toml` passes DRC, LVS and extraction on it. Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`, and the `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its transmission gate. The pull-up filter's two 1 pF PMOS-gate capacitors sit in a tapped n-well of their own beside the `vbn` capacitor, which also reaches under the `vbp` tracks. `vbp` runs between `vdd` shield tracks over `vdd` metal, and `vbn` between `vss` and `iref`, so that a supply step moves neither filter node (`supply_step` row).
 
 ![subring_core layout](layout.png)
 
