@@ -20,61 +20,65 @@ subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130
 
 ## Results
 
-All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). The core (both filters, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `enable`, `enable_glitch`, `runt`) add the buffer and the top, with their estimated wire loads, and the flip-flop load as schematics, so `signoff` labels their rows as schematic. The `phase` bench adds the buffer's schematic as the ring's load. The `noise` and `leakage` benches hold the core alone and are wholly extracted. The `model` bench fits the real-number model at each corner from runs of the whole circuit with the extracted core, and the `logic` and `flow` benches have no analog corner.
+All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone of commit d78f6db, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives). The first three are the specification's. fs_hot is the project's own, held because the NMOS-only bypass of `vbp` once failed to start there. The core (both filters, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `powerup`, `supply_step`, `enable`, `enable_glitch`, `runt`) add the buffer and the top, with their estimated wire loads, and the flip-flop load as schematics, so `signoff` labels their rows as schematic. The `phase` bench adds the buffer's schematic as the ring's load. The `noise` and `leakage` benches hold the core alone and are wholly extracted. The `model` bench fits the real-number model at each corner from runs of the whole circuit with the extracted core, and the `logic` and `flow` benches have no analog corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 16.09 | 13.25 | 19.60 | extracted core, `clock` |
-| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 12.25 | 20.67 | extracted core, `clock` (3 to 5 us) |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0212 | | | extracted core, `clock` |
-| Supply power with the reference current (uW) | at most 16 at tt | 10.50 | 8.92 | 12.60 | extracted core, `clock` |
-| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 0.66 | 0.40 | 1.12 (missed, pending) | extracted core, `clock` |
-| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.02 | 20.04 | 17.18 | extracted, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.072 | 0.034 | 0.476 | extracted core, `startup` |
-| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | extracted, `leakage` |
-| Offset on `vbp` with an assumed 1 fA of gate leakage (mV) | within 0.2 | -0.009 | -0.130 | -0.0005 | extracted, `leakage` |
-| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 40.2 | 46.6 | 36.5 | extracted core, `enable` |
-| Narrowest `clk` high pulse around every glitch of `en` (ns) | at least 25 | 40.2 | 46.6 | 36.3 | extracted core, `enable_glitch` |
-| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | at least 25 | 40.2 | 46.5 | 36.3 | extracted core, `runt` |
-| `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | extracted core, `enable`, `enable_glitch`, `runt` |
-| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 1 | 1 | 2 | extracted core, `enable_glitch` |
-| Model against fresh transistor runs, worst point (%) | at most 3 | 0.41 | 0.34 | 0.34 | model and extracted core, `model` |
-| Model's supply slope has the transistors' sign | yes | yes | yes | yes | model and extracted core, `model` |
-| Failed checks of the test-mode bench and its reset test | 0 | 0 | | | Icarus on the model, `logic` |
-| Setup and hold slack of the test-mode logic, slow and fast corners with 5 % derate (ns) | at least 0 | setup 11.70 (slow) and 15.08 (fast), hold 0.198 (slow) and 0.146 (fast) | | | OpenROAD flow, `flow` |
-| Routing and antenna violations of the test-mode logic | 0 | 0 | | | OpenROAD flow, `flow` |
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
+|---|---|---|---|---|---|---|
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 16.05 | 13.12 | 19.74 | 15.70 | extracted core, `clock` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 11.88 | 20.86 | | extracted core, `clock` (3 to 5 us) |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0244 | | | | extracted core, `clock` |
+| Supply power with the reference current (uW) | at most 16 at tt | 10.48 | 8.88 | 12.51 | 11.99 | extracted core, `clock` |
+| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 0.652 | 0.385 | 1.081 (missed, pending) | 0.904 | extracted core, `clock` |
+| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
+| Narrowest low phase of `clk`, share of the period (%) | at least 40 | 47.4 | 48.7 | 45.6 | 45.5 | extracted core, `clock` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.01 | 20.03 | 17.17 | 19.25 | extracted, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.100 | 0.405 | 0.081 | 0.204 | extracted core, `startup` |
+| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | +0.140 | -0.005 | -0.099 | +0.008 | extracted core, `startup` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.109 | 0.142 | 0.039 | 0.279 | extracted core, `powerup` |
+| Frequency 2 to 4 us after a supply step against the new supply held (%) | within 1 | +0.23 | +0.99 | -0.47 | -0.48 | extracted core, `supply_step` |
+| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0020 | extracted, `leakage` |
+| Offset on `vbp` with an assumed 1 fA of gate leakage (mV) | within 0.2 | -0.009 | -0.127 | -0.0005 | -0.0019 | extracted, `leakage` |
+| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 32.7 | 39.1 | 27.4 | 34.6 | extracted core, `enable` |
+| Narrowest `clk` high pulse around every glitch of `en` (ns) | at least 25 | 32.6 | 39.0 | 27.4 | 34.6 | extracted core, `enable_glitch` |
+| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | at least 25 | 32.7 | 39.1 | 27.4 | 34.5 | extracted core, `runt` |
+| `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | yes | extracted core, `enable`, `enable_glitch`, `runt` |
+| Wake-up, `en` rising to the first `clk` edge, longest (us) | at most 3 | 2.16 | 2.50 | 1.81 | 1.86 | extracted core, `enable` |
+| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 2 | 2 | 2 | 2 | extracted core, `enable_glitch` |
+| Model against fresh transistor runs, worst point (%) | at most 3 | 0.34 | 0.50 | 0.50 | 0.51 | model and extracted core, `model` |
+| Model's supply slope has the transistors' sign | yes | yes | yes | yes | yes | model and extracted core, `model` |
+| Failed checks of the test-mode bench and its reset test | 0 | 0 | | | | Icarus on the model, `logic` |
+| Setup and hold slack of the test-mode logic, slow and fast corners with 5 % derate (ns) | at least 0 | setup 11.70 (slow) and 15.08 (fast), hold 0.198 (slow) and 0.146 (fast) | | | | OpenROAD flow, `flow` |
+| Routing and antenna violations of the test-mode logic | 0 | 0 | | | | OpenROAD flow, `flow` |
 
 Goals that gate nothing (stretch rows):
 
-| Goal | Target | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Noise reduction at 10 kHz, PMOS path (`vddr`) (dB) | at least 20 | 25.14 | 24.14 | 22.96 | extracted, `noise` |
-| Noise reduction at 10 kHz, NMOS path (`vssr`) (dB) | at least 20 | 20.02 | 20.04 | 17.18 (missed) | extracted, `noise` |
-| Phase-noise benefit of the filters at 10 kHz, estimate (dB) | at least 18 | 21.8 | 20.0 | 20.4 | estimate, extracted core with the buffer's schematic, `phase` |
+| Goal | Target | tt | ss_cold | ff_hot | fs_hot | Source |
+|---|---|---|---|---|---|---|
+| Noise reduction at 10 kHz, PMOS path (`vddr`) (dB) | at least 20 | 25.14 | 24.14 | 22.97 | 23.40 | extracted, `noise` |
+| Noise reduction at 10 kHz, NMOS path (`vssr`) (dB) | at least 20 | 20.01 | 20.03 | 17.17 (missed) | 19.25 (missed) | extracted, `noise` |
+| Phase-noise benefit of the filters at 10 kHz, estimate (dB) | at least 18 | 21.7 | 20.0 | 20.6 | 20.6 | estimate, extracted core with the buffer's schematic, `phase` |
+| `clk` duty, high share of the period (%) | 45 to 55 | 52.6 | 51.3 | 54.4 | 54.5 | extracted core, `clock` |
 
 The same run gives these figures, which no row bounds:
 
-| Figure | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| Filter resistance from `vbn` to `iref` (GOhm) | 9.10 | 126 | 0.47 | extracted, `leakage` |
-| Filter resistance from `vbp` to `vbpd` (GOhm) | 9.09 | 127 | 0.47 | extracted, `leakage` |
-| Ripple on `vbn` while running (mV peak to peak) | 3.86 | 4.09 | 3.64 | extracted core, `clock` |
-| Wake-up, `en` rising to the first `clk` edge (us) | 2.11 | 2.32 | 1.87 | extracted core, `enable` |
-| Standby current from `vdd` with `en` low (nA) | 0.61 | 0.20 | 11.2 | extracted core, `enable` |
-| Standby current into `iref` with `en` low (nA) | 1664 | 1693 | 1628 | extracted core, `enable` |
-| Standby current in all, `vdd` and `iref` (nA) | 1665 | 1693 | 1639 | extracted core, `enable` |
-| `clk` duty (%) | 65.1 | 61.7 | 71.5 | extracted core, `enable` |
-| `clk` rise, 10 to 90 % (ns) | 0.158 | 0.207 | 0.132 | extracted core, `enable` |
-| `clk` fall, 90 to 10 % (ns) | 0.153 | 0.181 | 0.142 | extracted core, `enable` |
-| Weight of the pull-ups' current on frequency, `sens_p` | +1.344 | +1.538 | +1.205 | extracted core with the buffer's schematic, `phase` |
-| Weight of the NMOS starving current on frequency, `sens_n` | -0.419 | -0.590 | -0.290 | extracted core with the buffer's schematic, `phase` |
-| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -66.4 | -64.0 | -65.8 | estimate, `phase` |
-| The same with both filters bypassed, estimate (dBc/Hz) | -44.6 | -43.9 | -45.3 | estimate, `phase` |
+| Figure | tt | ss_cold | ff_hot | fs_hot | Source |
+|---|---|---|---|---|---|
+| Filter resistance from `vbn` to `iref` (GOhm) | 9.10 | 126 | 0.47 | 1.97 | extracted, `leakage` |
+| Filter resistance from `vbp` to `vbpd` (GOhm) | 9.08 | 127 | 0.465 | 1.87 | extracted, `leakage` |
+| Ripple on `vbn` while running (mV peak to peak) | 4.17 | 4.19 | 3.93 | 4.51 | extracted core, `clock` |
+| Standby current from `vdd` with `en` low (nA) | 0.33 | 0.20 | 7.5 | 12.8 | extracted core, `enable` |
+| Standby current into `iref` with `en` low (nA) | 1664 | 1693 | 1628 | 1673 | extracted core, `enable` |
+| Standby current in all, `vdd` and `iref` (nA) | 1664 | 1693 | 1635 | 1686 | extracted core, `enable` |
+| `clk` rise, 10 to 90 % (ns) | 0.178 | 0.284 | 0.140 | 0.160 | extracted core, `enable` |
+| `clk` fall, 90 to 10 % (ns) | 0.121 | 0.141 | 0.122 | 0.127 | extracted core, `enable` |
+| Weight of the pull-ups' current on frequency, `sens_p` | +1.398 | +1.550 | +1.186 | +1.339 | extracted core with the buffer's schematic, `phase` |
+| Weight of the NMOS starving current on frequency, `sens_n` | -0.443 | -0.597 | -0.275 | -0.391 | extracted core with the buffer's schematic, `phase` |
+| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -66.0 | -63.9 | -66.0 | -65.7 | estimate, `phase` |
+| The same with both filters bypassed, estimate (dBc/Hz) | -44.3 | -43.9 | -45.4 | -45.0 | estimate, `phase` |
 
-The noise reduction of the worse path is now always the NMOS path (`vssr`), because the pull-ups' gate has its own filter. The NMOS path's 20 dB goal is missed at ff_hot (17.18 dB, as before the pull-up filter), and the `vbn` filter was not changed. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 77.9 um (8553 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`. There every row holds except at the two fs crossings, where a cold start leaves the pull-up filter unsettled when `byp` falls (start-up error 78 and 82 %, and the enable bench's stop and restart counts), and the buffer's current at ff_passives_high (1.002 uA). Both stand in `signoff/pending`. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
+The supply-step row holds at every corner, but at ss_cold with only 0.01 % to spare, and it is missed at two corner crossings (sf_cold +1.13 % and ss_high_supply -1.01 %), which stand in `signoff/pending`. The step moves `vdd` by 0.36 V at ss_cold, ff_hot and fs_hot and by 0.18 V at tt. The noise reduction of the worse path is the NMOS path (`vssr`) at every corner, because the pull-ups' gate has its own filter, and the NMOS path's 20 dB goal is missed at ff_hot and fs_hot. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 76.9 um (8446 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`, where every row holds except the supply step at the two crossings above. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
 
-Only `SIGNOFF PASS` is signed off. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met and the four planted faults are caught, except the buffer's supply current at ff_hot (1.12 uA against 1.0 uA), which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`, which also holds the failed cold start at the fs crossings and the core's schematic without estimated wire loads.
+Only `SIGNOFF PASS` is signed off, which is the last line that `signoff` prints. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met at the four corners and the three planted faults are caught, except the buffer's supply current at ff_hot (1.081 uA against 1.0 uA), which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`, which also holds the supply step at the two crossings and the core's schematic without estimated wire loads. On 8 cores `.ci/run` took 20 min 34 s on a clean clone, 1049 s of it the specification's rows.
 
 ## Pins
 
