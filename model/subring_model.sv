@@ -6,7 +6,7 @@ module subring_model #(
     parameter real A = 1.0,         // bias exponent
     parameter real KV = 0.0,        // per volt
     parameter real WAKE_NS = 1730.0, // en rising to the first clk edge
-    parameter real DUTY = 0.57      // clk high fraction, 0.54 to 0.62 over the corners
+    parameter real DUTY = 0.53      // clk high fraction, 0.51 to 0.55 over the corners
 ) (
     input  wire en,
     input  real ibias,              // A

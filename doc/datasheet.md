@@ -30,43 +30,47 @@ A fall of `en` takes effect while `clk` is low, so `clk` stops low after a whole
 
 The same holds at power-up. Where `en` is already high while the supply ramps, the enable latch never sees a fall of `en`, so only `byp` closes the bypass. The chip must then hold `byp` high for 5 us after `vdd` first passes 1.62 V. Without it `vbp` rises with `vdd` through its 2 pF and can only come down through the pseudo-resistor, and in a 40 us run at tt with `byp` low the ring gave no clock (`vbp` stayed 0.65 V above `vbpd`, which at the pseudo-resistor's few picoamperes takes about 0.6 s to recover, a figure reasoned from the sizes).
 
-| Figure | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| Wake-up, `en` rising to the first `clk` edge (us) | 2.11 | 2.32 | 1.87 | extracted core, `enable` |
-| Supply current from `vdd` with `en` low (nA) | 0.61 | 0.20 | 11.2 | extracted core, `enable` |
-| Current into `iref` with `en` low, bench reference (nA) | 1664 | 1693 | 1628 | extracted core, `enable` |
-| Narrowest `clk` high pulse around a drop of `en` (ns) | 40.2 | 46.6 | 36.5 | extracted core, `enable` |
-| Narrowest `clk` high pulse around a glitch of `en` (ns) | 40.2 | 46.6 | 36.3 | extracted core, `enable_glitch` |
-| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | 40.2 | 46.5 | 36.3 | extracted core, `runt` |
-| Glitches of `en` (3 ns and 10 ns) taken, of 10 | 4 | 2 | 6 | extracted core, `enable_glitch` |
+| Figure | tt | ss_cold | ff_hot | fs_hot | Source |
+|---|---|---|---|---|---|
+| Wake-up, `en` rising to the first `clk` edge, longest (us) | 2.16 | 2.50 | 1.81 | 1.86 | extracted core, `enable` |
+| Supply current from `vdd` with `en` low (nA) | 0.33 | 0.20 | 7.5 | 12.8 | extracted core, `enable` |
+| Current into `iref` with `en` low, bench reference (nA) | 1664 | 1693 | 1628 | 1673 | extracted core, `enable` |
+| Narrowest `clk` high pulse around a drop of `en` (ns) | 32.7 | 39.1 | 27.4 | 34.6 | extracted core, `enable` |
+| Narrowest `clk` high pulse around a glitch of `en` (ns) | 32.6 | 39.0 | 27.4 | 34.6 | extracted core, `enable_glitch` |
+| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | 32.7 | 39.1 | 27.4 | 34.5 | extracted core, `runt` |
+| Glitches of `en` (3 ns and 10 ns) taken, of 10 | 6 | 5 | 4 | 6 | extracted core, `enable_glitch` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | 0.109 | 0.142 | 0.039 | 0.279 | extracted core, `powerup` |
 
-A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby currents are the means over the last 5 us of a 20 us low of `en`. The supply current is still falling there, so it is an upper bound. The current into `iref` is the bench reference's with the pin at `vss`, its 1 uA and the held current of its 1 MOhm, so a chip bias that stays on costs at least 1.8 uW while `en` is low.
+After every low of `en` the `vbp` filter's transmission gate carries `vbp` to `vdd`, so each wake-up starts from the same state. The first periods after the wake-up are slow (at ss_cold 230, 140 and 120 ns against 76 ns) while the starving gates settle through the bypass, and the tenth `clk` pulse comes about 3.6 us after `en` at ss_cold. A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby currents are the means over the last 5 us of a 20 us low of `en`. The supply current is still falling there, so it is an upper bound. The current into `iref` is the bench reference's with the pin at `vss`, its 1 uA and the held current of its 1 MOhm, so a chip bias that stays on costs at least 1.8 uW while `en` is low.
 
 ## Results
 
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low), at 1 uA. Extracted figures come from `signoff run signoff/subring.toml` in `make check`. Schematic figures come from `signoff sim signoff/subring.toml clock --schematic`, and model figures from the `model` bench of the same run as the extracted ones.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives), at 1 uA. Extracted figures come from `signoff run signoff/subring.toml` in `make check` on a clean clone of commit d78f6db. Schematic figures come from `signoff sim signoff/subring.toml clock --schematic` on the same commit, and model figures from the `model` bench of the same run as the extracted ones.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 16.09 | 13.25 | 19.60 | extracted core, `clock` |
-| Frequency (MHz) | | 22.56 | 18.16 | 28.21 | schematic, `clock` |
-| Frequency (MHz) | | 16.15 | 13.26 | 19.72 | model, `model` |
-| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 12.25 | 20.67 | extracted core, `clock` |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0212 | | | extracted core, `clock` |
-| Supply power (uW) | at most 16 at tt | 10.50 | 8.92 | 12.60 | extracted core, `clock` |
-| Supply power (uW) | | 10.79 | 9.11 | 13.21 | schematic, `clock` |
-| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 0.66 | 0.40 | 1.12 (missed) | extracted core, `clock` |
-| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.02 | 20.04 | 17.18 | extracted, `noise` |
-| Noise reduction at 10 kHz, PMOS path (dB) | goal 20 | 25.14 | 24.14 | 22.96 | extracted, `noise` |
-| Noise reduction at 10 kHz, NMOS path (dB) | goal 20 | 20.02 | 20.04 | 17.18 | extracted, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.072 | 0.034 | 0.476 | extracted core, `startup` |
-| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | extracted, `leakage` |
-| Offset on `vbp` with 1 fA of assumed gate leakage (mV) | within 0.2 | -0.009 | -0.130 | -0.0005 | extracted, `leakage` |
-| Model against transistors, worst fresh point (%) | at most 3 | 0.41 | 0.34 | 0.34 | model and extracted core, `model` |
-| Phase noise at 10 kHz, estimate (dBc/Hz) | | -66.4 | -64.0 | -65.8 | estimate, extracted core with the buffer's schematic, `phase` |
+| Figure | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
+|---|---|---|---|---|---|---|
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 16.05 | 13.12 | 19.74 | 15.70 | extracted core, `clock` |
+| Frequency (MHz) | | 22.73 | 18.14 | 28.40 | 22.04 | schematic, `clock` |
+| Frequency (MHz) | | 16.13 | 13.14 | 19.88 | 15.82 | model, `model` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 11.88 | 20.86 | | extracted core, `clock` |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0244 | | | | extracted core, `clock` |
+| Supply power (uW) | at most 16 at tt | 10.48 | 8.88 | 12.51 | 11.99 | extracted core, `clock` |
+| Supply power (uW) | | 10.79 | 9.07 | 13.09 | 12.38 | schematic, `clock` |
+| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 0.652 | 0.385 | 1.081 (missed) | 0.904 | extracted core, `clock` |
+| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.01 | 20.03 | 17.17 | 19.25 | extracted, `noise` |
+| Noise reduction at 10 kHz, PMOS path (dB) | goal 20 | 25.14 | 24.14 | 22.97 | 23.40 | extracted, `noise` |
+| Noise reduction at 10 kHz, NMOS path (dB) | goal 20 | 20.01 | 20.03 | 17.17 | 19.25 | extracted, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.100 | 0.405 | 0.081 | 0.204 | extracted core, `startup` |
+| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | +0.140 | -0.005 | -0.099 | +0.008 | extracted core, `startup` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.109 | 0.142 | 0.039 | 0.279 | extracted core, `powerup` |
+| Frequency 2 to 4 us after a supply step, against the new supply held (%) | within 1 | +0.23 | +0.99 | -0.47 | -0.48 | extracted core, `supply_step` |
+| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0020 | extracted, `leakage` |
+| Offset on `vbp` with 1 fA of assumed gate leakage (mV) | within 0.2 | -0.009 | -0.127 | -0.0005 | -0.0019 | extracted, `leakage` |
+| Model against transistors, worst fresh point (%) | at most 3 | 0.34 | 0.50 | 0.50 | 0.51 | model and extracted core, `model` |
+| Phase noise at 10 kHz, estimate (dBc/Hz) | | -66.0 | -63.9 | -66.0 | -65.7 | estimate, extracted core with the buffer's schematic, `phase` |
 
-The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with the fitted parameters below. The schematic of the core carries no estimated wire loads, because LVS of the drawn core does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs about 40 % fast, and only the extracted core is signed off. The buffer draws 1.12 uA at ff_hot against its 1.0 uA budget. Most of it charges the buffer's own nets, and the attempts to lower it are in the design notes.
+The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with the fitted parameters below. The schematic of the core carries no estimated wire loads, because LVS of the drawn core does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs about 40 % fast (38 % at ss_cold), and only the extracted core is signed off. The buffer draws 1.081 uA at ff_hot against its 1.0 uA budget. Most of it charges the buffer's own nets, and the attempts to lower it are in the design notes.
 
 ## Route on `out`
 
@@ -74,13 +78,15 @@ Until the top is drawn, the top's schematic carries 4 fF of estimated route capa
 
 ## Clock output
 
-| Figure | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| `clk` duty, high (%) | 65.1 | 61.7 | 71.5 | extracted core, `enable` |
-| `clk` rise, 10 to 90 % (ns) | 0.158 | 0.207 | 0.132 | extracted core, `enable` |
-| `clk` fall, 90 to 10 % (ns) | 0.153 | 0.181 | 0.142 | extracted core, `enable` |
+| Figure | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
+|---|---|---|---|---|---|---|
+| `clk` duty, high (%) | goal 45 to 55 | 52.6 | 51.3 | 54.4 | 54.5 | extracted core, `clock` |
+| Narrowest low phase, share of the period (%) | at least 40 | 47.4 | 48.7 | 45.6 | 45.5 | extracted core, `clock` |
+| Narrowest high pulse (ns) | at least 25 | 32.6 | 39.0 | 27.4 | 34.5 | extracted core, `enable`, `enable_glitch`, `runt` |
+| `clk` rise, 10 to 90 % (ns) | | 0.178 | 0.284 | 0.140 | 0.160 | extracted core, `enable` |
+| `clk` fall, 90 to 10 % (ns) | | 0.121 | 0.141 | 0.122 | 0.127 | extracted core, `enable` |
 
-The edges are measured into the flip-flop load on its own supply.
+The edges are measured into the flip-flop load on its own supply. The duty is set in the buffer, where the pull-up on `front` (a third of a PMOS unit) decides how soon `clk` falls after the ring's `out` falls. Every high pulse must last 25 ns, which is 49 % of the period at 19.7 MHz, so the duty is centred near 55 % at the fast corners. Under mismatch at ff_hot (30 samples of the clock bench, 3 to 5 us) the duty spans 51.2 to 57.1 %. At the crossings it spans 42.4 % (sf, 1.62 V, 0 C) to 54.5 %, and the low phase stays at 45.5 % or more of the period.
 
 ## Crossings
 
@@ -96,12 +102,12 @@ with a real `ibias`, a real `vdd` and an `en` input that starts and stops `clk` 
 
 The parameters come from the `model` bench in `make check`, fitted on the extracted core.
 
-| Parameter | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| F0 (MHz) | 16.152 | 13.376 | 19.646 |
-| A | 0.880 | 0.902 | 0.859 |
-| KV (1/V) | 0.041 | 0.049 | 0.021 |
-| Worst error over the fresh runs (%) | 0.41 | 0.34 | 0.34 |
+| Parameter | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| F0 (MHz) | 16.126 | 13.268 | 19.792 | 15.674 |
+| A | 0.877 | 0.909 | 0.860 | 0.866 |
+| KV (1/V) | 0.072 | 0.053 | 0.024 | 0.051 |
+| Worst error over the fresh runs (%) | 0.34 | 0.50 | 0.50 | 0.51 |
 
 The supply moves frequency only about 1 % over 0.2 V, because the ring is starved by cascoded sources. A KV of the wrong sign would therefore still fall within the 3 % row, so the bench also checks that the model's frequency moves with supply the same way as the transistors' at both fresh currents (`model_supply_sign`).
 
@@ -154,9 +160,10 @@ ngspice has no periodic noise analysis, so the phase noise below is an estimate 
 
 | Corner | Weight of the pull-ups (`sens_p`) | Weight of the NMOS pairs (`sens_n`) | Filtered (dBc/Hz) | Bypassed (dBc/Hz) | Benefit (dB) | Filtered, fully correlated bound (dBc/Hz) | Path correlation, filtered |
 |---|---|---|---|---|---|---|---|
-| tt | +1.344 | -0.419 | -66.4 | -44.6 | 21.8 | -62.6 | 0.25 |
-| ss_cold | +1.538 | -0.590 | -64.0 | -43.9 | 20.0 | -59.7 | 0.32 |
-| ff_hot | +1.205 | -0.290 | -65.8 | -45.3 | 20.4 | -62.6 | 0.18 |
+| tt | +1.398 | -0.443 | -66.0 | -44.3 | 21.7 | -62.2 | 0.25 |
+| ss_cold | +1.550 | -0.597 | -63.9 | -43.9 | 20.0 | -59.6 | 0.32 |
+| ff_hot | +1.186 | -0.275 | -66.0 | -45.4 | 20.6 | -62.9 | 0.18 |
+| fs_hot | +1.339 | -0.391 | -65.7 | -45.0 | 20.6 | -62.0 | 0.29 |
 
 All figures are estimates at 10 kHz offset from a 16 MHz carrier, by `model/phase_noise.py` from the `phase` bench in `make check`, on the extracted core with the buffer's schematic as the ring's load. The goal for the benefit is 18 dB (`phase_noise_benefit_goal`, a stretch row).
 
@@ -168,7 +175,7 @@ The `phase` bench holds the ring nets at mid-swing through bench resistors, so t
 - The fractional frequency noise is wp^2 Sp/Ip^2 + wn^2 Sn/In^2 + 2 wp wn Re(Spn)/(Ip In), with the measured weights wp and wn and the cross spectrum Spn, which the difference spectrum gives.
 - L(fm) = 10 log10(S_f(fm) / (2 fm^2)), where S_f is the frequency noise in Hz^2/Hz.
 
-The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.2 to 1.5). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.3 to -0.6). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads 3.1 to 4.2 dB above the filtered estimate, because with both filters in the paths are only 18 to 32 % correlated at 10 kHz.
+The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.2 to 1.5). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.3 to -0.6). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads 3.1 to 4.3 dB above the filtered estimate, because with both filters in the paths are only 18 to 32 % correlated at 10 kHz.
 
 The estimate rests on these assumptions:
 
@@ -188,7 +195,7 @@ After `en` rises the chip holds `byp` high for 5 us, so the starving gates charg
 
 ## Layout
 
-The core is drawn by `layout/core.py` with Magic's sky130 device generators. Its bounding box is 109.9 by 76.9 um (8446 um2), and `signoff run signoff/core.toml` passes DRC, LVS and extraction on it. Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`, and the `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its transmission gate. The pull-up filter's two 1 pF PMOS-gate capacitors sit in a tapped n-well of their own beside the `vbn` capacitor, which also reaches under the `vbp` tracks. `vbp` runs between `vdd` shield tracks over `vdd` metal, and `vbn` between `vss` and `iref`, so that a supply step moves neither filter node (`supply_step` row).
+The core is drawn by `layout/core.py` with Magic's sky130 device generators. Its bounding box is 109.9 by 76.9 um (8446 um2), and `signoff run signoff/core.toml` passes DRC, LVS and extraction on it. Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`, and the `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its transmission gate. The pull-up filter's two 1 pF PMOS-gate capacitors sit in a tapped n-well of their own beside the `vbn` capacitor, and their n-well also reaches under the `vbp` tracks. `vbp` runs between `vdd` shield tracks over `vdd` metal, and `vbn` between `vss` and `iref`, so that a supply step moves the filter nodes as little as the routing allows (`supply_step` row).
 
 ![subring_core layout](layout.png)
 
