@@ -62,16 +62,16 @@ Fix: the clock bench holds byp high for the first 2 us of running and measures f
 
 ## Start-up budget by corner
 
-The start-up error splits into the charge injected when byp falls, the leakage offset on the filter nodes, and settling. The injection column is the clock bench (byp released at 2 us from the operating point, measured from 3 to 8 us) against the start-up reference run (byp high throughout, 10 to 12 us). The offset is V(iref) - V(vbn) at the operating point of the clock bench, under 3e-11 mV at every corner, which is under 1e-9 % of frequency at the NMOS unit's gm/ID. The two runs measure over different windows, so the injection column also holds any slow drift between them. The last column is the start-up bench's `vbp_release_mv`, V(vbp) - V(vbpd) in the cold run 5 ns before byp falls. Figures from `signoff sim signoff/subring.toml clock startup --samples 0` at each corner, extracted core, with both filters, the `vbp` transmission gate and the estimated wire loads:
+The start-up error splits into the charge injected when byp falls, the leakage offset on the filter nodes, and settling. The injection column is the clock bench (byp released at 2 us from the operating point, measured from 3 to 8 us) against the start-up reference run (byp high throughout, 10 to 12 us). The offset is V(iref) - V(vbn) at the operating point of the clock bench, under 3e-11 mV at every corner, which is under 1e-9 % of frequency at the NMOS unit's gm/ID. The two runs measure over different windows, so the injection column also holds any slow drift between them. The last column is the start-up bench's `vbp_release_mv`, V(vbp) - V(vbpd) in the cold run 5 ns before byp falls. Figures from the `signoff run` of `make check` on a clean clone of commit d78f6db (0.5 ns step ceiling in both benches), extracted core, with both filters, the `vbp` transmission gate, the shielded layout, the buffer with its duty centred and the estimated wire loads:
 
 | Corner | Clock bench (MHz) | Reference run (MHz) | Injection | Cold start, 10 to 12 us (MHz) | Start-up row | `vbp` - `vbpd` at release (mV) |
 |---|---|---|---|---|---|---|
-| tt | 16.053 | 16.053 | +0.004 % | 16.034 | 0.115 % | +0.009 |
-| ss_cold | 13.182 | 13.202 | -0.156 % | 13.138 | 0.485 % | +0.038 |
-| ff_hot | 19.584 | 19.550 | +0.171 % | 19.545 | 0.029 % | +0.057 |
-| fs_hot | 15.642 | 15.595 | +0.300 % | 15.573 | 0.139 % | -0.087 |
+| tt | 16.052 | 16.051 | +0.005 % | 16.067 | 0.100 % | +0.140 |
+| ss_cold | 13.125 | 13.142 | -0.132 % | 13.089 | 0.405 % | -0.005 |
+| ff_hot | 19.744 | 19.695 | +0.252 % | 19.679 | 0.081 % | -0.099 |
+| fs_hot | 15.705 | 15.650 | +0.348 % | 15.618 | 0.204 % | +0.008 |
 
-With the NMOS switch alone the injection was +0.22 % at tt, +0.36 % at ss_cold and +0.28 % at ff_hot, and the start-up row read 0.072, 0.034 and 0.476 %. The PMOS half of the transmission gate injects charge of the other sign, so a release now moves frequency by at most 0.30 %, and at ss_cold it lowers it. What remains of the row at ss_cold is mostly settling. In the cold run the frequency from 4 to 5 us after enable, just before the release, was 13.13 MHz against 13.20 MHz in the reference run, and after the release it stayed at 13.14 MHz, so about 0.33 % was left unsettled when byp fell. With the NMOS switch alone its injection of +0.36 % hid that deficit. At tt the cold run also still climbs until about 5 us after enable. The sink's 1 uA must pull `vbpd`, and through the bypass `vbp`, from `vdd` to about 0.7 V below it, and the filter adds 2 pF there, which alone takes about 1.4 us at 1 uA (reasoned from the sizes, not simulated apart). The row's limit is 2 %, so the 5 us bypass holds at every corner, with the least margin at ss_cold.
+With the NMOS switch alone the injection was +0.22 % at tt, +0.36 % at ss_cold and +0.28 % at ff_hot, and the start-up row read 0.072, 0.034 and 0.476 %. The PMOS half of the transmission gate injects charge of the other sign, so a release now moves frequency by at most 0.35 %, and at ss_cold it lowers it. What remains of the row at ss_cold is mostly settling. In a cold run on the transmission gate before the shielding and the buffer's change (the 0.1 ns ceiling), the frequency from 4 to 5 us after enable, just before the release, was 13.13 MHz against 13.20 MHz in the reference run, and after the release it stayed at 13.14 MHz, so about 0.33 % was left unsettled when byp fell. With the NMOS switch alone its injection of +0.36 % hid that deficit. At tt the cold run also still climbs until about 5 us after enable. The sink's 1 uA must pull `vbpd`, and through the bypass `vbp`, from `vdd` to about 0.7 V below it, and the filter adds 2 pF there, which alone takes about 1.4 us at 1 uA (reasoned from the sizes, not simulated apart). The row's limit is 2 %, so the 5 us bypass holds at every corner, with the least margin at ss_cold.
 
 ## Filter resistance unbounded at cold
 
