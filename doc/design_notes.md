@@ -380,6 +380,8 @@ The ring nets keep their wiring (`n1` 7.92, `n2` 7.71, `out` 8.20 fF) and the cl
 
 With the transmission gate of the `vbp` filter added to this layout, the extracted coupling from `vbp` to `vss` is 3.10 fF (the PMOS pair's straps and a longer `vbp` track), to `bypass_on` 0.27 fF and to `vbn` 0.30 fF, and `vbn` keeps 1.82 fF to `vdd` and 0.36 fF to `vbpd`. The PMOS dummy's gate sits at `vss` while the filter is in and adds about 0.7 fF of its own (estimated from its size, inside the device model). The supply-step bench then gave +0.25 % at tt, +0.84 % at ss_cold, -0.50 % at ff_hot and -0.45 % at fs_hot (extracted core, the buffer before its duty change).
 
+The buffer's duty change ("Clock duty at the fast corners") raised the error at ss_cold from +0.84 to +0.99 %, which leaves the row 0.01 % of margin there (`make check`, clean clone of commit d78f6db). In copies of the project run with `signoff sim ... supply_step --corner ss_cold`, the old buffer gave +0.84 %, the new buffer with its pull-up on `front` back at 1.5 um +0.87 %, and the new buffer with the old `s` inverter +0.94 %. The wider pull-up, whose gate is on `vbp`, therefore carries most of the change. Which of its capacitances does it was not found. At the crossings the same bench misses the row at sf_cold (+1.13 %) and ss_high_supply (-1.01 %), listed in `signoff/pending`.
+
 The bench sets a 0.5 ns step ceiling with `trtol=1`, as the enable decks do. On the first layout at tt it gave +1.110 % in about 1 minute, against +1.121 % in about 2 minutes with the 0.1 ns ceiling and default `trtol` of the clock bench.
 
 ## CI time with a fourth corner
