@@ -74,7 +74,7 @@ The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with 
 
 ## Route on `out`
 
-Until the top is drawn, the top's schematic carries 4 fF of estimated route capacitance on `out`, from the core to the buffer. The ring's third node is a timing node, so this route sets frequency. At tt frequency falls by about 0.74 % per fF of route (16.09 MHz at 4 fF, 14.66 MHz at 16 fF), and `freq_typ` allows at most 24 fF in all (14.04 MHz at tt), from `signoff sim signoff/subring.toml clock --corner tt --at route_out=16f,20f,24f` on the extracted core. The mismatch rows were not run at that load.
+Until the top is drawn, the top's schematic carries 4 fF of estimated route capacitance on `out`, from the core to the buffer. The ring's third node is a timing node, so this route sets frequency. At tt frequency falls by about 0.73 % per fF of route (16.05 MHz at 4 fF, 14.64 MHz at 16 fF), and `freq_typ` allows at most 24 fF in all (14.04 MHz at tt), from `signoff sim signoff/subring.toml clock --corner tt --at route_out=4f,16f,20f,24f` on the extracted core with the buffer as it is now. The mismatch rows were not run at that load.
 
 ## Clock output
 
@@ -189,9 +189,11 @@ After `en` rises the chip holds `byp` high for 5 us, so the starving gates charg
 
 ![Start-up at tt](startup.png)
 
-- The first `clk` periods, about 2.3 us after `en` rises, run at 4.4 MHz. The frequency then climbs without overshoot as the starving gates settle (`vbpd` and `vbp` come down from `vdd` on the sink's 1 uA), and it is within 0.2 % of its final value from 4.96 us.
-- From 4.5 to 5 us and from 5.5 to 6 us the mean frequency rises by 0.38 %, from 15.979 to 16.039 MHz, the end of that settling and the step at the release of `byp` together.
-- From 10 to 12 us after enable the ring runs at 16.041 MHz against 16.053 MHz in a run from the operating point, an error of 0.072 % (limit 2 %). At ff_hot the same error is 0.476 %.
+- The first `clk` periods, about 2.2 us after `en` rises, run at 4.4 MHz. The frequency then climbs without overshoot as the starving gates settle (`vbpd` and `vbp` come down from `vdd` on the sink's 1 uA), and it is within 0.2 % of its final value from 5.05 us.
+- From 4.5 to 5 us and from 5.5 to 6 us the mean frequency rises by 0.24 %, from 16.014 to 16.052 MHz, the end of that settling and the step at the release of `byp` together.
+- From 10 to 12 us after enable the ring runs at 16.067 MHz against 16.051 MHz in a run from the operating point, an error of 0.100 % (limit 2 %). The largest error is 0.405 % at ss_cold, where about 0.3 % of settling is left when `byp` falls.
+
+The plot comes from `make datasheet-plots`, whose start-up run at tt gives the same figures as the `startup` bench in `make check`.
 
 ## Layout
 
