@@ -292,6 +292,12 @@ def measure_powerup(cold_path, reference_path, start=10e-6, stop=12e-6, referenc
     return compare_windows(cold_path, cold, falls[0], reference_path, start, stop, reference_start, reference_stop)
 
 
+def window_frequency(path, waves, level, start, stop):
+    crossings = rising_crossings(waves["time"], waves["clk"], level)
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    return frequency(inside, f"{path}: clk in the window")
+
+
 def compare_windows(cold_path, cold, origin, reference_path, start, stop, reference_start=None, reference_stop=None):
     reference_start = start if reference_start is None else reference_start
     reference_stop = stop if reference_stop is None else reference_stop
@@ -301,14 +307,10 @@ def compare_windows(cold_path, cold, origin, reference_path, start, stop, refere
     reference = read_wrdata(reference_path, REFERENCE_COLUMNS)
 
     # windows from the cold run's origin and from the reference start
-    results = []
-    for path, waves, zero, first, last in ((cold_path, cold, origin, start, stop),
-                                           (reference_path, reference, reference["time"][0],
-                                            reference_start, reference_stop)):
-        crossings = rising_crossings(waves["time"], waves["clk"], supply_level(waves, path))
-        inside = crossings[(crossings >= zero + first) & (crossings <= zero + last)]
-        results.append(frequency(inside, f"{path}: clk in the window"))
-    cold_hz, reference_hz = results
+    cold_hz = window_frequency(cold_path, cold, supply_level(cold, cold_path), origin + start, origin + stop)
+    zero = reference["time"][0]
+    reference_hz = window_frequency(reference_path, reference, supply_level(reference, reference_path),
+                                    zero + reference_start, zero + reference_stop)
 
     return check_finite({
         "freq_cold_mhz": cold_hz / 1e6,
@@ -343,9 +345,7 @@ def measure_supply_step(stepped_path, held_path, start=2e-6, stop=4e-6):
         if waves["time"][-1] < end + stop:
             raise MeasureError(f"{path}: file ends at {waves['time'][-1]:g} s, before the window's "
                                f"end at {end + stop:g} s")
-        crossings = rising_crossings(waves["time"], waves["clk"], final)
-        inside = crossings[(crossings >= end + start) & (crossings <= end + stop)]
-        results.append(frequency(inside, f"{path}: clk in the window"))
+        results.append(window_frequency(path, waves, final, end + start, end + stop))
     stepped_hz, held_hz = results
 
     return check_finite({
