@@ -255,7 +255,6 @@ def measure_clock(path, buffer=False):
     power_w = time_average(time, waves["supply"] * current, clock[0], clock[-1])
 
     duty, narrowest_low = clock_phases(time, waves["clk"], level, clock[0], clock[-1], path)
-    period = (clock[-1] - clock[0]) / (len(clock) - 1)
 
     figures = {
         "freq_mhz": clock_hz / 1e6,
@@ -263,7 +262,7 @@ def measure_clock(path, buffer=False):
         "divide_ratio": clock_hz / divided_hz,
         "clk_cycles": len(clock) - 1,
         "duty_pct": 100 * duty,
-        "low_pct": 100 * narrowest_low / period,
+        "low_pct": 100 * narrowest_low * clock_hz,
     }
     if buffer:
         figures["buffer_ua"] = time_average(time, waves[BUFFER_COLUMN], clock[0], clock[-1]) * 1e6
