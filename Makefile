@@ -24,11 +24,15 @@ sizing: deps
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# drawn core, built by Magic's device generators
-layout: build/layout/subring_core.gds
+# drawn core and buffer, built by Magic's device generators
+# The core's script clears the folder, so the buffer is drawn after it.
+layout: build/layout/subring_core.gds build/layout/subring_buf.gds
 
 build/layout/subring_core.gds: layout/core.py
 	$(PYTHON) layout/core.py build/layout
+
+build/layout/subring_buf.gds: layout/buf.py layout/core.py build/layout/subring_core.gds
+	$(PYTHON) layout/buf.py build/layout
 
 # picture of the drawn core for the docs, outside CI
 layout-png: layout

@@ -55,15 +55,4 @@ XNGATEQ gate_n enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XPOUT clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drives one dfxtp_1 CLK pin and its wiring in about 0.2 ns
 XNOUT clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drives one dfxtp_1 CLK pin and its wiring in about 0.2 ns
 
-* ESTIMATED WIRE LOADS
-* The buffer is not drawn yet. Its nets stay inside a cell of about 20 by 15 um, so each
-* is taken as 15 um of wiring at 0.1 fF/um, a margin over the 0.08 fF/um that Magic
-* extracts for an isolated 0.3 um metal 2 track.
-Cwire_front front vss 1.5f
-Cwire_s s vss 1.5f
-Cwire_clk_b clk_b vss 1.5f
-Cwire_enq enq vss 1.5f
-Cwire_enq_b enq_b vss 1.5f
-Cwire_clk clk vss 1.5f
-
 .ends

@@ -642,26 +642,32 @@ def build(out_dir):
 
     lay.check_straps()
 
-    script = ["drc off", "units internal", "snap internal", "load subring_core -silent", PLACE] + lay.tcl + [
-        "select top cell", "save subring_core", "gds write subring_core.gds", "quit -noprompt"]
     # Magic would load the cells of an earlier run, so the folder is cleared first.
     os.makedirs(out_dir, exist_ok=True)
     for name in os.listdir(out_dir):
         if name.endswith((".mag", ".gds")):
             os.remove(os.path.join(out_dir, name))
-    with open(os.path.join(out_dir, "subring_core.tcl"), "w") as handle:
+    write_cell(lay, "subring_core", out_dir, "magic.log")
+
+
+def write_cell(lay, cell, out_dir, log):
+    """Runs the drawing through Magic into CELL.mag and CELL.gds in out_dir."""
+    script = ["drc off", "units internal", "snap internal", f"load {cell} -silent", PLACE] + lay.tcl + [
+        "select top cell", f"save {cell}", f"gds write {cell}.gds", "quit -noprompt"]
+    os.makedirs(out_dir, exist_ok=True)
+    with open(os.path.join(out_dir, f"{cell}.tcl"), "w") as handle:
         handle.write("\n".join(script) + "\n")
     rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "subring_core.tcl"],
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, f"{cell}.tcl"],
                             cwd=out_dir, check=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             text=True)
-    with open(os.path.join(out_dir, "magic.log"), "w") as handle:
+    with open(os.path.join(out_dir, log), "w") as handle:
         handle.write(result.stdout)
     problems = [line for line in result.stdout.splitlines()
                 if any(word in line for word in ("couldn't", "Can't", "isn't", "not changed", "rror"))]
     if problems:
         sys.exit("Magic: " + "\n".join(sorted(set(problems))))
-    if not os.path.exists(os.path.join(out_dir, "subring_core.gds")):
+    if not os.path.exists(os.path.join(out_dir, f"{cell}.gds")):
         sys.exit("Magic wrote no GDS")
 
 
