@@ -27,61 +27,65 @@ def logic(name, model, d, g, s, up, l=L_MIN):
 
 
 # DEVICES BY ROW
-# Rows run bottom to top as in the core. The NMOS row faces up (gates above), the lower
-# PMOS row down and the upper PMOS row up, so both PMOS rows share one channel for
-# their sources and drains. The input device is the ring's switch, placed the same way.
-STARVE_N = Fet("XNSTARVE", NFET, W_STARVEN, L_STARVEN, "tail_n", "vbn", "vss", True)
+# Rows run bottom to top as in the core: the NMOS row facing up (gates above), the PMOS
+# row of the input stage and the logic facing down, then the two long limits facing up.
+# The input device is the ring's switch, placed the same way, with its starving device
+# on its left, so that front and s stay within a few microns of the s inverter. Every
+# logic NMOS sits under the PMOS that shares its gate.
+STARVE_N = Fet("XNSTARVE", NFET, W_STARVEN, L_STARVEN, "vss", "vbn", "tail_n", True)
 ROW_N = [
-    Fet("XNIN", NLVT, W_NSWITCH, L_NSWITCH, "front", "in", "tail_n", True),
     STARVE_N,
-    logic("XNS", NLVT, "s", "front", "s_n", True, L_SQUARE),
-    logic("XNSLIMIT", NFET, "s_n", "vdd", "vss", True, L_NLIMIT),
+    Fet("XNIN", NLVT, W_NSWITCH, L_NSWITCH, "tail_n", "in", "front", True),
+    logic("XNS", NLVT, "s_n", "front", "s", True, L_SQUARE),
     logic("XNBYPASS", NFET, "tail_n", "s", "bypass_n", True),
     logic("XNBYPASSEN", NFET, "bypass_n", "enq", "vss", True),
 ]
+LIMIT_N = logic("XNSLIMIT", NFET, "s_n", "vdd", "vss", True, L_NLIMIT)
 
-# The logic NMOS sit under their PMOS partners, which share their gates.
 LOGIC_N = [
     logic("XNLATCHQ", NFET, "vss", "enq", "hold_n", True),
-    logic("XNLATCHEN", NFET, "vss", "en", "enq_b", True),
-    logic("XNLATCHS", NFET, "enq_b", "s", "hold_n", True),
-    logic("XNENQ", NFET, "enq", "enq_b", "vss", True),
+    logic("XNLATCHS", NFET, "hold_n", "s", "enq_b", True),
     logic("XNGATES", NFET, "clk_b", "s", "gate_n", True, L_GATE),
     logic("XNGATEQ", NFET, "gate_n", "enq", "vss", True),
-    logic("XNOUT", NFET, "clk", "clk_b", "vss", True),
+    logic("XNOUT", NFET, "vss", "clk_b", "clk", True),
+    logic("XNLATCHEN", NFET, "vss", "en", "enq_b", True),
+    logic("XNENQ", NFET, "vss", "enq_b", "enq", True),
 ]
 
-ROW_P_LOW = [
-    logic("XPIN", PFET, "tail_p", "in", "front", False, L_PIN),
-    logic("XPHOLD", PFET, "front", "enq", "vdd", False),
-    logic("XPS", PFET, "s_p", "front", "s", False, L_SQUARE),
-    logic("XPSLIMIT2", PFET, "vdd", "vss", "s_p2", False, L_PLIMIT),
-]
+INPUT_P = logic("XPIN", PFET, "tail_p", "in", "front", False, L_PIN)
+HOLD_P = logic("XPHOLD", PFET, "vdd", "enq", "front", False)
+SQUARE_P = logic("XPS", PFET, "s_p", "front", "s", False, L_SQUARE)
 
 LOGIC_P = [
     logic("XPLATCHQ", PFET, "vdd", "enq", "hold_p", False),
-    logic("XPLATCHEN", PFET, "hold_p", "en", "enq_b", False),
     logic("XPLATCHS", PFET, "hold_p", "s", "vdd", False),
-    logic("XPENQ", PFET, "enq", "enq_b", "vdd", False),
     logic("XPGATES", PFET, "vdd", "s", "clk_b", False, L_GATE),
     logic("XPGATEQ", PFET, "clk_b", "enq", "vdd", False),
-    logic("XPOUT", PFET, "clk", "clk_b", "vdd", False),
+    logic("XPOUT", PFET, "vdd", "clk_b", "clk", False),
+    logic("XPLATCHEN", PFET, "hold_p", "en", "enq_b", False),
+    logic("XPENQ", PFET, "vdd", "enq_b", "enq", False),
 ]
 
+LIMIT = logic("XPSLIMIT", PFET, "s_p", "vss", "s_p2", True, L_PLIMIT)
 # vbp's starving device sits at the top left, so vbp arrives on the top channel.
-ROW_P_HIGH = [
-    Fet("XPSTARVE", PLVT, W_STARVEP, L_STARVEP, "tail_p", "vbp", "vdd", True),
-    logic("XPSLIMIT", PFET, "s_p", "vss", "s_p2", True, L_PLIMIT),
+ROW_P_TOP = [
+    Fet("XPSTARVE", PLVT, W_STARVEP, L_STARVEP, "vdd", "vbp", "tail_p", True),
+    logic("XPSLIMIT2", PFET, "vdd", "vss", "s_p2", True, L_PLIMIT),
 ]
+
+# Nets joined by one m1 strap straight across the rows between them, lower device first
+DIRECT = {"tail_p": ("XPIN", "XPSTARVE"), "s_p2": ("XPSLIMIT", "XPSLIMIT2")}
 
 # CHANNELS
-# Tracks bottom to top, "*" puts a tap under the track as in the core. vbn runs between
-# two substrate taps and vbp between two well taps, so that neither filter node couples
-# to a switching net of the buffer.
+# Tracks bottom to top, "*" puts a tap under the track as in the core. Only the two
+# tracks above the tap pass under the NMOS starving device. vbn runs between two
+# substrate taps and vbp between two well taps, so that neither filter node couples to
+# a switching net.
 CHANNELS = [
-    ["vss*", "in tail_n hold_n gate_n", "front s_n bypass_n enq_b clk", "s clk_b enq"],
-    ["vss*", "in vbn", "vss*", "enq", "", "s", "", "front vdd en", "vss enq_b clk_b"],
-    ["vdd*", "front hold_p", "s enq_b", "enq clk_b", "tail_p clk", "s_p s_p2", "vdd*"],
+    ["vss*", "in bypass_n hold_n gate_n enq", "tail_n enq_b", "front s clk_b clk", "s_n"],
+    ["vss*", "vbn", "vss*", "in s", "front vdd", "enq", "enq_b clk_b", "en"],
+    ["vdd*", "front hold_p", "s enq_b", "s_p enq clk_b", "clk"],
+    ["vss", "vdd*"],
     ["vss", "vdd*", "vbp", "vdd*"],
 ]
 
@@ -100,7 +104,7 @@ def build(out_dir):
     lay = Layout()
 
     # FLOORPLAN
-    rows = [ROW_N + LOGIC_N, ROW_P_LOW + LOGIC_P, ROW_P_HIGH]
+    rows = [ROW_N + LOGIC_N + [LIMIT_N], [HOLD_P, INPUT_P, SQUARE_P] + LOGIC_P, [LIMIT], ROW_P_TOP]
     row_height = [max(d.height for d in row if d is not STARVE_N) for row in rows]
     channel_height = [MARGIN * 2 + PITCH * (len(tracks) - 1) for tracks in CHANNELS]
     channel_height[0] += BOTTOM - MARGIN
@@ -116,22 +120,31 @@ def build(out_dir):
     top = snap(y)
 
     # ROW PLACEMENT
-    row_place(ROW_N, LEFT, row_base[0], row_height[0])
+    x = row_place(ROW_N, LEFT, row_base[0], row_height[0]) + 0.6
     # The starving device is placed against the gate channel and reaches down into the
-    # lowest one, where no track but its own crosses it. The row then keeps the input
-    # device's height, which shortens every gate strap of the logic.
+    # lowest one. The row then keeps the input device's height, which shortens every
+    # gate strap of the logic.
     STARVE_N.place(STARVE_N.x - STARVE_N.half, row_base[0] + row_height[0] - STARVE_N.height, 0)
-    right = place_row(ROW_P_LOW + LOGIC_P, LEFT, row_base[1], row_height[1], LOGIC_GAP)
-    for nmos, pmos in zip(LOGIC_N, LOGIC_P):
-        nmos.place(pmos.x - pmos.half, row_base[0], row_base[0] + row_height[0])
-    row_place(ROW_P_HIGH, LEFT, row_base[2], row_height[2])
+    x = place_row(LOGIC_N, x, row_base[0], row_height[0], LOGIC_GAP) + 0.6
+    LIMIT_N.place(x, row_base[0], row_base[0] + row_height[0])
+    row_place(ROW_P_TOP, LEFT, row_base[3], row_height[3])
+    device = {d.name: d for row in rows for d in row}
+    LIMIT.place(device["XPSLIMIT2"].x - LIMIT.half, row_base[2], row_base[2] + row_height[2])
+    # XPIN's drain lines up with XPSTARVE's, and XPS and the logic PMOS stand over their
+    # NMOS partners.
+    starve_p = device["XPSTARVE"]
+    INPUT_P.place(starve_p.x + starve_p.sdx + INPUT_P.sdx - INPUT_P.half, row_base[1],
+                  row_base[1] + row_height[1])
+    HOLD_P.place(INPUT_P.x - INPUT_P.half - LOGIC_GAP - 2 * HOLD_P.half, row_base[1],
+                 row_base[1] + row_height[1])
+    for pmos, nmos in [(SQUARE_P, device["XNS"])] + list(zip(LOGIC_P, LOGIC_N)):
+        pmos.place(nmos.x - pmos.half, row_base[1], row_base[1] + row_height[1])
+    right = max(d.x + d.half for row in rows for d in row)
     edge = snap(right + WELL_EDGE - 0.1)
-    if ROW_N[-1].x + ROW_N[-1].half + 0.6 > LOGIC_N[0].x - LOGIC_N[0].half:
-        sys.exit("the NMOS logic overlaps the input stage")
 
     for row in rows:
-        for device in row:
-            lay.fet(device)
+        for item in row:
+            lay.fet(item)
 
     # TRACK POSITIONS
     track_y = {}
@@ -155,13 +168,26 @@ def build(out_dir):
         lay.via1(x, ty)
         spans.setdefault((k, net, ty), []).append(x)
 
+    ends = {}
     for r, row in enumerate(rows):
-        for device in row:
-            for net, x, y0, direction in device.terminals():
-                connect(r if direction < 0 else r + 1, net, x, y0)
+        for item in row:
+            for net, x, y0, direction in item.terminals():
+                if item.name in DIRECT.get(net, ()):
+                    ends.setdefault(net, []).append((x, y0))
+                else:
+                    connect(r if direction < 0 else r + 1, net, x, y0)
+    # A strap that leaves the lower device past its gate contact is moved out by 0.11 um,
+    # clear of the contact's m1, which runs the whole length of the gate.
+    for net, ((xa, ya), (xb, yb)) in ends.items():
+        if abs(xa - xb) > 0.001:
+            sys.exit(f"the straight strap of {net} is broken at x = {xa:.3f} and {xb:.3f}")
+        lower = device[DIRECT[net][0]]
+        if lower.up:
+            xa += 0.11 if xa > lower.x else -0.11
+        lay.strap(net, xa, ya, yb)
 
     # TAPS
-    tap_left, tap_right = LEFT - 0.4, right + 0.1
+    tap_left, tap_right = LEFT - 0.4, edge - WELL_EDGE + 0.2
     for k, tracks in enumerate(CHANNELS):
         for t, entry in enumerate(tracks):
             if "*" in entry:
@@ -176,53 +202,54 @@ def build(out_dir):
     lay.rect("nwell", 0, row_base[1] - 0.6, edge, top)
 
     # COLUMNS
-    # (net, x, channels, reaches the bottom or top edge). The logic's columns sit between
-    # the straps of its devices.
-    device = {d.name: d for row in rows for d in row}
-    edge_x = lambda name, side: device[name].x + side * device[name].sdx
+    # (net, x, channels, edge reached). The logic's columns sit between the straps of
+    # its devices.
+    def between(left_name, right_name):
+        a, b = device[left_name], device[right_name]
+        return snap((a.x + a.sdx + b.x - b.sdx) / 2)
+
     columns = [
-        ("in", 0.45, (0, 1), None),
-        ("front", 2.0, (0, 1, 2), None),
-        ("s", snap(edge_x("XNS", -1) - 0.45), (0, 1, 2), None),
-        ("enq", 7.6, (1,), "bottom"),
-        ("vdd", snap(device["XNSLIMIT"].x + 0.6), (1, 2, 3), "top"),
-        ("vbn", snap(edge / 2 + 0.6), (1,), "bottom"),
-        ("vss", snap(edge / 2 + 1.8), (0, 1, 3), None),
-        ("enq_b", snap(edge_x("XPLATCHEN", 1) + 0.32), (0, 1, 2), None),
-        ("enq", snap(edge_x("XPENQ", -1) - 0.45), (0, 1, 2), None),
-        ("clk_b", snap(edge_x("XNGATES", -1) + 0.4), (0, 1, 2), None),
-        ("clk", snap(edge_x("XPOUT", -1) - 0.5), (0, 2), None),
+        ("in", between("XNSTARVE", "XNIN"), (0, 1), None),
+        ("front", between("XNIN", "XNS"), (0, 1, 2), None),
+        ("s", between("XNS", "XNBYPASS"), (0, 1, 2), None),
+        ("enq", 5.5, (1,), "bottom"),
+        ("vbn", snap(edge / 2 + 0.3), (1,), "bottom"),
+        ("clk_b", between("XPGATES", "XPGATEQ"), (0, 1, 2), None),
+        ("clk", between("XPOUT", "XPLATCHEN"), (0, 2), None),
+        ("enq_b", between("XPLATCHEN", "XPENQ"), (0, 1, 2), None),
+        ("enq", snap(device["XPENQ"].x + device["XPENQ"].sdx + 0.45), (0, 1, 2), None),
+        ("vdd", snap(LIMIT_N.x + 0.6), (1, 2, 3, 4), "top"),
+        ("vss", snap(LIMIT_N.x + LIMIT_N.half + 0.6), (0, 1, 3, 4), None),
     ]
-    pins = {}
+    pins, extents = {}, []
     for net, x, channels, reach in columns:
         ys = [ty for k in channels for ty in track_y[(k, net)]]
         for k in channels:
             for ty in track_y[(k, net)]:
                 spans.setdefault((k, net, ty), []).append(x)
                 lay.via2(x, ty)
-        y0, y1 = min(ys) - 0.21, max(max(ys) + 0.21, min(ys) + 0.8)
-        if reach == "bottom":
+        y0, y1 = min(ys) - 0.21, max(ys) + 0.21
+        if not reach:
+            y1 = max(y1, y0 + 1.0)
+        elif reach == "bottom":
             y0 = 0.0
-            pins[net] = ("m3", x - 0.21, y0, x + 0.21, y1)
         elif reach == "top":
             y1 = top
+        if reach:
             pins[net] = ("m3", x - 0.21, y0, x + 0.21, y1)
         lay.rect("m3", x - 0.21, y0, x + 0.21, y1)
-    for i, (net, x, channels, _) in enumerate(columns):
-        ys = [ty for k in channels for ty in track_y[(k, net)]]
-        for other, a, others, _ in columns[i + 1:]:
-            bs = [ty for k in others for ty in track_y[(k, other)]]
-            if abs(a - x) < 0.72 and min(ys) < max(bs) + 1.0 and min(bs) < max(ys) + 1.0:
+        for other, a, b0, b1 in extents:
+            if abs(a - x) < 0.72 and y0 < b1 + 0.3 and b0 < y1 + 0.3:
                 sys.exit(f"m3 columns of {net} and {other} collide at x = {x:.2f}")
+        extents.append((net, x, y0, y1))
 
     # PINS
     # in comes in on the lowest channel and vbp on the top one, both from the left edge.
     # en and clk end in m3 pads on the right edge.
-    spans[(0, "in", track(0, "in"))].append(0.2)
-    spans[(3, "vbp", track(3, "vbp"))].append(0.2)
-    for net in ("in", "vbp"):
-        k = 0 if net == "in" else 3
+    top_channel = len(CHANNELS) - 1
+    for net, k in (("in", 0), ("vbp", top_channel)):
         ty = track(k, net)
+        spans[(k, net, ty)].append(0.2)
         pins[net] = ("m2", 0.0, ty - STRAP / 2, 0.4, ty + STRAP / 2)
     for net, k in (("en", 1), ("clk", 2)):
         ty = track(k, net)
@@ -239,8 +266,11 @@ def build(out_dir):
     drawn = {}
     for (k, net, ty), xs in spans.items():
         x0, x1 = min(xs) - 0.2, max(xs) + 0.2
-        if net in ("in", "vbp") and (k, net) in ((0, "in"), (3, "vbp")):
+        if (k, net) in ((0, "in"), (top_channel, "vbp")):
             x0 = 0.0
+        if k == 0 and ty + STRAP / 2 > STARVE_N.y + STARVE_N.bottom and x0 < STARVE_N.x + STARVE_N.half \
+                and STARVE_N.x - STARVE_N.half < x1:
+            sys.exit(f"the track of {net} runs under the NMOS starving device")
         for other, a0, a1 in drawn.get((k, ty), []):
             if x0 < a1 + 0.3 and a0 < x1 + 0.3:
                 sys.exit(f"tracks of {net} and {other} overlap in channel {k}")

@@ -469,3 +469,22 @@ With the transmission gate in the `vbp` filter the enable and glitch benches fai
 Cause: while `en` is low, `vbpd` is pulled to `vdd`. The PMOS half now carries `vbp` all the way to `vdd`, where the NMOS half alone left it a junction drop below, so after the rise the sink must pull both nodes and their 2.6 pF further. The sink itself starts only once `vbn`, `vcp` and `vcn` have come up on 1 uA and two 0.25 uA branches (about 1.5 us at ss_cold). After a low longer than the filter's time constant the old switch also left `vbp` near `vdd` through the pseudo-resistor, so its shorter wake-up held only for the benches' 0.5 us and 20 us lows.
 
 Fix: the enable decks give each restart 4 us before the next drop instead of 3.5 us, and a project row `enable_wake` holds the longest wake-up to 3 us at every corner.
+
+## Drawn buffer's own wiring
+
+The buffer was sized on estimated wire loads of 1.5 fF on each of its nets. Its first layout had one NMOS row and two PMOS rows, the lower one holding the second 20 um limit and the logic PMOS, so the logic sat 20 um from the `s` inverter. Extracted alone (`signoff extract` on a scratch configuration of the buffer), it carried 9.7 fF of wiring on `s`, 5.2 fF on `front` and 4.9 fF on `clk_b`, and the clock bench at tt gave a duty of 33.2 % and a buffer current of 1.154 uA. The schematic without wire loads gives 50.7 % and 0.498 uA.
+
+Cause: `s` rises only through the 40 um of P-side limit, so its capacitance delays the rise of `clk`. In the schematic, 8 fF on `s` alone moved the duty to 32.4 % (0.743 uA), and 5.5 fF on `front` alone moved it the other way, to 63.2 % (0.587 uA). Every net that joins an NMOS to a PMOS also crosses the NMOS row and a channel of 8 tracks, which is about 10 um of strap and column, and the starving NMOS made the NMOS row 3.4 um tall.
+
+What was tried (clock bench at tt, extracted core and the buffer as named, wiring from the buffer's extracted netlist):
+
+| Buffer | s (fF) | front (fF) | clk_b (fF) | clk (fF) | MHz | Duty | Buffer (uA) |
+|---|---|---|---|---|---|---|---|
+| schematic, no wire loads | | | | | 15.858 | 50.7 % | 0.498 |
+| two PMOS rows, logic at the far right | 9.7 | 5.2 | 4.9 | 3.3 | 15.831 | 33.2 % | 1.154 |
+| three PMOS rows, logic PMOS over their NMOS | 8.2 | 5.5 | 4.7 | 3.2 | 15.848 | 38.6 % | 1.111 |
+| the same with XNSTARVE on the left of XNIN | 6.8 | 5.0 | 5.0 | 4.6 | 15.631 | 43.6 % | 1.095 |
+
+Fix, in part: the last row, drawn by `layout/buf.py`. The starving NMOS reaches down into the lowest channel, so the NMOS row keeps the input device's height. Each 20 um limit has a row of its own, and straight m1 straps join `s_p2` between them and `tail_p` from XPIN to XPSTARVE. The s inverter, the bypass and the logic follow XNIN, so `front` and `s` stay within a few microns of it. The input device is then 8 um from the left edge, and the longer `in` (3.9 fF) slows the clock by 1.4 %.
+
+With this layout at tt the duty misses the 45 % of `clk_duty_goal` and the buffer current misses the 1.0 uA of `buffer_current`. The drawn nets carry 3 to 7 fF each, so the buffer must be sized again on its extracted netlist before the drawn buffer is signed off. The other corners were not run.
