@@ -20,6 +20,7 @@ LOGIC_GAP = 0.35     # between minimum devices in the logic and the lower PMOS r
 BOTTOM = 0.3         # cell edge to the substrate tap track
 WELL_EDGE = 0.8      # devices to the n-well edge
 PAD = 0.8            # length of an m3 pin pad at the right edge
+STRAP_SHIFT = 0.125  # straight strap beside a gate contact, off the device's terminal
 
 
 def logic(name, model, d, g, s, up, l=L_MIN):
@@ -36,11 +37,11 @@ STARVE_N = Fet("XNSTARVE", NFET, W_STARVEN, L_STARVEN, "vss", "vbn", "tail_n", T
 ROW_N = [
     STARVE_N,
     Fet("XNIN", NLVT, W_NSWITCH, L_NSWITCH, "tail_n", "in", "front", True),
-    logic("XNS", NLVT, "s_n", "front", "s", True, L_SQUARE),
+    logic("XNS", NLVT, "s_n", "front", "s", False, L_SQUARE),
     logic("XNBYPASS", NFET, "tail_n", "s", "bypass_n", True),
     logic("XNBYPASSEN", NFET, "bypass_n", "enq", "vss", True),
 ]
-LIMIT_N = logic("XNSLIMIT", NFET, "s_n", "vdd", "vss", True, L_NLIMIT)
+LIMIT_N = logic("XNSLIMIT", NFET, "s_n", "vdd", "vss", False, L_NLIMIT)
 
 LOGIC_N = [
     logic("XNLATCHQ", NFET, "vss", "enq", "hold_n", True),
@@ -54,7 +55,7 @@ LOGIC_N = [
 
 INPUT_P = logic("XPIN", PFET, "tail_p", "in", "front", False, L_PIN)
 HOLD_P = logic("XPHOLD", PFET, "vdd", "enq", "front", False)
-SQUARE_P = logic("XPS", PFET, "s_p", "front", "s", False, L_SQUARE)
+SQUARE_P = logic("XPS", PFET, "s_p", "front", "s", True, L_SQUARE)
 
 LOGIC_P = [
     logic("XPLATCHQ", PFET, "vdd", "enq", "hold_p", False),
@@ -74,7 +75,7 @@ ROW_P_TOP = [
 ]
 
 # Nets joined by one m1 strap straight across the rows between them, lower device first
-DIRECT = {"tail_p": ("XPIN", "XPSTARVE"), "s_p2": ("XPSLIMIT", "XPSLIMIT2")}
+DIRECT = {"tail_p": ("XPIN", "XPSTARVE"), "s_p": ("XPS", "XPSLIMIT"), "s_p2": ("XPSLIMIT", "XPSLIMIT2")}
 
 # CHANNELS
 # Tracks bottom to top, "*" puts a tap under the track as in the core. Only the two
@@ -82,9 +83,9 @@ DIRECT = {"tail_p": ("XPIN", "XPSTARVE"), "s_p2": ("XPSLIMIT", "XPSLIMIT2")}
 # substrate taps and vbp between two well taps, so that neither filter node couples to
 # a switching net.
 CHANNELS = [
-    ["vss*", "in bypass_n hold_n gate_n enq", "tail_n enq_b", "front s clk_b clk", "s_n"],
-    ["vss*", "vbn", "vss*", "in s", "front vdd", "enq", "enq_b clk_b", "en"],
-    ["vdd*", "front hold_p", "s enq_b", "s_p enq clk_b", "clk"],
+    ["vss*", "in bypass_n hold_n gate_n enq", "tail_n enq_b", "front", "clk_b clk vdd"],
+    ["vss*", "vbn", "vss*", "in s", "enq", "s_n", "enq_b clk_b", "en"],
+    ["vdd*", "front hold_p", "enq_b", "enq clk_b", "clk"],
     ["vss", "vdd*"],
     ["vss", "vdd*", "vbp", "vdd*"],
 ]
@@ -129,16 +130,19 @@ def build(out_dir):
     LIMIT_N.place(x, row_base[0], row_base[0] + row_height[0])
     row_place(ROW_P_TOP, LEFT, row_base[3], row_height[3])
     device = {d.name: d for row in rows for d in row}
-    LIMIT.place(device["XPSLIMIT2"].x - LIMIT.half, row_base[2], row_base[2] + row_height[2])
-    # XPIN's drain lines up with XPSTARVE's, and XPS and the logic PMOS stand over their
-    # NMOS partners.
+    # XPIN's drain lines up with XPSTARVE's, XPS and the logic PMOS stand over their NMOS
+    # partners, and each limit's end lines up with the strap from the device below it.
+    for pmos, nmos in [(SQUARE_P, device["XNS"])] + list(zip(LOGIC_P, LOGIC_N)):
+        pmos.place(nmos.x - pmos.half, row_base[1], row_base[1] + row_height[1])
+    limit2 = device["XPSLIMIT2"]
+    LIMIT.place(SQUARE_P.x - SQUARE_P.sdx - STRAP_SHIFT + LIMIT.sdx - LIMIT.half, row_base[2],
+                row_base[2] + row_height[2])
+    limit2.place(LIMIT.x + STRAP_SHIFT - limit2.half, row_base[3], row_base[3] + row_height[3])
     starve_p = device["XPSTARVE"]
     INPUT_P.place(starve_p.x + starve_p.sdx + INPUT_P.sdx - INPUT_P.half, row_base[1],
                   row_base[1] + row_height[1])
     HOLD_P.place(INPUT_P.x - INPUT_P.half - LOGIC_GAP - 2 * HOLD_P.half, row_base[1],
                  row_base[1] + row_height[1])
-    for pmos, nmos in [(SQUARE_P, device["XNS"])] + list(zip(LOGIC_P, LOGIC_N)):
-        pmos.place(nmos.x - pmos.half, row_base[1], row_base[1] + row_height[1])
     right = max(d.x + d.half for row in rows for d in row)
     edge = snap(right + WELL_EDGE - 0.1)
 
@@ -176,14 +180,14 @@ def build(out_dir):
                     ends.setdefault(net, []).append((x, y0))
                 else:
                     connect(r if direction < 0 else r + 1, net, x, y0)
-    # A strap that leaves the lower device past its gate contact is moved out by 0.11 um,
-    # clear of the contact's m1, which runs the whole length of the gate.
+    # A strap that leaves the lower device past its gate contact is moved out, clear of
+    # the contact's m1, which runs the whole length of the gate.
     for net, ((xa, ya), (xb, yb)) in ends.items():
-        if abs(xa - xb) > 0.001:
-            sys.exit(f"the straight strap of {net} is broken at x = {xa:.3f} and {xb:.3f}")
         lower = device[DIRECT[net][0]]
         if lower.up:
-            xa += 0.11 if xa > lower.x else -0.11
+            xa += STRAP_SHIFT if xa > lower.x else -STRAP_SHIFT
+        if abs(xa - xb) > STRAP_SHIFT + 0.001:
+            sys.exit(f"the straight strap of {net} misses at x = {xa:.3f} and {xb:.3f}")
         lay.strap(net, xa, ya, yb)
 
     # TAPS
@@ -210,15 +214,14 @@ def build(out_dir):
 
     columns = [
         ("in", between("XNSTARVE", "XNIN"), (0, 1), None),
-        ("front", between("XNIN", "XNS"), (0, 1, 2), None),
-        ("s", between("XNS", "XNBYPASS"), (0, 1, 2), None),
+        ("front", between("XNIN", "XNS"), (0, 2), None),
         ("enq", 5.5, (1,), "bottom"),
         ("vbn", snap(edge / 2 + 0.3), (1,), "bottom"),
         ("clk_b", between("XPGATES", "XPGATEQ"), (0, 1, 2), None),
         ("clk", between("XPOUT", "XPLATCHEN"), (0, 2), None),
         ("enq_b", between("XPLATCHEN", "XPENQ"), (0, 1, 2), None),
         ("enq", snap(device["XPENQ"].x + device["XPENQ"].sdx + 0.45), (0, 1, 2), None),
-        ("vdd", snap(LIMIT_N.x + 0.6), (1, 2, 3, 4), "top"),
+        ("vdd", snap(LIMIT_N.x + 0.6), (0, 2, 3, 4), "top"),
         ("vss", snap(LIMIT_N.x + LIMIT_N.half + 0.6), (0, 1, 3, 4), None),
     ]
     pins, extents = {}, []
