@@ -84,7 +84,7 @@ DIRECT = {"tail_p": ("XPIN", "XPSTARVE"), "s_p": ("XPS", "XPSLIMIT"), "s_p2": ("
 # a switching net.
 CHANNELS = [
     ["vss*", "in bypass_n hold_n gate_n enq", "tail_n enq_b", "front", "clk_b clk vdd"],
-    ["vss*", "vbn", "vss*", "in s", "enq", "s_n", "enq_b clk_b", "en"],
+    ["vss*", "vbn", "vss*", "in s", "en", "enq", "s_n", "enq_b clk_b"],
     ["vdd*", "front hold_p", "enq_b", "enq clk_b", "clk"],
     ["vss", "vdd*"],
     ["vss", "vdd*", "vbp", "vdd*"],
