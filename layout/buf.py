@@ -31,8 +31,9 @@ def logic(name, model, d, g, s, up, l=L_MIN):
 # Rows run bottom to top as in the core: the NMOS row facing up (gates above), the PMOS
 # row of the input stage and the logic facing down, then the two long limits facing up.
 # The input device is the ring's switch, placed the same way, with its starving device
-# on its left, so that front and s stay within a few microns of the s inverter. Every
-# logic NMOS sits under the PMOS that shares its gate.
+# on its left, so that front and s stay within a few microns of the s inverter. XNS and
+# XPS face the other way round, which puts s straight onto the logic's gate channel.
+# Every logic NMOS sits under the PMOS that shares its gate.
 STARVE_N = Fet("XNSTARVE", NFET, W_STARVEN, L_STARVEN, "vss", "vbn", "tail_n", True)
 ROW_N = [
     STARVE_N,

@@ -484,7 +484,10 @@ What was tried (clock bench at tt, extracted core and the buffer as named, wirin
 | two PMOS rows, logic at the far right | 9.7 | 5.2 | 4.9 | 3.3 | 15.831 | 33.2 % | 1.154 |
 | three PMOS rows, logic PMOS over their NMOS | 8.2 | 5.5 | 4.7 | 3.2 | 15.848 | 38.6 % | 1.111 |
 | the same with XNSTARVE on the left of XNIN | 6.8 | 5.0 | 5.0 | 4.6 | 15.631 | 43.6 % | 1.095 |
+| XNS and XPS facing the logic's gate channel | 5.5 | 4.4 | 4.8 | 4.5 | 15.619 | 49.2 % | 1.003 |
+| the same with XNSLIMIT beside XNS | 6.4 | 4.3 | 4.5 | 4.2 | 15.602 | 44.9 % | 1.026 |
+| XNSLIMIT at the end, s's track clear of enq | 5.3 | 4.4 | 4.8 | 4.5 | 15.628 | 50.1 % | 0.995 |
 
-Fix, in part: the last row, drawn by `layout/buf.py`. The starving NMOS reaches down into the lowest channel, so the NMOS row keeps the input device's height. Each 20 um limit has a row of its own, and straight m1 straps join `s_p2` between them and `tail_p` from XPIN to XPSTARVE. The s inverter, the bypass and the logic follow XNIN, so `front` and `s` stay within a few microns of it. The input device is then 8 um from the left edge, and the longer `in` (3.9 fF) slows the clock by 1.4 %.
+Fix, in part: the last row, drawn by `layout/buf.py`. The starving NMOS reaches down into the lowest channel, so the NMOS row keeps the input device's height. Each 20 um limit has a row of its own, and straight m1 straps join `s_p`, `s_p2` and `tail_p` across the rows. The s inverter, the bypass and the logic follow XNIN, and XNS and XPS put `s` straight onto the gate channel of the logic, so `s` needs no column. The input device is then 8 um from the left edge, and the longer `in` (3.9 fF) slows the clock by 1.4 % at tt.
 
-With this layout at tt the duty misses the 45 % of `clk_duty_goal` and the buffer current misses the 1.0 uA of `buffer_current`. The drawn nets carry 3 to 7 fF each, so the buffer must be sized again on its extracted netlist before the drawn buffer is signed off. The other corners were not run.
+At the other corners the same layout gave 12.788 MHz, a duty of 32.9 % and 0.603 uA at ss_cold, and 18.980 MHz, 55.9 % and 1.860 uA at ff_hot, against 13.044 MHz, 50.9 % and 0.271 uA, and 19.521 MHz, 51.1 % and 0.857 uA for the schematic without wire loads. With the drawn buffer `clk_duty_goal` is therefore missed at ss_cold and ff_hot, and `buffer_current` at ff_hot by a wider margin than before. The drawn nets carry 4 to 6 fF each, and the buffer must be sized again on its extracted netlist before the drawn buffer is signed off.
