@@ -24,23 +24,22 @@ sizing: deps
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# drawn core and buffer, built by Magic's device generators
-# The core's script clears the folder, so the buffer is drawn after it.
-layout: build/layout/subring_core.gds build/layout/subring_buf.gds
+# drawn macro: the core and the buffer by Magic's device generators, the top around them,
+# and the macro's LEF
+layout: build/layout/subring.gds
 
-build/layout/subring_core.gds: layout/core.py
-	$(PYTHON) layout/core.py build/layout
+build/layout/subring.gds: layout/top.py layout/core.py layout/buf.py
+	$(PYTHON) layout/top.py build/layout
 
-build/layout/subring_buf.gds: layout/buf.py layout/core.py build/layout/subring_core.gds
-	$(PYTHON) layout/buf.py build/layout
-
-# picture of the drawn core for the docs, outside CI
+# pictures of the drawn macro and core for the docs, outside CI
 layout-png: layout
-	klayout -zz -r layout/png.py -rd gds=build/layout/subring_core.gds -rd png=doc/layout.png
+	klayout -zz -r layout/png.py -rd gds=build/layout/subring.gds -rd png=doc/layout.png
+	klayout -zz -r layout/png.py -rd gds=build/layout/subring_core.gds -rd png=doc/layout_core.png
 
 signoff: sizing layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run signoff/macro.toml
 
 check: deps sizing test signoff
 	@echo "Open items (signoff/pending):"

@@ -5,13 +5,10 @@ subring clock into a divide-by-two flip-flop, from the operating point
 .param vdd=1.8
 .param release=2u
 .param stop=8u
-.param route_out=4f
 .csparam stop={stop}
 
 * SUPPLIES
-* The buffer has its own source, so that its current can be read apart from the core's.
 Vdd vdd 0 {vdd}
-Vbuffer vdd_buffer 0 {vdd}
 Vss vss 0 0
 Vload vdd_load 0 {vdd}
 
@@ -30,32 +27,27 @@ Vbyp byp_drive 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
 Rbyp byp_drive byp 1k
 
 * CIRCUIT
-* The core and the buffer are wired as in the top cell subring, with its estimated
-* wire loads. route_out can be raised to find how much route out can carry.
-Xcore iref enq byp out n1 n2 vbn vbp vdd vss vdd vss subring_core
-Xbuf out vbn vbp en clk enq vdd_buffer vss subring_buf
-Cwire_out out vss {route_out}
-Cwire_enq enq vss 4f
+Xdut iref en byp clk vdd vss subring
 
 * FLIP-FLOP LOAD
 Xdivide clk d 0 0 vdd_load vdd_load q sky130_fd_sc_hd__dfxtp_1
 Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 
 * KICK
-.ic v(n1)=0
+.ic v(xdut.n1)=0
 
 * The ring's edges take nanoseconds, so a 0.5 ns step ceiling with the tighter truncation
 * check of the enable decks moves frequency by only about 0.05 % and halves the run time.
 .option trtol=1
 
-.save v(clk) v(q) v(vdd) i(vdd) i(vbuffer) i(v.xref.vpin) v(iref) v(vbn) v(xref.gate) v(xref.track)
+.save v(clk) v(q) v(vdd) i(vdd) i(v.xref.vpin) v(iref) v(xdut.vbn) v(xref.gate) v(xref.track)
 
 .control
 set num_threads=1
 
 op
 let iref_ua = i(v.xref.vpin)*1e6
-let vbn_offset_mv = (v(iref) - v(vbn))*1e3
+let vbn_offset_mv = (v(iref) - v(xdut.vbn))*1e3
 print iref_ua vbn_offset_mv
 let gate = v(xref.gate)
 let track = v(xref.track)
@@ -65,7 +57,7 @@ alter vhold dc = 1
 
 tran 0.05n $&stop 3u 0.5n
 let vbn_pp = -1
-meas tran vbn_pp pp v(vbn) from=3u to=$&stop > /dev/null
+meas tran vbn_pp pp v(xdut.vbn) from=3u to=$&stop > /dev/null
 if vbn_pp lt 0
   echo "vbn_ripple_mv = failed"
 else
@@ -76,11 +68,10 @@ end
 let divided = v(q)
 let supply = v(vdd)
 let idd = -i(vdd)
-let idd_buffer = -i(vbuffer)
 let iref = i(v.xref.vpin)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata clock.txt clk divided supply idd idd_buffer iref
+wrdata clock.txt clk divided supply idd iref
 .endc
 .end

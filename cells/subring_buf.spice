@@ -6,8 +6,9 @@
 * ring's swing, whose top follows the ring's own switches and not the supply. s bypasses
 * the pull-down's starving device once front moves, which snaps it low.
 * front's rise after the ring's out falls sets when clk falls, so this current sets the
-* duty. A quarter of a unit kept clk high for 71 % of the period at ff_hot.
-XPSTARVE tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of a vbp unit, 0.33 uA
+* duty. A quarter of a unit kept clk high for 71 % of the period at ff_hot, and with the
+* drawn wiring three quarters of a third kept it high for 25 ns only at ss_cold.
+XPSTARVE tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=6 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.43 of a vbp unit, 0.43 uA
 XPIN front in tail_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while in is high, at ss_cold only
 XNIN front in tail_n vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.45 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ same device as the ring's pull-down switch
 XNSTARVE tail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ one unit of vbn, 1 uA
@@ -24,13 +25,12 @@ XPHOLD front enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * front moves slowly on both edges (it falls only as fast as the input device's
 * subthreshold current grows), so each side of this inverter has a long, always-on device
 * in series that limits the crossbar current. Their gates are on the rails, so front sees
-* no more gate load. The P side is two 20 um devices in series, since the kit has no longer
-* bin at this width. It slows the rise of s, which delays clk's rise by a few nanoseconds and
-* keeps the clock gate's crossbar current in bounds. The lvt N side trips at a lower front,
-* so clk falls sooner after out falls.
+* no more gate load. The P side limit slows the rise of s, which delays clk's rise by a few
+* nanoseconds and keeps the clock gate's crossbar current in bounds. With the drawn wiring on
+* s, 40 um of it delayed clk's rise so far at ss_cold that the duty fell to 33 %. The lvt N
+* side trips at a lower front, so clk falls sooner after out falls.
 XPS s front s_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit crossbar current before the snap
-XPSLIMIT s_p vss s_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while front falls
-XPSLIMIT2 s_p2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series, 40 um in all
+XPSLIMIT s_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longest bin at this width, limits the current while front falls
 XNS s front s_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, trips s near 0.7 V of front at ff_hot
 XNSLIMIT s_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current while front rises
 

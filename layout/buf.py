@@ -6,7 +6,7 @@ from core import (MARGIN, NFET, NLVT, PFET, PITCH, PLVT, STRAP, L_NSWITCH, W_NSW
                   row_place, snap, write_cell)
 
 # DEVICE SIZES (um)
-W_STARVEP, L_STARVEP = 2, 6      # a third of a vbp unit
+W_STARVEP, L_STARVEP = 2.6, 6    # 0.43 of a vbp unit
 W_STARVEN, L_STARVEN = 2.8, 6    # one vbn unit
 W_MIN, L_MIN = 0.42, 0.15
 L_PIN = 0.5
@@ -68,15 +68,12 @@ LOGIC_P = [
     logic("XPENQ", PFET, "vdd", "enq_b", "enq", False),
 ]
 
-LIMIT = logic("XPSLIMIT", PFET, "s_p", "vss", "s_p2", True, L_PLIMIT)
+LIMIT = logic("XPSLIMIT", PFET, "s_p", "vss", "vdd", True, L_PLIMIT)
 # vbp's starving device sits at the top left, so vbp arrives on the top channel.
-ROW_P_TOP = [
-    Fet("XPSTARVE", PLVT, W_STARVEP, L_STARVEP, "vdd", "vbp", "tail_p", True),
-    logic("XPSLIMIT2", PFET, "vdd", "vss", "s_p2", True, L_PLIMIT),
-]
+STARVE_P = Fet("XPSTARVE", PLVT, W_STARVEP, L_STARVEP, "vdd", "vbp", "tail_p", True)
 
 # Nets joined by one m1 strap straight across the rows between them, lower device first
-DIRECT = {"tail_p": ("XPIN", "XPSTARVE"), "s_p": ("XPS", "XPSLIMIT"), "s_p2": ("XPSLIMIT", "XPSLIMIT2")}
+DIRECT = {"tail_p": ("XPIN", "XPSTARVE"), "s_p": ("XPS", "XPSLIMIT")}
 
 # CHANNELS
 # Tracks bottom to top, "*" puts a tap under the track as in the core. Only the two
@@ -87,7 +84,6 @@ CHANNELS = [
     ["vss*", "in bypass_n hold_n gate_n enq", "tail_n enq_b", "front", "clk_b clk vdd"],
     ["vss*", "vbn", "vss*", "in s", "en", "enq", "s_n", "enq_b clk_b"],
     ["vdd*", "front hold_p", "enq_b", "enq clk_b", "clk"],
-    ["vss", "vdd*"],
     ["vss", "vdd*", "vbp", "vdd*"],
 ]
 
@@ -106,7 +102,7 @@ def build(out_dir):
     lay = Layout()
 
     # FLOORPLAN
-    rows = [ROW_N + LOGIC_N + [LIMIT_N], [HOLD_P, INPUT_P, SQUARE_P] + LOGIC_P, [LIMIT], ROW_P_TOP]
+    rows = [ROW_N + LOGIC_N + [LIMIT_N], [HOLD_P, INPUT_P, SQUARE_P] + LOGIC_P, [STARVE_P, LIMIT]]
     row_height = [max(d.height for d in row if d is not STARVE_N) for row in rows]
     channel_height = [MARGIN * 2 + PITCH * (len(tracks) - 1) for tracks in CHANNELS]
     channel_height[0] += BOTTOM - MARGIN
@@ -129,16 +125,14 @@ def build(out_dir):
     STARVE_N.place(STARVE_N.x - STARVE_N.half, row_base[0] + row_height[0] - STARVE_N.height, 0)
     x = place_row(LOGIC_N, x, row_base[0], row_height[0], LOGIC_GAP) + 0.6
     LIMIT_N.place(x, row_base[0], row_base[0] + row_height[0])
-    row_place(ROW_P_TOP, LEFT, row_base[3], row_height[3])
+    row_place([STARVE_P], LEFT, row_base[2], row_height[2])
     device = {d.name: d for row in rows for d in row}
     # XPIN's drain lines up with XPSTARVE's, XPS and the logic PMOS stand over their NMOS
     # partners, and each limit's end lines up with the strap from the device below it.
     for pmos, nmos in [(SQUARE_P, device["XNS"])] + list(zip(LOGIC_P, LOGIC_N)):
         pmos.place(nmos.x - pmos.half, row_base[1], row_base[1] + row_height[1])
-    limit2 = device["XPSLIMIT2"]
     LIMIT.place(SQUARE_P.x - SQUARE_P.sdx - STRAP_SHIFT + LIMIT.sdx - LIMIT.half, row_base[2],
                 row_base[2] + row_height[2])
-    limit2.place(LIMIT.x + STRAP_SHIFT - limit2.half, row_base[3], row_base[3] + row_height[3])
     starve_p = device["XPSTARVE"]
     INPUT_P.place(starve_p.x + starve_p.sdx + INPUT_P.sdx - INPUT_P.half, row_base[1],
                   row_base[1] + row_height[1])
@@ -222,8 +216,8 @@ def build(out_dir):
         ("clk", between("XPOUT", "XPLATCHEN"), (0, 2), None),
         ("enq_b", between("XPLATCHEN", "XPENQ"), (0, 1, 2), None),
         ("enq", snap(device["XPENQ"].x + device["XPENQ"].sdx + 0.45), (0, 1, 2), None),
-        ("vdd", snap(LIMIT_N.x + 0.6), (0, 2, 3, 4), "top"),
-        ("vss", snap(LIMIT_N.x + LIMIT_N.half + 0.6), (0, 1, 3, 4), None),
+        ("vdd", snap(LIMIT_N.x + 0.6), (0, 2, 3), "top"),
+        ("vss", snap(LIMIT_N.x + LIMIT_N.half + 0.6), (0, 1, 3), None),
     ]
     pins, extents = {}, []
     for net, x, channels, reach in columns:

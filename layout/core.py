@@ -617,6 +617,7 @@ def build(out_dir):
             length = max(xs + [ring_x[net]]) - min(xs + [ring_x[net]])
             ring_span[k] = max(ring_span.get(k, 0), length)
     column_y = {}
+    drawn = {}
     for (k, net, ty), xs in spans.items():
         if net in column_x and (net, k) != (JUMPER_NET, JUMPER_CHANNELS[0]):
             xs.append(column_x[net])
@@ -626,9 +627,12 @@ def build(out_dir):
             middle = (x0 + x1) / 2
             x0, x1 = middle - ring_span[k] / 2, middle + ring_span[k] / 2
         lay.rect("m2", x0 - 0.2, ty - STRAP / 2, x1 + 0.2, ty + STRAP / 2)
+        drawn.setdefault((k, net), []).append((ty, snap(x0 - 0.2), snap(x1 + 0.2)))
+    columns = {}
     for net, ys in column_y.items():
         x = column_x[net]
         lay.rect("m3", x - 0.21, min(ys) - 0.21, x + 0.21, max(max(ys) + 0.21, min(ys) + 0.8))
+        columns[net] = (x, snap(min(ys) - 0.21), snap(max(max(ys) + 0.21, min(ys) + 0.8)))
         for ty in ys:
             lay.via2(x, ty)
 
@@ -648,6 +652,10 @@ def build(out_dir):
         if name.endswith((".mag", ".gds")):
             os.remove(os.path.join(out_dir, name))
     write_cell(lay, "subring_core", out_dir, "magic.log")
+
+    # Where the top cell joins the core: m2 tracks as (y, x0, x1) by channel and net, m3
+    # columns as (x, y0, y1), and the right edge of the PMOS rows' n-well.
+    return {"tracks": drawn, "columns": columns, "nwell_right": pmos_right, "top": top}
 
 
 def write_cell(lay, cell, out_dir, log):

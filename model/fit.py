@@ -257,7 +257,13 @@ def top_cell(path=TOP):
 
 
 def deck(point, header, netlist):
-    fields = {"HEADER": f'"{header}"', "NETLIST": f'"{netlist}"', "REFERENCE": f'"{REFERENCE}"', "TOP": top_cell(),
+    # The drawn top comes in the extracted netlist, and then the schematic's copy stays out.
+    try:
+        drawn = re.search(r"(?im)^\.subckt\s+subring\s", Path(netlist).read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read the netlist {netlist}: {error.strerror}") from None
+    fields = {"HEADER": f'"{header}"', "NETLIST": f'"{netlist}"', "REFERENCE": f'"{REFERENCE}"',
+              "TOP": "" if drawn else top_cell(),
               "VDD": f"{point.vdd:.6g}", "IREF": f"{point.iref:.6g}",
               "RELEASE": f"{RELEASE:g}", "START": f"{START:g}", "STOP": f"{STOP:g}"}
     text = DECK.read_text()

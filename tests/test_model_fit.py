@@ -222,13 +222,24 @@ def test_broken_log_fails(tmp_path, change, says):
         fit.measure_point(folder, POINT)
 
 
-def test_point_deck_is_filled():
-    text = fit.deck(POINT, "/h/header.spice", "/n/cells.spice")
+def test_point_deck_is_filled(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt subring_core iref en byp out n1 n2 vbn vbp vddr vssr vdd vss\n.ends\n")
+    text = fit.deck(POINT, "/h/header.spice", netlist)
     assert not re.search(r"@[A-Z]+@", text)
-    assert '.include "/h/header.spice"' in text and '.include "/n/cells.spice"' in text
+    assert '.include "/h/header.spice"' in text and f'.include "{netlist}"' in text
     assert re.search(r"(?m)^\.subckt subring iref en byp clk vdd vss$", text)
     assert ".param iref_point=1e-06" in text and ".param vdd_point=1.8" in text
     assert "bench_reference current={iref_point}" in text
+
+
+def test_point_deck_takes_the_drawn_top(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* subring, extracted by Magic\n.subckt subring iref en byp clk vdd vss\n.ends\n")
+    text = fit.deck(POINT, "/h/header.spice", netlist)
+    assert not re.search(r"(?m)^\.subckt subring", text)
+    with pytest.raises(fit.ModelError, match="cannot read the netlist"):
+        fit.deck(POINT, "/h/header.spice", tmp_path / "absent.spice")
 
 
 # PARAMETER FILES

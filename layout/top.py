@@ -1,0 +1,196 @@
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import buf  # noqa: E402
+import core  # noqa: E402
+from core import Layout, snap  # noqa: E402
+
+# PLACEMENT (um)
+NWELL_GAP = 1.3      # core's PMOS n-well to the buffer's cell edge (nwell.2a asks 1.27)
+BUFFER_FLOOR = 48.0  # lowest edge of the buffer, above the core's channel 4 tap
+
+# STRAPS (um)
+# The macro's supplies are m4 straps. vdd runs over the PMOS array, whose gates follow vdd,
+# and vss over the right part of the macro only: a vss strap across the bias columns would
+# couple vbp to vss, which a supply step then shifts for seconds.
+VDD_STRAP = (75.1, 76.9)
+VSS_STRAP = (46.2, 47.8)
+VSS_STRAP_LEFT = 55.0
+STRAP_VIAS = 10.0    # pitch of the via stacks along a strap
+
+PINS = {"iref": "input", "en": "input", "byp": "input", "clk": "output", "vdd": "inout", "vss": "inout"}
+USES = {"vdd": "power", "vss": "ground"}
+
+
+def stack(lay, x, y):
+    """m2 up to m4, on an m3 pad of the least area (m3.6)."""
+    lay.via2(x, y)
+    lay.rect("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    lay.via3(x, y)
+
+
+def build(out_dir):
+    core_pins = core.build(out_dir)
+    buffer_pins = buf.build(out_dir)
+    tracks, columns = core_pins["tracks"], core_pins["columns"]
+    lay = Layout()
+
+    def track(channel, net):
+        return tracks[(channel, net)][0]
+
+    # BUFFER PLACEMENT
+    # The buffer sits right of the PMOS array, with its input level with the ring's out track.
+    box = buffer_pins["bbox"]
+    bx = snap(core_pins["nwell_right"] + NWELL_GAP - box[0])
+    out_y, _, out_end = track(4, "out")
+    layer, x0, y0, x1, y1 = buffer_pins["in"]
+    by = snap(max(BUFFER_FLOOR - box[1], out_y - (y0 + y1) / 2))
+
+    def pin(net):
+        layer, x0, y0, x1, y1 = buffer_pins[net]
+        return layer, bx + x0, by + y0, bx + x1, by + y1
+
+    right = max([bx + box[2]] + [x1 for spans in tracks.values() for _, _, x1 in spans])
+
+    def enter_left(net, y, x_from, xj):
+        """An m2 from x_from at y into the buffer's left-edge pin, with an m3 jog at xj if
+        the pin is not level with y."""
+        _, x0, y0, x1, y1 = pin(net)
+        py = (y0 + y1) / 2
+        if abs(py - y) < 0.01:
+            lay.rect("m2", x_from, y - 0.14, x0 + 0.3, y + 0.14)
+            return
+        lay.rect("m2", x_from, y - 0.14, xj + 0.19, y + 0.14)
+        lay.via2(xj, y)
+        lay.rect("m3", xj - 0.21, min(y, py) - 0.21, xj + 0.21, max(y, py) + 0.21)
+        lay.via2(xj, py)
+        lay.rect("m2", xj - 0.19, py - 0.14, x0 + 0.3, py + 0.14)
+
+    # RING OUTPUT
+    # out passes under the bias columns on m1, beneath an m2 plate on the vdd shield column,
+    # so vbp and vbpd do not see its swing.
+    columns_left = min(columns[net][0] for net in core.RIGHT_COLUMNS) - 0.5
+    columns_right = columns["vbp"][0] + 2 * core.COLUMN - 0.1
+    lay.rect("m2", out_end - 0.1, out_y - 0.14, columns_left + 0.16, out_y + 0.14)
+    for x in (columns_left, columns_right):
+        lay.via1(x, out_y)
+    lay.rect("m1", columns_left, out_y - 0.13, columns_right, out_y + 0.13)
+    lay.rect("m2", columns_left + 0.3, out_y - 0.675, columns_right - 0.3, out_y + 0.675)
+    lay.via2(columns["vbp"][0] + core.COLUMN, out_y)
+    enter_left("in", out_y, columns_right - 0.1, bx - 0.8)
+
+    # FILTERED PMOS BIAS
+    # vbp continues along the core's top track, between the vdd tap track and the strap, and
+    # drops to the buffer's pin over the core's n-well, which keeps it off the substrate.
+    vbp_y, _, vbp_end = track(6, "vbp")
+    enter_left("vbp", vbp_y, vbp_end - 0.1, core_pins["nwell_right"] - 0.3)
+
+    # NMOS BIAS
+    vbn_y, _, vbn_end = track(2, "vbn")
+    _, x0, y0, x1, y1 = pin("vbn")
+    xv = snap((x0 + x1) / 2)
+    if xv + 0.2 > vbn_end:
+        lay.rect("m2", vbn_end - 0.1, vbn_y - 0.14, xv + 0.2, vbn_y + 0.14)
+    lay.via2(xv, vbn_y)
+    lay.rect("m3", xv - 0.21, vbn_y - 0.21, xv + 0.21, y0 + 0.3)
+
+    # GATED ENABLE
+    # The buffer's enq drives the core's en net, whose channel 4 track ends just left of here.
+    en_y, _, en_end = track(4, "en")
+    _, x0, y0, x1, y1 = pin("enq")
+    xe = snap((x0 + x1) / 2)
+    lay.rect("m2", en_end - 0.1, en_y - 0.14, xe + 0.2, en_y + 0.14)
+    lay.via2(xe, en_y)
+    lay.rect("m3", xe - 0.21, en_y - 0.21, xe + 0.21, y0 + 0.3)
+
+    # RING SUPPLIES
+    # vddr and vssr join vdd and vss where their tracks run beside each other.
+    for near, other, x in ((5, "vdd", 30.0), (5, "vdd", 60.0), (3, "vss", 60.0), (3, "vss", 90.0)):
+        mine = "vddr" if other == "vdd" else "vssr"
+        ys = []
+        for net in (mine, other):
+            y = min((ty for ty, a, b in tracks[(near, net)] if a + 0.3 < x < b - 0.3),
+                    key=lambda ty: abs(ty - tracks[(near, mine)][0][0]))
+            ys.append(y)
+            lay.via2(x, y)
+        lay.rect("m3", x - 0.21, min(ys) - 0.21, x + 0.21, max(ys) + 0.21)
+
+    # SUPPLY STRAPS
+    lay.rect("m4", 0.4, VDD_STRAP[0], right, VDD_STRAP[1])
+    strap_y = (VDD_STRAP[0] + VDD_STRAP[1]) / 2
+    x_vdd, _, vdd_top = columns["vdd"]
+    lay.via3(x_vdd, vdd_top - 0.25)
+    x_vddr, _, vddr_top = columns["vddr"]
+    lay.rect("m3", x_vddr - 0.21, vddr_top - 0.3, x_vddr + 0.21, strap_y + 0.21)
+    lay.via3(x_vddr, strap_y)
+    tap_y, _, tap_end = track(6, "vdd")
+    x = 20.0
+    while x < tap_end - 1.0:
+        stack(lay, x, tap_y)
+        x += STRAP_VIAS
+
+    lay.rect("m4", VSS_STRAP_LEFT, VSS_STRAP[0], right, VSS_STRAP[1])
+    vss_y, _, vss_end = max(tracks[(3, "vss")], key=lambda t: t[2])
+    vss_mid = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
+    for x in (VSS_STRAP_LEFT + 2.0, xv + 2.5):
+        lay.via2(x, vss_y)
+        lay.rect("m3", x - 0.21, vss_y - 0.21, x + 0.21, vss_mid + 0.21)
+        lay.via3(x, vss_mid)
+
+    # BUFFER SUPPLIES
+    # A pin drawn as a column gets one stub at its end, a rail one at each end.
+    for net, target in (("vdd", strap_y), ("vss", vss_mid)):
+        layer, x0, y0, x1, y1 = pin(net)
+        if y1 - y0 > x1 - x0:
+            spots = [((x0 + x1) / 2, y1 if target > y1 else y0)]
+        else:
+            spots = [(x0 + 1.3, (y0 + y1) / 2), (x1 - 0.6, (y0 + y1) / 2)]
+        for x, y in spots:
+            if layer == "m2":
+                lay.via2(x, y)
+            lay.rect("m3", x - 0.21, min(y, target) - 0.21, x + 0.21, max(y, target) + 0.21)
+            lay.via3(x, target)
+
+    # PINS
+    # iref and byp reach the bottom edge on their own columns.
+    labels = []
+    for net in ("iref", "byp"):
+        x, y0, _ = columns[net]
+        lay.rect("m3", x - 0.21, 0.2, x + 0.21, y0 + 0.3)
+        labels.append((net, "m3", x - 0.21, 0.2, x + 0.21, 1.0))
+    for net in ("en", "clk"):
+        layer, x0, y0, x1, y1 = pin(net)
+        labels.append((net, layer, x0, y0, x1, y1))
+    labels.append(("vdd", "m4", 0.4, VDD_STRAP[0], right, VDD_STRAP[1]))
+    labels.append(("vss", "m4", VSS_STRAP_LEFT, VSS_STRAP[0], right, VSS_STRAP[1]))
+
+    tcl = ["drc off", "units internal", "snap internal", "load subring -silent",
+           "box 0um 0um 0um 0um", "getcell subring_core child 0 0", "identify Xcore", "select clear",
+           f"box {bx}um {by}um {bx}um {by}um", "getcell subring_buf child 0 0", "identify Xbuf",
+           "select clear"] + lay.tcl
+    for index, (net, layer, x0, y0, x1, y1) in enumerate(labels, 1):
+        tcl.append(f"box {snap(x0)}um {snap(y0)}um {snap(x1)}um {snap(y1)}um; label {net} c {layer}")
+        tcl.append(f"port make {index}; port class {PINS[net]}; port use {USES.get(net, 'signal')}")
+    tcl += ["select top cell", "save subring", "gds write subring.gds", "lef write subring.lef -hide",
+            "quit -noprompt"]
+    with open(os.path.join(out_dir, "subring.tcl"), "w") as handle:
+        handle.write("\n".join(tcl) + "\n")
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "subring.tcl"],
+                            cwd=out_dir, check=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+    with open(os.path.join(out_dir, "magic_top.log"), "w") as handle:
+        handle.write(result.stdout)
+    problems = [line for line in result.stdout.splitlines()
+                if any(word in line for word in ("couldn't", "Can't", "isn't", "not changed", "rror"))]
+    if problems:
+        sys.exit("Magic: " + "\n".join(sorted(set(problems))))
+    for name in ("subring.gds", "subring.lef"):
+        if not os.path.exists(os.path.join(out_dir, name)):
+            sys.exit(f"Magic wrote no {name}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
