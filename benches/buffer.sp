@@ -4,7 +4,7 @@ subring buffer current into a divide-by-two flip-flop, with the core and the buf
 .include reference.spice
 .param vdd=1.8
 .param release=2u
-.param stop=8u
+.param stop=5u
 .csparam stop={stop}
 
 * SUPPLIES

@@ -160,9 +160,11 @@ def build(out_dir):
         x, y0, _ = columns[net]
         lay.rect("m3", x - 0.21, 0.2, x + 0.21, y0 + 0.3)
         labels.append((net, "m3", x - 0.21, 0.2, x + 0.21, 1.0))
+    # en and clk run out to the right edge on their own metal.
     for net in ("en", "clk"):
         layer, x0, y0, x1, y1 = pin(net)
-        labels.append((net, layer, x0, y0, x1, y1))
+        lay.rect(layer, x0, y0, right, y1)
+        labels.append((net, layer, x0, y0, right, y1))
     labels.append(("vdd", "m4", 0.4, VDD_STRAP[0], right, VDD_STRAP[1]))
     labels.append(("vss", "m4", VSS_STRAP_LEFT, VSS_STRAP[0], right, VSS_STRAP[1]))
 
