@@ -31,10 +31,9 @@ layout: build/layout/subring.gds
 build/layout/subring.gds: layout/top.py layout/core.py layout/buf.py
 	$(PYTHON) layout/top.py build/layout
 
-# pictures of the drawn macro and core for the docs, outside CI
+# picture of the drawn macro for the docs, outside CI
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/subring.gds -rd png=doc/layout.png
-	klayout -zz -r layout/png.py -rd gds=build/layout/subring_core.gds -rd png=doc/layout_core.png
 
 signoff: sizing layout
 	signoff run $(CONFIG)

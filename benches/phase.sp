@@ -14,9 +14,11 @@ subring phase-noise estimate: starving-current noise and each path's weight on f
 
 * RING LOAD
 * The buffer is wired as in the top but has its own supply, so its current stays out of
-* both senses. The bench drives the core's en, and enq is left open.
+* both senses. The bench drives the core's en, and enq is left open. The top's route on out
+* is the capacitance that the macro's extraction adds beyond the two cells' own.
 Vbuf vdd_buf 0 {vdd}
 Xbuf out vbn vbp en clk enq vdd_buf 0 subring_buf
+Croute_out out 0 5.6f
 
 * KICK
 .ic v(n1)=0

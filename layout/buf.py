@@ -2,8 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import (MARGIN, NFET, NLVT, PFET, PITCH, PLVT, STRAP, L_NSWITCH, W_NSWITCH, Fet, Layout,
-                  row_place, snap, write_cell)
+from core import (MARGIN, NFET, NLVT, PFET, PITCH, PLVT, STRAP, L_NSWITCH, W_NSWITCH, Channels, Fet,
+                  Layout, row_place, snap, write_cell)
 
 # DEVICE SIZES (um)
 W_STARVEP, L_STARVEP = 2.6, 6    # 0.43 of a vbp unit
@@ -145,27 +145,9 @@ def build(out_dir):
         for item in row:
             lay.fet(item)
 
-    # TRACK POSITIONS
-    track_y = {}
-    for k, tracks in enumerate(CHANNELS):
-        for t, entry in enumerate(tracks):
-            for net in entry.replace("*", "").split():
-                track_y.setdefault((k, net), []).append(channel_base[k] + MARGIN + PITCH * t)
-
-    def track(k, net, near=None):
-        spots = track_y.get((k, net))
-        if not spots:
-            sys.exit(f"net {net} has no track in channel {k}")
-        return spots[0] if near is None else min(spots, key=lambda y: abs(y - near))
-
-    # STRAPS
-    spans = {}
-
-    def connect(k, net, x, y0):
-        ty = track(k, net, y0)
-        lay.strap(net, x, y0, ty)
-        lay.via1(x, ty)
-        spans.setdefault((k, net, ty), []).append(x)
+    # TRACKS AND STRAPS
+    channels = Channels(lay, CHANNELS, channel_base)
+    track_y, track, spans, connect = channels.y, channels.track, channels.spans, channels.connect
 
     ends = {}
     for r, row in enumerate(rows):

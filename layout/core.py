@@ -341,6 +341,30 @@ class Layout:
             sys.exit("\n".join(shorts))
 
 
+class Channels:
+    """Track positions by channel and net, and the m1 straps that reach them. Each entry
+    of spans lists the x of everything joined to one track."""
+
+    def __init__(self, lay, channels, channel_base):
+        self.lay, self.y, self.spans = lay, {}, {}
+        for k, tracks in enumerate(channels):
+            for t, entry in enumerate(tracks):
+                for net in entry.replace("*", "").split():
+                    self.y.setdefault((k, net), []).append(channel_base[k] + MARGIN + PITCH * t)
+
+    def track(self, k, net, near=None):
+        spots = self.y.get((k, net))
+        if not spots:
+            sys.exit(f"net {net} has no track in channel {k}")
+        return spots[0] if near is None else min(spots, key=lambda y: abs(y - near))
+
+    def connect(self, k, net, x, y0):
+        ty = self.track(k, net, y0)
+        self.lay.strap(net, x, y0, ty)
+        self.lay.via1(x, ty)
+        self.spans.setdefault((k, net, ty), []).append(x)
+
+
 def row_place(devices, left, base, height):
     x = left
     for device in devices:
@@ -477,27 +501,9 @@ def build(out_dir):
         for device in row:
             lay.fet(device)
 
-    # TRACK POSITIONS
-    track_y = {}
-    for k, tracks in enumerate(CHANNELS):
-        for t, entry in enumerate(tracks):
-            for net in entry.replace("*", "").split():
-                track_y.setdefault((k, net), []).append(channel_base[k] + MARGIN + PITCH * t)
-
-    def track(k, net, near=None):
-        spots = track_y.get((k, net))
-        if not spots:
-            sys.exit(f"net {net} has no track in channel {k}")
-        return spots[0] if near is None else min(spots, key=lambda y: abs(y - near))
-
-    # STRAPS
-    spans = {}
-
-    def connect(k, net, x, y0):
-        ty = track(k, net, y0)
-        lay.strap(net, x, y0, ty)
-        lay.via1(x, ty)
-        spans.setdefault((k, net, ty), []).append(x)
+    # TRACKS AND STRAPS
+    channels = Channels(lay, CHANNELS, channel_base)
+    track_y, track, spans, connect = channels.y, channels.track, channels.spans, channels.connect
 
     for r, row in enumerate(rows):
         for device in row:
