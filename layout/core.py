@@ -668,11 +668,16 @@ def write_cell(lay, cell, out_dir, log):
     """Runs the drawing through Magic into CELL.mag and CELL.gds in out_dir."""
     script = ["drc off", "units internal", "snap internal", f"load {cell} -silent", PLACE] + lay.tcl + [
         "select top cell", f"save {cell}", f"gds write {cell}.gds", "quit -noprompt"]
+    run_magic(script, cell, out_dir, log, [f"{cell}.gds"])
+
+
+def run_magic(script, name, out_dir, log, outputs):
+    """Runs a Tcl script in Magic in out_dir, and stops on any complaint or missing output."""
     os.makedirs(out_dir, exist_ok=True)
-    with open(os.path.join(out_dir, f"{cell}.tcl"), "w") as handle:
+    with open(os.path.join(out_dir, f"{name}.tcl"), "w") as handle:
         handle.write("\n".join(script) + "\n")
     rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, f"{cell}.tcl"],
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, f"{name}.tcl"],
                             cwd=out_dir, check=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             text=True)
     with open(os.path.join(out_dir, log), "w") as handle:
@@ -681,8 +686,9 @@ def write_cell(lay, cell, out_dir, log):
                 if any(word in line for word in ("couldn't", "Can't", "isn't", "not changed", "rror"))]
     if problems:
         sys.exit("Magic: " + "\n".join(sorted(set(problems))))
-    if not os.path.exists(os.path.join(out_dir, f"{cell}.gds")):
-        sys.exit("Magic wrote no GDS")
+    for output in outputs:
+        if not os.path.exists(os.path.join(out_dir, output)):
+            sys.exit(f"Magic wrote no {output}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -45,7 +44,7 @@ def build(out_dir):
     box = buffer_pins["bbox"]
     bx = snap(core_pins["nwell_right"] + NWELL_GAP - box[0])
     out_y, _, out_end = track(4, "out")
-    layer, x0, y0, x1, y1 = buffer_pins["in"]
+    _, _, y0, _, y1 = buffer_pins["in"]
     by = snap(max(BUFFER_FLOOR - box[1], out_y - (y0 + y1) / 2))
 
     def pin(net):
@@ -132,7 +131,7 @@ def build(out_dir):
         x += STRAP_VIAS
 
     lay.rect("m4", VSS_STRAP_LEFT, VSS_STRAP[0], right, VSS_STRAP[1])
-    vss_y, _, vss_end = max(tracks[(3, "vss")], key=lambda t: t[2])
+    vss_y = max(tracks[(3, "vss")], key=lambda t: t[2])[0]
     vss_mid = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
     for x in (VSS_STRAP_LEFT + 2.0, xv + 2.5):
         lay.via2(x, vss_y)
@@ -177,21 +176,7 @@ def build(out_dir):
         tcl.append(f"port make {index}; port class {PINS[net]}; port use {USES.get(net, 'signal')}")
     tcl += ["select top cell", "save subring", "gds write subring.gds", "lef write subring.lef -hide",
             "quit -noprompt"]
-    with open(os.path.join(out_dir, "subring.tcl"), "w") as handle:
-        handle.write("\n".join(tcl) + "\n")
-    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "subring.tcl"],
-                            cwd=out_dir, check=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True)
-    with open(os.path.join(out_dir, "magic_top.log"), "w") as handle:
-        handle.write(result.stdout)
-    problems = [line for line in result.stdout.splitlines()
-                if any(word in line for word in ("couldn't", "Can't", "isn't", "not changed", "rror"))]
-    if problems:
-        sys.exit("Magic: " + "\n".join(sorted(set(problems))))
-    for name in ("subring.gds", "subring.lef"):
-        if not os.path.exists(os.path.join(out_dir, name)):
-            sys.exit(f"Magic wrote no {name}")
+    core.run_magic(tcl, "subring", out_dir, "magic_top.log", ["subring.gds", "subring.lef"])
 
 
 if __name__ == "__main__":
