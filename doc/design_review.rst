@@ -187,12 +187,14 @@ except in rows D1 to E7, where they are from the extracted core.
      - ``out`` leaves the drawn core over a route that no run included; 5 fF there moves
        ``tt`` by -4.8 %.
      - medium
-     - Estimated wire loads on the top's and the buffer's schematics (4 fF on ``out`` and
-       ``enq``, 1.5 fF on each of the buffer's nets), the ring's MIM loads cut to 2.45 um
-       square to keep 16 MHz, and the largest route capacitance on ``out`` in the datasheet.
-       The route is drawn when the top is.
-     - ``freq_typ``, ``freq_corners`` and the mismatch rows with the wire loads; open until
-       the top is drawn and extracted.
+     - The buffer and the top are drawn (``layout/buf.py``, ``layout/top.py``), so ``out``,
+       ``front`` and ``s`` are extracted. The route from ``out`` to the buffer adds 5.64 fF
+       (17.76 fF on ``out`` in all) and passes under the bias columns beneath a ``vdd``
+       plate. The estimated wire loads are gone from every schematic, and the buffer was
+       resized for its drawn wiring (one 20 um P side limit, a 2.6 um pull-up on ``front``).
+     - ``freq_typ``, ``freq_corners``, the mismatch rows and every whole-circuit row on the
+       extracted macro, ``signoff run signoff/subring.toml`` in ``make check`` on a clean
+       clone of commit b0dc318; ``freq_macro`` in ``signoff/macro.toml``. Closed.
    * - D4
      - With ``en`` low the power-down device sinks the chip's reference into ``vss``, so the
        standby figure left out about 1.8 uW.

@@ -2,6 +2,10 @@
 
 subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current, so the reference's flicker noise is removed before it reaches the ring. The ring's pull-ups, which set most of its frequency, get a second filter of the same kind between the PMOS diode and their gate, so the flicker noise of the mirror devices is removed too. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter". A production test mode in SystemVerilog (`rtl/subring_fcheck.sv`) counts ring cycles within a tester window and compares the count with two limit words, and a real-number model (`model/subring_model.sv`) gives frequency against bias current, supply and corner. The datasheet is `doc/datasheet.md`.
 
+![subring macro layout](doc/layout.png)
+
+The macro `subring` is drawn whole: the core, the buffer and the top's routes and straps, 109.8 by 76.9 um (8446 um2), with its LEF written by the build (`build/layout/subring.lef`). Pins `iref` and `byp` are on metal 3 at the bottom edge, `en` and `clk` on metal 3 at the right edge, and `vdd` and `vss` are metal 4 straps (pin table).
+
 ```
              +--------------------------------- subring_core ---------------------------------+
  iref ------>| input diode --[pseudo-R]--+-- vbn --> sink, PMOS diode --[pseudo-R]--+-- vbp      |
@@ -20,65 +24,70 @@ subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130
 
 ## Results
 
-All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone of commit d78f6db, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives). The first three are the specification's. fs_hot is the project's own, held because the NMOS-only bypass of `vbp` once failed to start there. The core (both filters, starving mirror and ring) is simulated from its drawn layout with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `powerup`, `supply_step`, `enable`, `enable_glitch`, `runt`) add the buffer and the top, with their estimated wire loads, and the flip-flop load as schematics, so `signoff` labels their rows as schematic. The `phase` bench adds the buffer's schematic as the ring's load. The `noise` and `leakage` benches hold the core alone and are wholly extracted. The `model` bench fits the real-number model at each corner from runs of the whole circuit with the extracted core, and the `logic` and `flow` benches have no analog corner.
+All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone of commit b0dc318, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives). The first three are the specification's. fs_hot is the project's own, held because the NMOS-only bypass of `vbp` once failed to start there.
+
+Each figure names its view. "Extracted macro" is the drawn top `subring` (core, buffer and the routes between them) as one flat netlist with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `powerup`, `supply_step`, `enable`, `enable_glitch`, `runt`, `model`) simulate it with only the flip-flop load, a kit cell, as a schematic, and `signoff` labels their rows "on the schematic" because of that load. The `buffer` bench places the drawn core and the drawn buffer side by side, each extracted, since the macro's one `vdd` cannot split the buffer's current from the core's. The `phase` bench loads the extracted core with the extracted buffer and the top's route capacitance on `out`. The `noise` and `leakage` benches hold the extracted core alone. The `logic` and `flow` benches have no analog corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 16.05 | 13.12 | 19.74 | 15.70 | extracted core, `clock` |
-| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 11.88 | 20.86 | | extracted core, `clock` (3 to 5 us) |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0244 | | | | extracted core, `clock` |
-| Supply power with the reference current (uW) | at most 16 at tt | 10.48 | 8.88 | 12.51 | 11.99 | extracted core, `clock` |
-| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 0.652 | 0.385 | 1.081 (missed, pending) | 0.904 | extracted core, `clock` |
-| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
-| Narrowest low phase of `clk`, share of the period (%) | at least 40 | 47.4 | 48.7 | 45.6 | 45.5 | extracted core, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.01 | 20.03 | 17.17 | 19.25 | extracted, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.100 | 0.405 | 0.081 | 0.204 | extracted core, `startup` |
-| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | +0.140 | -0.005 | -0.099 | +0.008 | extracted core, `startup` |
-| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.109 | 0.142 | 0.039 | 0.279 | extracted core, `powerup` |
-| Frequency 2 to 4 us after a supply step against the new supply held (%) | within 1 | +0.23 | +0.99 | -0.47 | -0.48 | extracted core, `supply_step` |
-| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0020 | extracted, `leakage` |
-| Offset on `vbp` with an assumed 1 fA of gate leakage (mV) | within 0.2 | -0.009 | -0.127 | -0.0005 | -0.0019 | extracted, `leakage` |
-| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 32.7 | 39.1 | 27.4 | 34.6 | extracted core, `enable` |
-| Narrowest `clk` high pulse around every glitch of `en` (ns) | at least 25 | 32.6 | 39.0 | 27.4 | 34.6 | extracted core, `enable_glitch` |
-| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | at least 25 | 32.7 | 39.1 | 27.4 | 34.5 | extracted core, `runt` |
-| `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | yes | extracted core, `enable`, `enable_glitch`, `runt` |
-| Wake-up, `en` rising to the first `clk` edge, longest (us) | at most 3 | 2.16 | 2.50 | 1.81 | 1.86 | extracted core, `enable` |
-| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 2 | 2 | 2 | 2 | extracted core, `enable_glitch` |
-| Model against fresh transistor runs, worst point (%) | at most 3 | 0.34 | 0.50 | 0.50 | 0.51 | model and extracted core, `model` |
-| Model's supply slope has the transistors' sign | yes | yes | yes | yes | yes | model and extracted core, `model` |
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 15.48 | 12.55 | 18.87 | 15.14 | extracted macro, `clock` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 11.46 | 19.99 | | extracted macro, `clock` (3 to 5 us) |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0237 | | | | extracted macro, `clock` |
+| Supply power with the reference current (uW) | at most 16 at tt | 11.22 | 9.30 | 13.88 | 13.09 | extracted macro, `clock` |
+| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 1.053 (missed) | 0.648 | 1.765 (missed) | 1.455 (missed) | extracted core and buffer, `buffer` |
+| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 | extracted macro, `clock` |
+| Narrowest low phase of `clk`, share of the period (%) | at least 40 | 49.0 | 46.5 | 46.6 | 47.0 | extracted macro, `clock` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.01 | 20.03 | 17.17 | 19.25 | extracted core, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.040 | 0.314 | 0.074 | 0.219 | extracted macro, `startup` |
+| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | +0.047 | -0.065 | +0.032 | -0.083 | extracted macro, `startup` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.070 | 0.220 | 0.081 | 0.146 | extracted macro, `powerup` |
+| Frequency 2 to 4 us after a supply step against the new supply held (%) | within 1 | +0.43 | +0.72 | -0.51 | -0.70 | extracted macro, `supply_step` |
+| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0020 | extracted core, `leakage` |
+| Offset on `vbp` with an assumed 1 fA of gate leakage (mV) | within 0.2 | -0.009 | -0.127 | -0.0005 | -0.0019 | extracted core, `leakage` |
+| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 32.9 | 42.6 | 28.2 | 34.9 | extracted macro, `enable` |
+| Narrowest `clk` high pulse around every glitch of `en` (ns) | at least 25 | 32.9 | 42.4 | 28.2 | 34.9 | extracted macro, `enable_glitch` |
+| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | at least 25 | 32.9 | 42.6 | 28.2 | 34.8 | extracted macro, `runt` |
+| `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | yes | extracted macro, `enable`, `enable_glitch`, `runt` |
+| Wake-up, `en` rising to the first `clk` edge, longest (us) | at most 3 | 2.20 | 2.54 | 1.84 | 1.89 | extracted macro, `enable` |
+| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 2 | 1 | 2 | 2 | extracted macro, `enable_glitch` |
+| Model against fresh transistor runs, worst point (%) | at most 3 | 0.52 | 0.43 | 0.39 | 0.52 | model and extracted macro, `model` |
+| Model's supply slope has the transistors' sign | yes | yes | yes | yes | yes | model and extracted macro, `model` |
 | Failed checks of the test-mode bench and its reset test | 0 | 0 | | | | Icarus on the model, `logic` |
 | Setup and hold slack of the test-mode logic, slow and fast corners with 5 % derate (ns) | at least 0 | setup 11.70 (slow) and 15.08 (fast), hold 0.198 (slow) and 0.146 (fast) | | | | OpenROAD flow, `flow` |
 | Routing and antenna violations of the test-mode logic | 0 | 0 | | | | OpenROAD flow, `flow` |
+| Frequency of the macro alone (MHz) | 10 to 24 | 15.48 | 12.55 | 18.87 | | extracted macro, `clock` in `signoff/macro.toml` |
 
 Goals that gate nothing (stretch rows):
 
 | Goal | Target | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Noise reduction at 10 kHz, PMOS path (`vddr`) (dB) | at least 20 | 25.14 | 24.14 | 22.97 | 23.40 | extracted, `noise` |
-| Noise reduction at 10 kHz, NMOS path (`vssr`) (dB) | at least 20 | 20.01 | 20.03 | 17.17 (missed) | 19.25 (missed) | extracted, `noise` |
-| Phase-noise benefit of the filters at 10 kHz, estimate (dB) | at least 18 | 21.7 | 20.0 | 20.6 | 20.6 | estimate, extracted core with the buffer's schematic, `phase` |
-| `clk` duty, high share of the period (%) | 45 to 55 | 52.6 | 51.3 | 54.4 | 54.5 | extracted core, `clock` |
+| Noise reduction at 10 kHz, PMOS path (`vddr`) (dB) | at least 20 | 25.14 | 24.14 | 22.97 | 23.40 | extracted core, `noise` |
+| Noise reduction at 10 kHz, NMOS path (`vssr`) (dB) | at least 20 | 20.01 | 20.03 | 17.17 (missed) | 19.25 (missed) | extracted core, `noise` |
+| Phase-noise benefit of the filters at 10 kHz, estimate (dB) | at least 18 | 20.6 | 18.9 | 19.7 | 19.7 | estimate, extracted core and buffer, `phase` |
+| `clk` duty, high share of the period (%) | 45 to 55 | 51.0 | 53.4 | 53.4 | 53.0 | extracted macro, `clock` |
 
 The same run gives these figures, which no row bounds:
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|
-| Filter resistance from `vbn` to `iref` (GOhm) | 9.10 | 126 | 0.47 | 1.97 | extracted, `leakage` |
-| Filter resistance from `vbp` to `vbpd` (GOhm) | 9.08 | 127 | 0.465 | 1.87 | extracted, `leakage` |
-| Ripple on `vbn` while running (mV peak to peak) | 4.17 | 4.19 | 3.93 | 4.51 | extracted core, `clock` |
-| Standby current from `vdd` with `en` low (nA) | 0.33 | 0.20 | 7.5 | 12.8 | extracted core, `enable` |
-| Standby current into `iref` with `en` low (nA) | 1664 | 1693 | 1628 | 1673 | extracted core, `enable` |
-| Standby current in all, `vdd` and `iref` (nA) | 1664 | 1693 | 1635 | 1686 | extracted core, `enable` |
-| `clk` rise, 10 to 90 % (ns) | 0.178 | 0.284 | 0.140 | 0.160 | extracted core, `enable` |
-| `clk` fall, 90 to 10 % (ns) | 0.121 | 0.141 | 0.122 | 0.127 | extracted core, `enable` |
-| Weight of the pull-ups' current on frequency, `sens_p` | +1.398 | +1.550 | +1.186 | +1.339 | extracted core with the buffer's schematic, `phase` |
-| Weight of the NMOS starving current on frequency, `sens_n` | -0.443 | -0.597 | -0.275 | -0.391 | extracted core with the buffer's schematic, `phase` |
-| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -66.0 | -63.9 | -66.0 | -65.7 | estimate, `phase` |
-| The same with both filters bypassed, estimate (dBc/Hz) | -44.3 | -43.9 | -45.4 | -45.0 | estimate, `phase` |
+| Filter resistance from `vbn` to `iref` (GOhm) | 9.10 | 126 | 0.47 | 1.97 | extracted core, `leakage` |
+| Filter resistance from `vbp` to `vbpd` (GOhm) | 9.08 | 127 | 0.465 | 1.87 | extracted core, `leakage` |
+| Ripple on `vbn` while running (mV peak to peak) | 4.97 | 4.67 | 4.71 | 5.42 | extracted macro, `clock` |
+| Standby current from `vdd` with `en` low (nA) | 0.14 | 0.04 | 7.3 | 12.6 | extracted macro, `enable` |
+| Standby current into `iref` with `en` low (nA) | 1664 | 1693 | 1628 | 1673 | extracted macro, `enable` |
+| Standby current in all, `vdd` and `iref` (nA) | 1664 | 1693 | 1635 | 1685 | extracted macro, `enable` |
+| `clk` rise, 10 to 90 % (ns) | 0.359 | 0.559 | 0.298 | 0.341 | extracted macro, `enable` |
+| `clk` fall, 90 to 10 % (ns) | 0.237 | 0.300 | 0.231 | 0.240 | extracted macro, `enable` |
+| Weight of the pull-ups' current on frequency, `sens_p` | +1.486 | +1.727 | +1.244 | +1.406 | extracted core and buffer, `phase` |
+| Weight of the NMOS starving current on frequency, `sens_n` | -0.557 | -0.767 | -0.357 | -0.494 | extracted core and buffer, `phase` |
+| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -65.2 | -62.7 | -65.3 | -65.0 | estimate, `phase` |
+| The same with both filters bypassed, estimate (dBc/Hz) | -44.6 | -43.8 | -45.6 | -45.4 | estimate, `phase` |
 
-The supply-step row holds at every corner, but at ss_cold with only 0.01 % to spare, and it is missed at two corner crossings (sf_cold +1.13 % and ss_high_supply -1.01 %), which stand in `signoff/pending`. The step moves `vdd` by 0.36 V at ss_cold, ff_hot and fs_hot and by 0.18 V at tt. The noise reduction of the worse path is the NMOS path (`vssr`) at every corner, because the pull-ups' gate has its own filter, and the NMOS path's 20 dB goal is missed at ff_hot and fs_hot. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. `signoff run signoff/core.toml` passes DRC (KLayout's deck and Magic's full rules), LVS and extraction on the core, whose bounding box is 109.9 by 76.9 um (8446 um2), and holds its noise row on the core alone. The corner crossings are in `doc/crossings.md`, where every row holds except the supply step at the two crossings above. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
+The buffer's current misses its 1.0 uA row at tt, ff_hot and fs_hot. Drawn, its nets carry 4 to 5 fF of wiring each, and charging them takes most of that current (`doc/design_notes.md`, "Macro drawn around the core"). It stands in `signoff/pending`. The supply-step row holds at every corner, at ss_cold with 0.28 % to spare. The step moves `vdd` by 0.36 V at ss_cold, ff_hot and fs_hot and by 0.18 V at tt. The noise reduction of the worse path is the NMOS path (`vssr`) at every corner, because the pull-ups' gate has its own filter, and the NMOS path's 20 dB goal is missed at ff_hot and fs_hot. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. The corner crossings are in `doc/crossings.md`, where every row holds on the drawn macro, the supply step at sf_cold (0.991 %) by the least margin. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
 
-Only `SIGNOFF PASS` is signed off, which is the last line that `signoff` prints. `signoff/core.toml` ends `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met at the four corners and the three planted faults are caught, except the buffer's supply current at ff_hot (1.081 uA against 1.0 uA), which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`, which also holds the supply step at the two crossings and the core's schematic without estimated wire loads. On 8 cores `.ci/run` took 20 min 34 s on a clean clone, 1049 s of it the specification's rows.
+`signoff run signoff/macro.toml` passes DRC (KLayout's deck and Magic's full rules), LVS, extraction and the LEF check on the macro and on the buffer alone, holds the macro's frequency row and catches its planted fault. `signoff run signoff/core.toml` does the same for the core and holds the noise row on the core alone.
+
+Only `SIGNOFF PASS` is signed off, which is the last line that `signoff` prints. `signoff/core.toml` and `signoff/macro.toml` end `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met at the four corners and the three planted faults are caught, except the buffer's supply current, which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`. `.ci/run` on a clean clone of commit b0dc318 with an empty HOME took 18 min 14 s on 8 cores, 908 s of it in the rows of `signoff/subring.toml`.
 
 ## Pins
 
@@ -90,6 +99,17 @@ Only `SIGNOFF PASS` is signed off, which is the last line that `signoff` prints.
 | `byp` | input | bypass of both filters, active high. The chip holds it high for 5 us after every rise of `en`, and, where `en` is already high while the supply ramps, for 5 us after `vdd` first passes 1.62 V. It is low in normal operation |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
+Pin placement in the LEF, from the macro's lower left corner (um):
+
+| Pin | Layer | Edge | Shape |
+|---|---|---|---|
+| `byp` | metal 3 | bottom | x 2.40 to 2.82, from the edge up 6.7 |
+| `iref` | metal 3 | bottom | x 6.40 to 6.82, from the edge up 9.2 |
+| `vss` | metal 4 | right | strap, x 54.61 to the edge, y 46.00 to 47.60 |
+| `en` | metal 3 | right | y 58.85 to 59.27, x 106.10 to the edge |
+| `clk` | metal 3 | right | y 64.78 to 65.20, x 106.10 to the edge |
+| `vdd` | metal 4 | left and right | strap across the macro, y 74.90 to 76.70 |
+
 ## Blocks
 
 | Block | File | Ports |
@@ -98,9 +118,9 @@ Only `SIGNOFF PASS` is signed off, which is the last line that `signoff` prints.
 | Starving mirror | `cells/subring_starve.spice` | `vbn vbpd vcn vcp en vdd vss` |
 | Pull-up filter | `cells/subring_pfilter.spice` | `vbpd vbp bypass_on bypass_off dummy_gate vdd vss` |
 | Ring | `cells/subring_ring.spice` | `vbn vcn vbp vcp en n1 n2 out vddr vssr vdd vss` |
-| Buffer | `cells/subring_buf.spice` | `in vbn vbp en clk enq vdd vss` |
+| Buffer (drawn) | `cells/subring_buf.spice`, `layout/buf.py` | `in vbn vbp en clk enq vdd vss` |
 | Core (drawn) | `cells/subring_core.spice`, `layout/core.py` | `iref en byp out n1 n2 vbn vbp vddr vssr vdd vss` |
-| Top | `cells/subring.spice` | `iref en byp clk vdd vss` |
+| Top (drawn macro) | `cells/subring.spice`, `layout/top.py` | `iref en byp clk vdd vss` |
 | Test mode | `rtl/subring_fcheck.sv` | `tck rst_n start lim_lo lim_hi rclk count done pass` |
 | Model | `model/subring_model.sv` | `en ibias vdd clk` |
 
@@ -108,9 +128,11 @@ The buffer has one port beyond the plan, `enq`. It is the enable after the buffe
 
 ## Layout
 
-`layout/core.py` draws `subring_core` with Magic's sky130 device generators and writes `build/layout/subring_core.gds` (`make layout`). The NMOS units on `vbn` (input diode, sink, the ring's starving pairs and the cascode-bias quarter unit) form one row with dummies at its ends, and the PMOS units (the diode on `vbpd` and the ring's pull-ups on `vbp`) another, in one n-well. The three ring stages are drawn alike with their 13.5 fF MIM loads. Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`. The `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its bypass and that half's dummy. The pull-up filter's two 1 pF PMOS-gate capacitors have a tapped n-well of their own beside the `vbn` capacitor, which reaches under the `vbp` tracks. Both filter nodes are shielded so that a supply step does not move them: `vbp` runs between `vdd` tracks over `vdd` metal and well, and `vbn` between `vss` and `iref`. `signoff/core.toml` holds the core's DRC, LVS and extraction and the noise row on the core alone. `make layout-png` draws `doc/layout.png`.
+`make layout` runs `layout/top.py`, which draws the core (`layout/core.py`) and the buffer (`layout/buf.py`) with Magic's sky130 device generators, places both in the top cell `subring`, draws the routes, straps and pins, and writes `build/layout/subring.gds` and the macro's LEF `build/layout/subring.lef`. Neither is committed.
 
-![subring_core layout](doc/layout.png)
+In the core, the NMOS units on `vbn` (input diode, sink, the ring's starving pairs and the cascode-bias quarter unit) form one row with dummies at its ends, and the PMOS units (the diode on `vbpd` and the ring's pull-ups on `vbp`) another, in one n-well. The three ring stages are drawn alike with their 13.5 fF MIM loads. Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`. The `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its bypass and that half's dummy. The pull-up filter's two 1 pF PMOS-gate capacitors have a tapped n-well of their own beside the `vbn` capacitor, which reaches under the `vbp` tracks. Both filter nodes are shielded so that a supply step does not move them: `vbp` runs between `vdd` tracks over `vdd` metal and well, and `vbn` between `vss` and `iref`.
+
+The buffer (30.8 by 20.0 um) sits in the empty corner right of the core's PMOS array, so the macro keeps the core's bounding box. Its input device is drawn as the ring's switch, with the starving device beside it, and the `s` inverter, bypass and logic follow it, so `front` and `s` stay short. The ring's `out` runs on its own track to the buffer's input and passes under the bias columns on metal 1 beneath a `vdd` plate. `vbp` reaches the buffer along the core's top track under the `vdd` strap, and `vbn` on a column over the NMOS array beside `vss` tracks only. `vdd` and `vss` are metal 4 straps, and the buffer's substrate taps join the core's `vss` through the `vss` strap, so the macro has one substrate ground. `doc/design_notes.md` gives the extracted wiring of every route. `make layout-png` draws `doc/layout.png`.
 
 The ring's pull-up in each stage is an always-on current source of 1 uA and only the 2 uA pull-down is switched. `doc/design_notes.md` explains why a ring starved and switched on both sides did not work. Sizes come from the gm/ID, ring and pseudo-resistor tables that `make -C sizing` writes to `build/sizing/`.
 
@@ -118,9 +140,10 @@ The ring's pull-up in each stage is an always-on current source of 1 uA and only
 
 | Bench | Deck | What it prints |
 |---|---|---|
-| `clock` | `benches/clock.sp` | whole circuit from the operating point into a divide-by-two flip-flop, the core and the buffer wired as in the top but the buffer on its own bench supply: `freq_mhz`, `power_uw` (core, buffer and reference), `buffer_ua`, `divide_ratio`, `duty_pct` and `low_pct` (the narrowest low phase as a share of the period), `iref_ua`, `vbn_offset_mv`, `vbn_ripple_mv` |
+| `clock` | `benches/clock.sp` | the macro from the operating point into a divide-by-two flip-flop: `freq_mhz`, `power_uw` (macro and reference), `divide_ratio`, `duty_pct` and `low_pct` (the narrowest low phase as a share of the period), `iref_ua`, `vbn_offset_mv`, `vbn_ripple_mv` |
+| `buffer` | `benches/buffer.sp` | the clock bench with the core and the buffer side by side, each extracted on its own, the top's route capacitance from the macro's extraction, and the buffer on its own supply, measured from 3 to 5 us: `buffer_ua` and the clock bench's figures |
 | `noise` | `benches/noise.sp` | core alone with its ring nets held, `.noise` of the `vddr` and `vssr` currents with both filters in and bypassed: `reduction_db` (the worse path), `p_reduction_db`, `n_reduction_db` and each path's density |
-| `phase` | `benches/phase.sp` | the same spectra with the buffer as the ring's load, then four runs of the free ring with `vddr` and `vssr` stepped 3 mV either way: `sens_p`, `sens_n`, and through `model/phase_noise.py` the phase-noise estimate `pn_estimate_*` |
+| `phase` | `benches/phase.sp` | the same spectra with the buffer and the top's route on `out` as the ring's load, then four runs of the free ring with `vddr` and `vssr` stepped 3 mV either way: `sens_p`, `sens_n`, and through `model/phase_noise.py` the phase-noise estimate `pn_estimate_*` |
 | `leakage` | `benches/leakage.sp` | core alone with an assumed 1 fA of gate leakage out of `vbn` and into `vbp` (the kit's models have no gate tunnelling): `offset_mv` and `vbp_offset_mv` at the operating point and the filters' resistances `filter_r_gohm` and `vbp_filter_r_gohm` at 1 uHz, with gmin at 1e-18 S |
 | `startup` | `benches/startup.sp` | cold enable with `byp` released 5 us after `en`, against a run from the operating point: `error_pct`, and `vbp_release_mv`, V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls |
 | `powerup` | `benches/powerup.sp` | `vdd` ramped from 0 V in 10 us with `en` high and `byp` held 5 us after `vdd` passes 1.62 V, against a run from the operating point: `error_pct` over 10 to 12 us after the release |
@@ -140,20 +163,21 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `clock_gate_raw_enable.patch` | the buffer's clock gate takes `en` instead of the latched `enq` | `runt_high` |
+| `clock_gate_raw_enable.patch` | the buffer's clock gate takes `en` instead of the latched `enq`, in the schematic and the layout alike | `runt_high` |
 | `input_diode_half_width.patch` | the drawn input diode at half its width | `freq_typ` |
 | `logic_timeout_keeps_ring_state.patch` | a time-out leaves the ring domain out of reset | `logic_failures` |
 | `filter_without_deep_nwell.patch` | the filters' p-wells drawn without their deep n-wells | LVS in `signoff/core.toml` |
+| `buffer_input_on_n2.patch` | the top routes the buffer's input from the ring's `n2` track instead of `out` | LVS in `signoff/macro.toml` |
 
 ## Use
 
 The project needs `ngspice` (45), Magic and Netgen, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, the PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, pytest and matplotlib (`requirements.txt`), KLayout for the layout picture, and the sign-off command `signoff`, which judges every row, DRC and LVS.
 
 - `make` runs the whole circuit at tt and prints its frequency, power and divide ratio.
-- `make check` installs the Python packages, builds the sizing tables and the core's GDS, runs the tests, runs `signoff run` on `signoff/subring.toml` and `signoff/core.toml` and prints `signoff/pending`. `.ci/run` calls it.
+- `make check` installs the Python packages, builds the sizing tables, the macro's GDS and LEF, runs the tests, runs `signoff run` on `signoff/subring.toml`, `signoff/core.toml` and `signoff/macro.toml` and prints `signoff/pending`. `.ci/run` calls it.
 - `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the real-number model's frequency in MHz at one point, fitting that corner first where its parameters are not built.
 - `make logic` and `make flow` run the test-mode benches and the stock flow outside `signoff`.
 - `make datasheet-plots` runs fresh benches and redraws the datasheet's PNGs with `doc/plots.py`. It is not part of CI.
-- `make crossings` runs the clock, noise, leakage, start-up, enable, enable_glitch, runt, supply-step and power-up benches at ten corner crossings on `crossings/crossings.toml`, with the drawn core (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
+- `make crossings` runs the clock, noise, leakage, start-up, enable, enable_glitch, runt, supply-step and power-up benches at ten corner crossings on `crossings/crossings.toml`, with the drawn macro (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
 
-The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits, and `benches/subring.benches.toml`, which holds the cells, benches and project rows that `crossings/crossings.toml` shares. The drawn core loses the schematic's estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs about 40 % fast and only the extracted core is signed off.
+The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits, and `benches/subring.benches.toml`, which holds the cells, benches and project rows that `crossings/crossings.toml` shares. It lists the drawn core, buffer and top, and each bench gets the extraction of the cells it instantiates. The drawn cells carry no estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs 50 to 61 % fast (`doc/design_notes.md`) and only the extracted macro is signed off. `signoff/macro.toml` judges the drawn top and the buffer on their own, with the macro's LEF.

@@ -159,11 +159,48 @@ Every glitch width fell at least once while clk was low at every crossing. Frequ
 
 Every glitch run stopped and restarted the clock, and every drop of `en` stopped it low and restarted it, at every crossing. Every row holds at every crossing except the supply step at two of them:
 
-- The `supply_step` row (within 1 %) is missed at sf_cold (+1.13 %) and ss_high_supply (-1.01 %), both at 0 C. It is listed in `signoff/pending`. At the four corners of `signoff/subring.toml` the row holds.
+- The `supply_step` row (within 1 %) is missed at sf_cold (+1.13 %) and ss_high_supply (-1.01 %), both at 0 C. It stood in `signoff/pending` until the drawn macro met it (next section). At the four corners of `signoff/subring.toml` the row holds.
 - Both fs crossings now start. The start-up error is 0.058 % at fs_cold and 0.204 % at fs_hot, and `vbp` is within 0.32 mV of `vbpd` when `byp` falls.
 - The 25 ns pulse rows keep the least margin at ff_low_supply (25.25 ns, the `runt` pulse) and sf_cold (25.41 ns), the running clock's own high time at 1.62 V.
 - The buffer's current is at most 0.978 uA (ff_passives_high), under its 1.0 uA row at every crossing.
 - Two stretch rows miss at some crossings: the NMOS path's 20 dB noise goal at five (16.65 dB at sf_hot), as before, and the 45 to 55 % duty goal at one (42.4 % at sf_cold).
+
+## The drawn macro
+
+`make crossings CROSSINGS_JOBS=8` on commit cebbc01, from 03:28 to 03:48 UTC on 26 December 2026: the whole macro drawn (core, buffer and the top's routes) with the buffer resized for its drawn wiring. The whole-circuit benches simulate the extracted macro with only the flip-flop load as a schematic, and the noise and leakage benches hold the extracted core alone. The buffer's current was not run at the crossings, because its bench is not among those that `make crossings` runs.
+
+| Crossing | Frequency (MHz) | Power (uW) | Duty (%) | Low phase (%) | Start-up error (%) | `vbp` - `vbpd` at release (mV) | Power-up error (%) | Supply-step error (%) |
+|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 18.58 | 10.28 | 48.3 | 51.7 | 0.089 | +0.147 | 0.080 | +0.53 |
+| ss_hot | 13.29 | 9.44 | 49.7 | 50.3 | 0.245 | +0.163 | 0.003 | +0.92 |
+| ff_cold | 17.97 | 13.41 | 50.9 | 49.1 | 0.053 | +0.029 | 0.159 | -0.64 |
+| ss_high_supply | 13.04 | 12.22 | 52.1 | 47.9 | 0.126 | +0.069 | 0.017 | -0.73 |
+| ss_passives_low | 15.27 | 9.49 | 49.0 | 51.0 | 0.222 | +0.035 | 0.070 | +0.90 |
+| ff_passives_high | 15.83 | 13.53 | 51.4 | 48.6 | 0.048 | -0.036 | 0.124 | -0.59 |
+| fs_hot | 15.14 | 13.09 | 53.0 | 47.0 | 0.219 | -0.083 | 0.146 | -0.70 |
+| fs_cold | 14.04 | 9.57 | 50.9 | 49.1 | 0.076 | +0.316 | 0.177 | +0.61 |
+| sf_hot | 17.31 | 13.15 | 52.6 | 47.4 | 0.156 | -0.007 | 0.040 | -0.69 |
+| sf_cold | 15.95 | 9.73 | 46.0 | 54.0 | 0.231 | -0.010 | 0.146 | +0.99 |
+
+| Crossing | Narrowest clk high, drops (ns) | Narrowest, glitches (ns) | `runt` pulse (ns) | Wake-up (us) | Fewest glitches of a width while clk is low | Worse noise path (dB) | `vbn` offset (mV) | `vbp` offset (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 25.8 | 25.8 | 25.7 | 1.85 | 2 | 17.12 | 0.0005 | -0.0005 |
+| ss_hot | 37.4 | 37.4 | 37.4 | 2.32 | 3 | 18.88 | 0.0016 | -0.0015 |
+| ff_cold | 28.3 | 28.2 | 28.2 | 2.04 | 2 | 20.38 | 0.0254 | -0.0258 |
+| ss_high_supply | 40.0 | 39.9 | 40.0 | 2.51 | 2 | 20.16 | 0.1250 | -0.1310 |
+| ss_passives_low | 32.1 | 32.0 | 32.1 | 2.52 | 3 | 20.03 | 0.1245 | -0.1271 |
+| ff_passives_high | 32.3 | 32.3 | 32.3 | 1.86 | 2 | 17.17 | 0.0005 | -0.0005 |
+| fs_hot | 34.9 | 34.9 | 34.8 | 1.89 | 2 | 19.25 | 0.0020 | -0.0019 |
+| fs_cold | 36.2 | 36.1 | 36.1 | 2.13 | 3 | 20.13 | 0.1682 | -0.1758 |
+| sf_hot | 30.4 | 30.4 | 30.4 | 2.23 | 3 | 16.65 | 0.0004 | -0.0004 |
+| sf_cold | 28.8 | 28.8 | 28.8 | 2.45 | 3 | 20.26 | 0.0186 | -0.0191 |
+
+Every glitch run stopped and restarted the clock, and every drop of `en` stopped it low and restarted it, at every crossing. Every row holds at every crossing:
+
+- The `supply_step` row (within 1 %) now holds at sf_cold, but by only 0.009 % (+0.991 %), and at ss_high_supply with -0.73 %. The resized buffer loads `vbp` differently (`doc/design_notes.md`, "Macro drawn around the core").
+- The 25 ns pulse rows keep the least margin at ff_low_supply (25.74 ns, the `runt` pulse), the running clock's own high time at 1.62 V.
+- The duty goal (45 to 55 %) is met at every crossing, at least 46.0 % at sf_cold.
+- The NMOS path's 20 dB noise goal is still missed at five crossings (16.65 dB at sf_hot), since the core is unchanged.
 
 ## Notes on the enable figures
 

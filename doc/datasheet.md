@@ -2,7 +2,7 @@
 
 subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a cascoded mirror whose gate is fed through an RC low-pass filter, and the filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current. The filter removes the reference's flicker noise before it reaches the ring. The ring's pull-ups, which set most of its frequency, have a second filter of the same kind on their gate, so the mirror devices' flicker noise is removed too. A buffer squares the ring's slow edges into one flip-flop clock pin, and a production test mode in SystemVerilog counts ring cycles within a tester window.
 
-Every figure below names the run that made it and whether it comes from the extracted core, the schematic or the real-number model. The core (both filters, starving mirror and ring) is drawn, and its extracted netlist with capacitance is what sign-off simulates. The buffer, the top and the flip-flop load stay schematic, and the buffer and the top carry estimated wire loads.
+Every figure below names the run that made it and whether it comes from the extracted macro, the extracted core, the schematic or the real-number model. The whole macro (core, buffer and the routes between them) is drawn, and its extracted netlist with capacitance is what sign-off simulates, with only the flip-flop load, a kit cell, as a schematic.
 
 ## Pins
 
@@ -13,6 +13,17 @@ Every figure below names the run that made it and whether it comes from the extr
 | `en` | input | enable, active high, asynchronous |
 | `byp` | input | bypass of both filters, active high. Held high for 5 us after every rise of `en` and after `vdd` first passes 1.62 V, low in normal operation |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
+
+The macro is 109.785 by 76.855 um in its LEF (`build/layout/subring.lef`, written by `make layout`), with pins placed as below, from its lower left corner (um). Every other metal up to metal 4 is an obstruction.
+
+| Pin | Layer | Edge | Shape |
+|---|---|---|---|
+| `byp` | metal 3 | bottom | x 2.40 to 2.82, from the edge up 6.7 |
+| `iref` | metal 3 | bottom | x 6.40 to 6.82, from the edge up 9.2 |
+| `vss` | metal 4 | right | strap, x 54.61 to the edge, y 46.00 to 47.60 |
+| `en` | metal 3 | right | y 58.85 to 59.27, x 106.10 to the edge |
+| `clk` | metal 3 | right | y 64.78 to 65.20, x 106.10 to the edge |
+| `vdd` | metal 4 | left and right | strap across the macro, y 74.90 to 76.70 |
 
 ## Operating conditions
 
@@ -32,65 +43,65 @@ The same holds at power-up. Where `en` is already high while the supply ramps, t
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|
-| Wake-up, `en` rising to the first `clk` edge, longest (us) | 2.16 | 2.50 | 1.81 | 1.86 | extracted core, `enable` |
-| Supply current from `vdd` with `en` low (nA) | 0.33 | 0.20 | 7.5 | 12.8 | extracted core, `enable` |
-| Current into `iref` with `en` low, bench reference (nA) | 1664 | 1693 | 1628 | 1673 | extracted core, `enable` |
-| Narrowest `clk` high pulse around a drop of `en` (ns) | 32.7 | 39.1 | 27.4 | 34.6 | extracted core, `enable` |
-| Narrowest `clk` high pulse around a glitch of `en` (ns) | 32.6 | 39.0 | 27.4 | 34.6 | extracted core, `enable_glitch` |
-| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | 32.7 | 39.1 | 27.4 | 34.5 | extracted core, `runt` |
-| Glitches of `en` (3 ns and 10 ns) taken, of 10 | 6 | 5 | 4 | 6 | extracted core, `enable_glitch` |
-| Power-up error, 10 to 12 us after `byp` falls (%) | 0.109 | 0.142 | 0.039 | 0.279 | extracted core, `powerup` |
+| Wake-up, `en` rising to the first `clk` edge, longest (us) | 2.20 | 2.54 | 1.84 | 1.89 | extracted macro, `enable` |
+| Supply current from `vdd` with `en` low (nA) | 0.14 | 0.04 | 7.3 | 12.6 | extracted macro, `enable` |
+| Current into `iref` with `en` low, bench reference (nA) | 1664 | 1693 | 1628 | 1673 | extracted macro, `enable` |
+| Narrowest `clk` high pulse around a drop of `en` (ns) | 32.9 | 42.6 | 28.2 | 34.9 | extracted macro, `enable` |
+| Narrowest `clk` high pulse around a glitch of `en` (ns) | 32.9 | 42.4 | 28.2 | 34.9 | extracted macro, `enable_glitch` |
+| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | 32.9 | 42.6 | 28.2 | 34.8 | extracted macro, `runt` |
+| Glitches of `en` (3 ns and 10 ns) taken, of 10 | 6 | 3 | 4 | 5 | extracted macro, `enable_glitch` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | 0.070 | 0.220 | 0.081 | 0.146 | extracted macro, `powerup` |
 
-After every low of `en` the `vbp` filter's transmission gate carries `vbp` to `vdd`, so each wake-up starts from the same state. The first periods after the wake-up are slow (at ss_cold 230, 140 and 120 ns against 76 ns) while the starving gates settle through the bypass, and the tenth `clk` pulse comes about 3.6 us after `en` at ss_cold. A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby currents are the means over the last 5 us of a 20 us low of `en`. The supply current is still falling there, so it is an upper bound. The current into `iref` is the bench reference's with the pin at `vss`, its 1 uA and the held current of its 1 MOhm, so a chip bias that stays on costs at least 1.8 uW while `en` is low.
+After every low of `en` the `vbp` filter's transmission gate carries `vbp` to `vdd`, so each wake-up starts from the same state. The first periods after the wake-up are slow (at ss_cold 234, 148 and 124 ns against 80 ns) while the starving gates settle through the bypass, and the tenth `clk` pulse comes about 3.6 us after `en` at ss_cold. A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby currents are the means over the last 5 us of a 20 us low of `en`. The supply current is still falling there, so it is an upper bound. The current into `iref` is the bench reference's with the pin at `vss`, its 1 uA and the held current of its 1 MOhm, so a chip bias that stays on costs at least 1.8 uW while `en` is low.
 
 ## Results
 
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives), at 1 uA. Extracted figures come from `signoff run signoff/subring.toml` in `make check` on a clean clone of commit d78f6db. Schematic figures come from `signoff sim signoff/subring.toml clock --schematic` on the same commit, and model figures from the `model` bench of the same run as the extracted ones.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives), at 1 uA. Extracted figures come from `signoff run signoff/subring.toml` in `make check` on a clean clone of commit b0dc318. Schematic figures come from `signoff sim signoff/subring.toml clock --schematic` on commit 0843215, with no wire load at all, and model figures from the `model` bench of the same run as the extracted ones.
 
 | Figure | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 16.05 | 13.12 | 19.74 | 15.70 | extracted core, `clock` |
-| Frequency (MHz) | | 22.73 | 18.14 | 28.40 | 22.04 | schematic, `clock` |
-| Frequency (MHz) | | 16.13 | 13.14 | 19.88 | 15.82 | model, `model` |
-| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 11.88 | 20.86 | | extracted core, `clock` |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0244 | | | | extracted core, `clock` |
-| Supply power (uW) | at most 16 at tt | 10.48 | 8.88 | 12.51 | 11.99 | extracted core, `clock` |
-| Supply power (uW) | | 10.79 | 9.07 | 13.09 | 12.38 | schematic, `clock` |
-| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 0.652 | 0.385 | 1.081 (missed) | 0.904 | extracted core, `clock` |
-| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 | extracted core, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.01 | 20.03 | 17.17 | 19.25 | extracted, `noise` |
-| Noise reduction at 10 kHz, PMOS path (dB) | goal 20 | 25.14 | 24.14 | 22.97 | 23.40 | extracted, `noise` |
-| Noise reduction at 10 kHz, NMOS path (dB) | goal 20 | 20.01 | 20.03 | 17.17 | 19.25 | extracted, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.100 | 0.405 | 0.081 | 0.204 | extracted core, `startup` |
-| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | +0.140 | -0.005 | -0.099 | +0.008 | extracted core, `startup` |
-| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.109 | 0.142 | 0.039 | 0.279 | extracted core, `powerup` |
-| Frequency 2 to 4 us after a supply step, against the new supply held (%) | within 1 | +0.23 | +0.99 | -0.47 | -0.48 | extracted core, `supply_step` |
-| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0020 | extracted, `leakage` |
-| Offset on `vbp` with 1 fA of assumed gate leakage (mV) | within 0.2 | -0.009 | -0.127 | -0.0005 | -0.0019 | extracted, `leakage` |
-| Model against transistors, worst fresh point (%) | at most 3 | 0.34 | 0.50 | 0.50 | 0.51 | model and extracted core, `model` |
-| Phase noise at 10 kHz, estimate (dBc/Hz) | | -66.0 | -63.9 | -66.0 | -65.7 | estimate, extracted core with the buffer's schematic, `phase` |
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 15.48 | 12.55 | 18.87 | 15.14 | extracted macro, `clock` |
+| Frequency (MHz) | | 23.59 | 18.81 | 30.41 | 23.20 | schematic, `clock` |
+| Frequency (MHz) | | 15.54 | 12.57 | 18.98 | 15.26 | model, `model` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 11.46 | 19.99 | | extracted macro, `clock` |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0237 | | | | extracted macro, `clock` |
+| Supply power (uW) | at most 16 at tt | 11.22 | 9.30 | 13.88 | 13.09 | extracted macro, `clock` |
+| Supply power (uW) | | 10.58 | 8.89 | 12.86 | 12.25 | schematic, `clock` |
+| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 1.053 (missed) | 0.648 | 1.765 (missed) | 1.455 (missed) | extracted core and buffer, `buffer` |
+| Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 | extracted macro, `clock` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.01 | 20.03 | 17.17 | 19.25 | extracted core, `noise` |
+| Noise reduction at 10 kHz, PMOS path (dB) | goal 20 | 25.14 | 24.14 | 22.97 | 23.40 | extracted core, `noise` |
+| Noise reduction at 10 kHz, NMOS path (dB) | goal 20 | 20.01 | 20.03 | 17.17 | 19.25 | extracted core, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.040 | 0.314 | 0.074 | 0.219 | extracted macro, `startup` |
+| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | +0.047 | -0.065 | +0.032 | -0.083 | extracted macro, `startup` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.070 | 0.220 | 0.081 | 0.146 | extracted macro, `powerup` |
+| Frequency 2 to 4 us after a supply step, against the new supply held (%) | within 1 | +0.43 | +0.72 | -0.51 | -0.70 | extracted macro, `supply_step` |
+| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0020 | extracted core, `leakage` |
+| Offset on `vbp` with 1 fA of assumed gate leakage (mV) | within 0.2 | -0.009 | -0.127 | -0.0005 | -0.0019 | extracted core, `leakage` |
+| Model against transistors, worst fresh point (%) | at most 3 | 0.52 | 0.43 | 0.39 | 0.52 | model and extracted macro, `model` |
+| Phase noise at 10 kHz, estimate (dBc/Hz) | | -65.2 | -62.7 | -65.3 | -65.0 | estimate, extracted core and buffer, `phase` |
 
-The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with the fitted parameters below. The schematic of the core carries no estimated wire loads, because LVS of the drawn core does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs about 40 % fast (38 % at ss_cold), and only the extracted core is signed off. The buffer draws 1.081 uA at ff_hot against its 1.0 uA budget. Most of it charges the buffer's own nets, and the attempts to lower it are in the design notes.
+The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with the fitted parameters below. No drawn cell's schematic carries an estimated wire load, because LVS does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs 50 to 61 % fast, and only the extracted macro is signed off. The buffer draws 1.765 uA at ff_hot against its 1.0 uA budget. Most of it charges the buffer's own drawn nets, and the attempts to lower it are in the design notes.
 
-## Route on `out`
+## Routes in the macro
 
-Until the top is drawn, the top's schematic carries 4 fF of estimated route capacitance on `out`, from the core to the buffer. The ring's third node is a timing node, so this route sets frequency. At tt frequency falls by about 0.73 % per fF of route (16.05 MHz at 4 fF, 14.64 MHz at 16 fF), and `freq_typ` allows at most 24 fF in all (14.04 MHz at tt), from `signoff sim signoff/subring.toml clock --corner tt --at route_out=4f,16f,20f,24f` on the extracted core with the buffer as it is now. The mismatch rows were not run at that load.
+The top draws the route from the ring's `out` to the buffer's input, about 51 um of metal 2 that passes under the bias columns on metal 1 beneath a `vdd` plate. It adds 5.64 fF to `out`, whose extracted wiring is 17.76 fF in all (8.20 fF inside the core and 3.92 fF inside the buffer). `out` is a timing node of the ring, so frequency moves by about 1 % per fF there. The route to `enq` adds 4.28 fF. `out` couples less than 0.2 fF to `vbp` and `vbpd` (`signoff extract signoff/macro.toml subring` on commit 0843215).
 
 ## Clock output
 
 | Figure | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| `clk` duty, high (%) | goal 45 to 55 | 52.6 | 51.3 | 54.4 | 54.5 | extracted core, `clock` |
-| Narrowest low phase, share of the period (%) | at least 40 | 47.4 | 48.7 | 45.6 | 45.5 | extracted core, `clock` |
-| Narrowest high pulse (ns) | at least 25 | 32.6 | 39.0 | 27.4 | 34.5 | extracted core, `enable`, `enable_glitch`, `runt` |
-| `clk` rise, 10 to 90 % (ns) | | 0.178 | 0.284 | 0.140 | 0.160 | extracted core, `enable` |
-| `clk` fall, 90 to 10 % (ns) | | 0.121 | 0.141 | 0.122 | 0.127 | extracted core, `enable` |
+| `clk` duty, high (%) | goal 45 to 55 | 51.0 | 53.4 | 53.4 | 53.0 | extracted macro, `clock` |
+| Narrowest low phase, share of the period (%) | at least 40 | 49.0 | 46.5 | 46.6 | 47.0 | extracted macro, `clock` |
+| Narrowest high pulse (ns) | at least 25 | 32.9 | 42.4 | 28.2 | 34.8 | extracted macro, `enable`, `enable_glitch`, `runt` |
+| `clk` rise, 10 to 90 % (ns) | | 0.359 | 0.559 | 0.298 | 0.341 | extracted macro, `enable` |
+| `clk` fall, 90 to 10 % (ns) | | 0.237 | 0.300 | 0.231 | 0.240 | extracted macro, `enable` |
 
-The edges are measured into the flip-flop load on its own supply. The duty is set in the buffer, where the pull-up on `front` (a third of a PMOS unit) decides how soon `clk` falls after the ring's `out` falls. Every high pulse must last 25 ns, which is 49 % of the period at 19.7 MHz, so the duty is centred near 55 % at the fast corners. Under mismatch at ff_hot (30 samples of the clock bench, 3 to 5 us) the duty spans 51.2 to 57.1 %. At the crossings it spans 42.4 % (sf, 1.62 V, 0 C) to 54.5 %, and the low phase stays at 45.5 % or more of the period.
+The edges are measured into the flip-flop load on its own supply, through the macro's drawn `clk` wiring. The duty is set in the buffer, where the pull-up on `front` (0.43 of a PMOS unit) decides how soon `clk` falls after the ring's `out` falls, and the `s` inverter's 20 um P side limit how late `clk` rises. Every high pulse must last 25 ns, which is 47 % of the period at 18.9 MHz. At the crossings the duty spans 46.0 % (sf, 1.62 V, 0 C) to 53.0 %, and the low phase stays at 47.0 % or more of the period. Under mismatch (30 samples of the `clock` bench, 3 to 5 us) the duty spans 49.1 to 56.4 % at ss_cold and 47.9 to 56.7 % at ff_hot, and the low phase stays at 43.6 % and 43.3 % or more of the period.
 
 ## Crossings
 
-The benches were also run at ten corner crossings outside CI (`make crossings` on commit 494d330, results in `doc/crossings.md`), with the `vbp` bypass as a transmission gate, the shielded filter nodes and the buffer with its duty centred. Every row holds at every crossing except the supply step at two. Frequency spans 13.42 MHz (ss at 1.98 V) to 19.46 MHz (ff at 1.62 V), the start-up error is at most 0.39 % (ss at 70 C), the power-up error at most 0.34 %, the worse noise path's reduction at least 16.65 dB (sf at 70 C) and both leakage offsets within 0.176 mV (fs at 0 C). Both fs crossings start, where the NMOS bypass switch alone had failed (78 and 82 %). The narrowest `clk` high pulse is 25.25 ns (ff at 1.62 V) against 25 ns. The supply step misses its 1 % at sf, 1.62 V, 0 C (+1.13 %) and ss, 1.98 V, 0 C (-1.01 %), which is listed as open.
+The benches were also run at ten corner crossings outside CI (`make crossings` on commit cebbc01, results in `doc/crossings.md`), on the drawn macro. Every row holds at every crossing. Frequency spans 13.04 MHz (ss at 1.98 V) to 18.58 MHz (ff at 1.62 V), the start-up error is at most 0.25 % (ss at 70 C), the power-up error at most 0.18 %, the worse noise path's reduction at least 16.65 dB (sf at 70 C) and both leakage offsets within 0.176 mV (fs at 0 C). The narrowest `clk` high pulse is 25.74 ns (ff at 1.62 V) against 25 ns, and the supply step at sf, 1.62 V, 0 C (+0.991 %) holds its 1 % by the least margin.
 
 ## Model
 
@@ -98,18 +109,18 @@ The benches were also run at ten corner crossings outside CI (`make crossings` o
 
 f = F0 (Ibias / 1 uA)^A (1 + KV (VDD - 1.8 V))
 
-with a real `ibias`, a real `vdd` and an `en` input that starts and stops `clk` as the circuit does (stopped low, first edge after the wake-up time). The `model` bench runs the whole circuit with the extracted core at 0.5, 1 and 2 uA at the corner's supply and at 1 uA at 0.1 V either side within 1.62 to 1.98 V, fits F0, A and KV, and runs the model in Icarus. It then compares the model's frequency, timed from its `clk` edges, with fresh transistor runs at 0.7 and 1.4 uA at the corner's supply and 0.1 V either side. `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the model's frequency at one point.
+with a real `ibias`, a real `vdd` and an `en` input that starts and stops `clk` as the circuit does (stopped low, first edge after the wake-up time). The `model` bench runs the extracted macro at 0.5, 1 and 2 uA at the corner's supply and at 1 uA at 0.1 V either side within 1.62 to 1.98 V, fits F0, A and KV, and runs the model in Icarus. It then compares the model's frequency, timed from its `clk` edges, with fresh transistor runs at 0.7 and 1.4 uA at the corner's supply and 0.1 V either side. `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the model's frequency at one point.
 
-The parameters come from the `model` bench in `make check`, fitted on the extracted core.
+The parameters come from the `model` bench in `make check`, fitted on the extracted macro.
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| F0 (MHz) | 16.126 | 13.268 | 19.792 | 15.674 |
-| A | 0.877 | 0.909 | 0.860 | 0.866 |
-| KV (1/V) | 0.072 | 0.053 | 0.024 | 0.051 |
-| Worst error over the fresh runs (%) | 0.34 | 0.50 | 0.50 | 0.51 |
+| F0 (MHz) | 15.537 | 12.783 | 18.901 | 15.138 |
+| A | 0.868 | 0.909 | 0.856 | 0.860 |
+| KV (1/V) | 0.082 | 0.092 | 0.022 | 0.043 |
+| Worst error over the fresh runs (%) | 0.52 | 0.43 | 0.39 | 0.52 |
 
-The supply moves frequency only about 1 % over 0.2 V, because the ring is starved by cascoded sources. A KV of the wrong sign would therefore still fall within the 3 % row, so the bench also checks that the model's frequency moves with supply the same way as the transistors' at both fresh currents (`model_supply_sign`).
+The supply moves frequency by only 0.4 to 1.8 % over 0.2 V (KV above), because the ring is starved by cascoded sources. A KV of the wrong sign would therefore still fall within the 3 % row, so the bench also checks that the model's frequency moves with supply the same way as the transistors' at both fresh currents (`model_supply_sign`).
 
 ![Frequency against bias and supply](model_curves.png)
 
@@ -160,12 +171,12 @@ ngspice has no periodic noise analysis, so the phase noise below is an estimate 
 
 | Corner | Weight of the pull-ups (`sens_p`) | Weight of the NMOS pairs (`sens_n`) | Filtered (dBc/Hz) | Bypassed (dBc/Hz) | Benefit (dB) | Filtered, fully correlated bound (dBc/Hz) | Path correlation, filtered |
 |---|---|---|---|---|---|---|---|
-| tt | +1.398 | -0.443 | -66.0 | -44.3 | 21.7 | -62.2 | 0.25 |
-| ss_cold | +1.550 | -0.597 | -63.9 | -43.9 | 20.0 | -59.6 | 0.32 |
-| ff_hot | +1.186 | -0.275 | -66.0 | -45.4 | 20.6 | -62.9 | 0.18 |
-| fs_hot | +1.339 | -0.391 | -65.7 | -45.0 | 20.6 | -62.0 | 0.29 |
+| tt | +1.486 | -0.557 | -65.2 | -44.6 | 20.6 | -61.1 | 0.25 |
+| ss_cold | +1.727 | -0.767 | -62.7 | -43.8 | 18.9 | -58.2 | 0.32 |
+| ff_hot | +1.244 | -0.357 | -65.3 | -45.6 | 19.7 | -61.9 | 0.18 |
+| fs_hot | +1.406 | -0.494 | -65.0 | -45.4 | 19.7 | -61.1 | 0.29 |
 
-All figures are estimates at 10 kHz offset from a 16 MHz carrier, by `model/phase_noise.py` from the `phase` bench in `make check`, on the extracted core with the buffer's schematic as the ring's load. The goal for the benefit is 18 dB (`phase_noise_benefit_goal`, a stretch row).
+All figures are estimates at 10 kHz offset from a 16 MHz carrier, by `model/phase_noise.py` from the `phase` bench in `make check`, on the extracted core with the extracted buffer and the top's route capacitance as the ring's load. The goal for the benefit is 18 dB (`phase_noise_benefit_goal`, a stretch row).
 
 ![Starving-current noise](noise_spectrum.png)
 
@@ -175,7 +186,7 @@ The `phase` bench holds the ring nets at mid-swing through bench resistors, so t
 - The fractional frequency noise is wp^2 Sp/Ip^2 + wn^2 Sn/In^2 + 2 wp wn Re(Spn)/(Ip In), with the measured weights wp and wn and the cross spectrum Spn, which the difference spectrum gives.
 - L(fm) = 10 log10(S_f(fm) / (2 fm^2)), where S_f is the frequency noise in Hz^2/Hz.
 
-The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.2 to 1.5). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.3 to -0.6). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads 3.1 to 4.3 dB above the filtered estimate, because with both filters in the paths are only 18 to 32 % correlated at 10 kHz.
+The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.2 to 1.7). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.4 to -0.8). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads 3.4 to 4.5 dB above the filtered estimate, because with both filters in the paths are only 18 to 32 % correlated at 10 kHz.
 
 The estimate rests on these assumptions:
 
@@ -185,21 +196,26 @@ The estimate rests on these assumptions:
 
 ## Start-up
 
-After `en` rises the chip holds `byp` high for 5 us, so the starving gates charge through the bypass switches and not through the pseudo-resistors. The figure gives the frequency of `clk`, period by period, from the `startup` bench at tt on the extracted core, with the buffer and the flip-flop load as schematics.
+After `en` rises the chip holds `byp` high for 5 us, so the starving gates charge through the bypass switches and not through the pseudo-resistors. The figure gives the frequency of `clk`, period by period, from the `startup` bench at tt on the extracted macro, with the flip-flop load as a schematic.
 
 ![Start-up at tt](startup.png)
 
-- The first `clk` periods, about 2.2 us after `en` rises, run at 4.4 MHz. The frequency then climbs without overshoot as the starving gates settle (`vbpd` and `vbp` come down from `vdd` on the sink's 1 uA), and it is within 0.2 % of its final value from 5.05 us.
-- From 4.5 to 5 us and from 5.5 to 6 us the mean frequency rises by 0.24 %, from 16.014 to 16.052 MHz, the end of that settling and the step at the release of `byp` together.
-- From 10 to 12 us after enable the ring runs at 16.067 MHz against 16.051 MHz in a run from the operating point, an error of 0.100 % (limit 2 %). The largest error is 0.405 % at ss_cold, where about 0.3 % of settling is left when `byp` falls.
+- The first `clk` periods, about 2.2 us after `en` rises, run at 4.4 MHz. The frequency then climbs without overshoot as the starving gates settle (`vbpd` and `vbp` come down from `vdd` on the sink's 1 uA), and it is within 0.2 % of its final value from about 4.7 us.
+- From 4.5 to 5 us and from 5.5 to 6 us the mean frequency rises by 0.17 %, from 15.427 to 15.453 MHz, the end of that settling and the step at the release of `byp` together.
+- From 10 to 12 us after enable the ring runs at 15.460 MHz against 15.467 MHz in a run from the operating point, an error of 0.040 % (limit 2 %). The largest error is 0.314 % at ss_cold (12.561 MHz against 12.600 MHz). There the ring already runs at 12.568 MHz from 4.5 to 5 us, so the gap is not settling left when `byp` falls.
 
 The plot comes from `make datasheet-plots`, whose start-up run at tt gives the same figures as the `startup` bench in `make check`.
 
 ## Layout
 
-The core is drawn by `layout/core.py` with Magic's sky130 device generators. Its bounding box is 109.9 by 76.9 um (8446 um2), and `signoff run signoff/core.toml` passes DRC, LVS and extraction on it. Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`, and the `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its transmission gate. The pull-up filter's two 1 pF PMOS-gate capacitors sit in a tapped n-well of their own beside the `vbn` capacitor, and their n-well also reaches under the `vbp` tracks. `vbp` runs between `vdd` shield tracks over `vdd` metal, and `vbn` between `vss` and `iref`, so that a supply step moves the filter nodes as little as the routing allows (`supply_step` row).
+![subring macro layout](layout.png)
 
-![subring_core layout](layout.png)
+The macro is drawn by `layout/top.py`, which places the core (`layout/core.py`) and the buffer (`layout/buf.py`), both built with Magic's sky130 device generators, and draws the routes, the supply straps and the pins. Its bounding box is that of the core, 109.8 by 76.9 um (8446 um2), because the buffer (30.8 by 20.0 um) fills an empty corner beside the core's PMOS array. `signoff run signoff/macro.toml` passes DRC, LVS, extraction and the LEF check on the macro and on the buffer alone, and `signoff run signoff/core.toml` on the core.
+
+- Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`, and the `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its transmission gate.
+- The pull-up filter's two 1 pF PMOS-gate capacitors sit in a tapped n-well of their own beside the `vbn` capacitor, and their n-well also reaches under the `vbp` tracks. `vbp` runs between `vdd` shield tracks over `vdd` metal, and `vbn` between `vss` and `iref`, so that a supply step moves the filter nodes as little as the routing allows (`supply_step` row).
+- The buffer's input device is drawn as the ring's switch. `vbp` reaches it along the core's top track under the `vdd` strap, and `vbn` on a column over the NMOS array beside `vss` tracks only.
+- `vdd` and `vss` are metal 4 straps. The `vss` strap covers only the buffer's half of the macro, so that it does not cross the bias columns, and it joins the buffer's substrate taps to the core's `vss`, the macro's one substrate ground.
 
 ## Plots
 

@@ -488,6 +488,51 @@ What was tried (clock bench at tt, extracted core and the buffer as named, wirin
 | the same with XNSLIMIT beside XNS | 6.4 | 4.3 | 4.5 | 4.2 | 15.602 | 44.9 % | 1.026 |
 | XNSLIMIT at the end, s's track clear of enq | 5.3 | 4.4 | 4.8 | 4.5 | 15.628 | 50.1 % | 0.995 |
 
-Fix, in part: the last row, drawn by `layout/buf.py`. The starving NMOS reaches down into the lowest channel, so the NMOS row keeps the input device's height. Each 20 um limit has a row of its own, and straight m1 straps join `s_p`, `s_p2` and `tail_p` across the rows. The s inverter, the bypass and the logic follow XNIN, and XNS and XPS put `s` straight onto the gate channel of the logic, so `s` needs no column. The input device is then 8 um from the left edge, and the longer `in` (3.9 fF) slows the clock by 1.4 % at tt.
+Fix, part one, the layout: the last row, drawn by `layout/buf.py`. The starving NMOS reaches down into the lowest channel, so the NMOS row keeps the input device's height. The s inverter, the bypass and the logic follow XNIN, and XNS and XPS put `s` straight onto the gate channel of the logic, so `s` needs no column. The input device is then 8 um from the left edge, and the longer `in` (3.9 fF) slows the clock by 1.4 % at tt. At the other corners this layout gave a duty of 32.9 % at ss_cold (12.79 MHz, 0.603 uA) and 55.9 % at ff_hot (18.98 MHz, 1.860 uA), against 50.9 % and 51.1 % for the schematic without wire loads. At ss_cold the 25 ns high pulse was then only 0.7 ns from its row.
 
-At the other corners the same layout gave 12.788 MHz, a duty of 32.9 % and 0.603 uA at ss_cold, and 18.980 MHz, 55.9 % and 1.860 uA at ff_hot, against 13.044 MHz, 50.9 % and 0.271 uA, and 19.521 MHz, 51.1 % and 0.857 uA for the schematic without wire loads. With the drawn buffer `clk_duty_goal` is therefore missed at ss_cold and ff_hot, and `buffer_current` at ff_hot by a wider margin than before. The drawn nets carry 4 to 6 fF each, and the buffer must be sized again on its extracted netlist before the drawn buffer is signed off.
+Cause of the spread: `s` rises through the P side limit alone, and at ss_cold (0 C, 1.62 V) that 40 um device passes so little current that the extra few femtofarads on `s` delay the rise of `clk` by about 14 ns. At ff_hot the same limit is strong and the delay is short, so the drawn wiring moved the duty down at ss_cold and hardly at all at ff_hot. A shorter limit raises the duty at every corner, and a stronger pull-up on `front` (XPSTARVE) lowers it at every corner but most at ff_hot.
+
+What was tried, with the drawn buffer's extracted wiring put on the schematic buffer as capacitors (s 5.3 fF, front 4.4 fF, clk_b 4.8 fF, clk 4.5 fF, enq_b 4 fF) and 8 fF and 35 fF of route on `out` and `enq`, in a scratch copy of the clock bench with the buffer on its own supply:
+
+| P side limit | XPSTARVE width (um) | Duty at ss_cold | Duty at ff_hot | Buffer at ff_hot (uA) |
+|---|---|---|---|---|
+| 40 um (two of 20) | 2 | 35.1 % | 57.3 % | 1.82 |
+| 30 um | 2 | 48.5 % | 61.0 % | 1.71 |
+| 20 um | 2 | 57.4 % | 64.5 % | 1.72 |
+| 30 um | 3 | 42.3 % | 44.1 % | 1.80 |
+| 30 um | 4 | 39.4 % | 25.0 % | 1.93 |
+| 20 um | 3 | 50.7 % | 47.2 % | 1.81 |
+| 20 um | 4 | 47.6 % | 27.4 % | 1.98 |
+| 20 um | 2.5 | 53.3 % | 55.8 % | 1.74 |
+
+At 3 um the high pulse at ff_hot falls to 24.6 ns of a 52 ns period, under the 25 ns rows, and at 4 um the duty at ff_hot collapses, so the width is kept well short of 3 um.
+
+Fix, part two: one 20 um P side limit and XPSTARVE 2.6 um wide (0.43 of a vbp unit), in the schematic and in `layout/buf.py`, where XPSTARVE and the limit now share the top PMOS row. On the extracted macro the duty is 51.0 / 53.5 / 53.4 / 53.0 % at tt / ss_cold / ff_hot / fs_hot, and the narrowest high pulse is 28.2 ns at ff_hot (`signoff run signoff/subring.toml` on commit 0843215).
+
+## Macro drawn around the core
+
+The top cell `subring` (`layout/top.py`) places the buffer in the empty corner of the core's area right of the PMOS array, 1.3 um from its n-well, so the macro keeps the core's bounding box of 109.8 by 76.9 um (8446 um2). The routes are drawn by the top:
+
+- `out` continues the ring's own track in the gate channel to the buffer's input, level with it, about 51 um in all. Under the bias columns it changes to m1 beneath an m2 plate tied to the `vdd` shield column, so neither `vbp` nor `vbpd` crosses it.
+- `enq` continues the core's `en` track to the buffer and drops to its pin.
+- `vbp` continues the core's top track between the `vdd` tap track and the `vdd` strap, and drops to the buffer's pin over the core's n-well. A first drop just outside the n-well put it over the substrate.
+- `vbn` rises on an m3 column from its own track over the NMOS array, beside `vss` tracks only.
+- `vddr` and `vssr` join `vdd` and `vss` where their tracks run side by side (two m3 jumpers each).
+- `vdd` is an m4 strap 1.8 um wide along the top edge over the PMOS array, whose gates follow `vdd`, and `vss` one 1.6 um wide over the buffer's half of the macro only. A `vss` strap across the bias columns would couple `vbp` to `vss`. The buffer's substrate taps join the core's `vss` through that strap, which is the macro's one substrate ground.
+
+The extracted macro (`signoff extract signoff/macro.toml subring`) carries 17.76 fF of wiring on `out`: 8.20 fF inside the core, 3.92 fF inside the buffer and 5.64 fF on the route, against the 4 fF that the schematic estimated for the route. `enq` gains 4.28 fF on the route. `out` couples less than 0.2 fF to `vbp` and `vbpd`, and 0.33 fF to `vbn`, all of it inside the buffer. `vbp` has 4.25 fF to `vss` against 3.10 fF in the core alone, 0.23 fF of the increase inside the buffer. The supply-step row nevertheless moved from +0.99 % to +0.72 % at ss_cold, and at the corner crossings it now holds everywhere, by the least margin at sf_cold (+0.991 %, `make crossings` on commit cebbc01). We did not separate how much of the change comes from the buffer's resized pull-up on `vbp` (previous entry) and how much from the drawn routes.
+
+Frequency of the whole macro, from the schematic without any wire load (`signoff sim signoff/subring.toml clock --schematic`) against the extracted macro (`signoff run signoff/subring.toml`), both on commit 0843215:
+
+| Corner | Schematic (MHz) | Extracted macro (MHz) | Schematic over extracted |
+|---|---|---|---|
+| tt | 23.59 | 15.48 | +52 % |
+| ss_cold | 18.81 | 12.55 | +50 % |
+| ff_hot | 30.41 | 18.87 | +61 % |
+| fs_hot | 23.20 | 15.14 | +53 % |
+
+Most of the gap is the ring's own wiring, which the ring's MIM loads were sized with: 7.92 fF on `n1`, 7.72 fF on `n2` and 17.76 fF on `out` in the extracted macro, where each stage's MIM is 13.5 fF. `out` differs most, by the route and the buffer's input wiring. The buffer's nets carry 4.39 fF (`front`), 5.25 fF (`s`), 4.79 fF (`clk_b`) and 4.74 fF (`clk`), which move the duty more than the frequency. A designer who changes a schematic must therefore judge it on the extracted macro, and a change to the ring or to the buffer's input stage moves frequency by about 1 % per fF on `out` (finding D3).
+
+The buffer draws 1.053 / 0.648 / 1.765 / 1.455 uA at tt / ss_cold / ff_hot / fs_hot on the `buffer` bench, against 0.652 / 0.385 / 1.081 / 0.904 uA with the estimated wire loads. About 1.2 uA at ff_hot is the charge of `front`, `s`, `clk_b` and `clk` (about 31 fF with their gates) at 19 MHz and 1.98 V, so the 1.0 uA row cannot be met with this topology once drawn. The row stays in `signoff/pending` with the attempts above and in "Crossbar current in the buffer".
+
+The macro has one `vdd`, so its extraction cannot give the buffer's current apart from the core's. The `buffer` bench therefore places the drawn core and the drawn buffer side by side, each extracted on its own, with the top's route capacitance from the macro's extraction (5.6 fF on `out`, 4.3 fF on `enq`) and the buffer on its own supply. Its frequency and duty agree with the macro's to 0.34 % and 0.06 points at every corner (`make check` on commit b0dc318).
