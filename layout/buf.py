@@ -90,14 +90,6 @@ CHANNELS = [
 PORTS = "in vbn vbp en clk enq vdd vss".split()
 
 
-def place_row(devices, left, base, height, gap):
-    x = left
-    for device in devices:
-        device.place(x, base, base + height)
-        x += 2 * device.half + gap
-    return x - gap
-
-
 def build(out_dir):
     lay = Layout()
 
@@ -123,7 +115,7 @@ def build(out_dir):
     # lowest one. The row then keeps the input device's height, which shortens every
     # gate strap of the logic.
     STARVE_N.place(STARVE_N.x - STARVE_N.half, row_base[0] + row_height[0] - STARVE_N.height, 0)
-    x = place_row(LOGIC_N, x, row_base[0], row_height[0], LOGIC_GAP) + 0.6
+    x = row_place(LOGIC_N, x, row_base[0], row_height[0], LOGIC_GAP) + 0.6
     LIMIT_N.place(x, row_base[0], row_base[0] + row_height[0])
     row_place([STARVE_P], LEFT, row_base[2], row_height[2])
     device = {d.name: d for row in rows for d in row}
@@ -169,15 +161,11 @@ def build(out_dir):
 
     # TAPS
     tap_left, tap_right = LEFT - 0.4, edge - WELL_EDGE + 0.2
-    for k, tracks in enumerate(CHANNELS):
-        for t, entry in enumerate(tracks):
-            if "*" in entry:
-                net = entry.replace("*", "")
-                ty = channel_base[k] + MARGIN + PITCH * t
-                lay.tap("p" if net == "vss" else "n", tap_left, tap_right, ty)
-                lay.mcon(tap_left, ty)
-                lay.via1(tap_left, ty)
-                spans.setdefault((k, net, ty), []).extend([tap_left, tap_right])
+    for k, net, ty in channels.taps:
+        lay.tap("p" if net == "vss" else "n", tap_left, tap_right, ty)
+        lay.mcon(tap_left, ty)
+        lay.via1(tap_left, ty)
+        spans.setdefault((k, net, ty), []).extend([tap_left, tap_right])
 
     # WELL
     lay.rect("nwell", 0, row_base[1] - 0.6, edge, top)

@@ -343,14 +343,18 @@ class Layout:
 
 class Channels:
     """Track positions by channel and net, and the m1 straps that reach them. Each entry
-    of spans lists the x of everything joined to one track."""
+    of spans lists the x of everything joined to one track, and taps holds (channel, net,
+    y) of each track marked "*" for a tap."""
 
     def __init__(self, lay, channels, channel_base):
-        self.lay, self.y, self.spans = lay, {}, {}
+        self.lay, self.y, self.spans, self.taps = lay, {}, {}, []
         for k, tracks in enumerate(channels):
             for t, entry in enumerate(tracks):
+                ty = channel_base[k] + MARGIN + PITCH * t
+                if "*" in entry:
+                    self.taps.append((k, entry.replace("*", ""), ty))
                 for net in entry.replace("*", "").split():
-                    self.y.setdefault((k, net), []).append(channel_base[k] + MARGIN + PITCH * t)
+                    self.y.setdefault((k, net), []).append(ty)
 
     def track(self, k, net, near=None):
         spots = self.y.get((k, net))
@@ -365,12 +369,12 @@ class Channels:
         self.spans.setdefault((k, net, ty), []).append(x)
 
 
-def row_place(devices, left, base, height):
+def row_place(devices, left, base, height, gap=GAP):
     x = left
     for device in devices:
         device.place(x, base, base + height)
-        x += 2 * device.half + GAP
-    return x - GAP
+        x += 2 * device.half + gap
+    return x - gap
 
 
 def place_filter(devices, left, base, height, ring_devices=()):
@@ -548,20 +552,15 @@ def build(out_dir):
     # TAPS
     tap_right = {0: max(d.x + d.half for d in ROW_INMIRROR_P) + 0.5, 5: pmos_right - 0.5,
                  6: pmos_right - 0.5}
-    for k, tracks in enumerate(CHANNELS):
-        for t, entry in enumerate(tracks):
-            if "*" not in entry:
-                continue
-            net = entry.replace("*", "")
-            ty = channel_base[k] + MARGIN + PITCH * t
-            x1 = tap_right.get(k, right_edge - 1.5)
-            if k == SHIELD_CHANNEL:  # the vbp capacitors' well crosses this tap
-                lay.tap("p", cap_well_right + 0.6, x1, ty)
-                x1 = cap_well - 0.6
-            lay.tap("p" if net == "vss" else "n", x_start - 0.4, x1, ty)
-            lay.mcon(x_start - 0.4, ty)
-            lay.via1(x_start - 0.4, ty)
-            spans.setdefault((k, net, ty), []).append(x_start - 0.4)
+    for k, net, ty in channels.taps:
+        x1 = tap_right.get(k, right_edge - 1.5)
+        if k == SHIELD_CHANNEL:  # the vbp capacitors' well crosses this tap
+            lay.tap("p", cap_well_right + 0.6, x1, ty)
+            x1 = cap_well - 0.6
+        lay.tap("p" if net == "vss" else "n", x_start - 0.4, x1, ty)
+        lay.mcon(x_start - 0.4, ty)
+        lay.via1(x_start - 0.4, ty)
+        spans.setdefault((k, net, ty), []).append(x_start - 0.4)
 
     # RING LOADS
     # Each load sits above the top of its own column, which it reaches by a short m4

@@ -86,23 +86,24 @@ def build(out_dir):
     vbp_y, _, vbp_end = track(6, "vbp")
     enter_left("vbp", vbp_y, vbp_end - 0.1, core_pins["nwell_right"] - 0.3)
 
+    def rise_to(net, channel, core_net):
+        """The core's track carried on in m2 where it ends short of the buffer's m3 column
+        pin, and an m3 column from the track up into that pin. Returns the column's x."""
+        ty, _, end = track(channel, core_net)
+        _, x0, y0, x1, _ = pin(net)
+        x = snap((x0 + x1) / 2)
+        if x + 0.2 > end:
+            lay.rect("m2", end - 0.1, ty - 0.14, x + 0.2, ty + 0.14)
+        lay.via2(x, ty)
+        lay.rect("m3", x - 0.21, ty - 0.21, x + 0.21, y0 + 0.3)
+        return x
+
     # NMOS BIAS
-    vbn_y, _, vbn_end = track(2, "vbn")
-    _, x0, y0, x1, y1 = pin("vbn")
-    xv = snap((x0 + x1) / 2)
-    if xv + 0.2 > vbn_end:
-        lay.rect("m2", vbn_end - 0.1, vbn_y - 0.14, xv + 0.2, vbn_y + 0.14)
-    lay.via2(xv, vbn_y)
-    lay.rect("m3", xv - 0.21, vbn_y - 0.21, xv + 0.21, y0 + 0.3)
+    xv = rise_to("vbn", 2, "vbn")
 
     # GATED ENABLE
     # The buffer's enq drives the core's en net, whose channel 4 track ends just left of here.
-    en_y, _, en_end = track(4, "en")
-    _, x0, y0, x1, y1 = pin("enq")
-    xe = snap((x0 + x1) / 2)
-    lay.rect("m2", en_end - 0.1, en_y - 0.14, xe + 0.2, en_y + 0.14)
-    lay.via2(xe, en_y)
-    lay.rect("m3", xe - 0.21, en_y - 0.21, xe + 0.21, y0 + 0.3)
+    rise_to("enq", 4, "en")
 
     # RING SUPPLIES
     # vddr and vssr join vdd and vss where their tracks run beside each other.
