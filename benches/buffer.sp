@@ -2,6 +2,7 @@ subring buffer current into a divide-by-two flip-flop, with the core and the buf
 
 .include ../cells/subring.spice
 .include reference.spice
+.include trim_code.spice
 .param vdd=1.8
 .param release=2u
 .param stop=5u
@@ -28,12 +29,16 @@ Ren en_drive en 1k
 Vbyp byp_drive 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
 Rbyp byp_drive byp 1k
 
+* TRIM CODE
+.param trim_code=64
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss trim_code code={trim_code}
+
 * CIRCUIT
 * The macro has one vdd, so its extraction cannot split the buffer's current from the
 * core's. Here the drawn core and the drawn buffer are placed side by side as in the top,
 * each extracted on its own, and the top's routes between them are the capacitance that
 * the macro's extraction adds to out and enq beyond the two cells' own.
-Xcore iref enq byp out n1 n2 vbn vbp vdd vss vdd vss subring_core
+Xcore iref enq byp trim6 trim5 trim4 trim3 trim2 trim1 trim0 out n1 n2 vbn vbp vdd vss vdd vss subring_core
 Xbuf out vbn vbp en clk enq vdd_buffer vss subring_buf
 Croute_out out vss 5.6f
 Croute_enq enq vss 4.3f

@@ -2,6 +2,7 @@ subring clock into a divide-by-two flip-flop, from the operating point
 
 .include ../cells/subring.spice
 .include reference.spice
+.include trim_code.spice
 .param vdd=1.8
 .param release=2u
 .param stop=8u
@@ -26,8 +27,12 @@ Ren en_drive en 1k
 Vbyp byp_drive 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
 Rbyp byp_drive byp 1k
 
+* TRIM CODE
+.param trim_code=64
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss trim_code code={trim_code}
+
 * CIRCUIT
-Xdut iref en byp clk vdd vss subring
+Xdut iref en byp trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk vdd vss subring
 
 * FLIP-FLOP LOAD
 Xdivide clk d 0 0 vdd_load vdd_load q sky130_fd_sc_hd__dfxtp_1

@@ -2,6 +2,7 @@ subring enable dropped at eight phases of the running clock, then held low for s
 
 .include ../cells/subring.spice
 .include reference.spice
+.include trim_code.spice
 .param vdd=1.8
 
 * SCHEDULE

@@ -2,6 +2,7 @@ subring enable glitches at five phases of the running clock, each after a reset 
 
 .include ../cells/subring.spice
 .include reference.spice
+.include trim_code.spice
 .param vdd=1.8
 
 * SCHEDULE

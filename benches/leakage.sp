@@ -2,6 +2,7 @@ subring filter node under an assumed gate leakage
 
 .include ../cells/subring_core.spice
 .include reference.spice
+.include trim_code.spice
 .param vdd=1.8
 
 * SUPPLIES
@@ -19,7 +20,11 @@ Ren en_drive en 1k
 Vbyp byp_drive 0 0
 Rbyp byp_drive byp 1k
 
-Xdut ref_in en byp out n1 n2 vbn vbp vdd 0 vdd 0 subring_core
+* TRIM CODE
+.param trim_code=64
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code code={trim_code}
+
+Xdut ref_in en byp trim6 trim5 trim4 trim3 trim2 trim1 trim0 out n1 n2 vbn vbp vdd 0 vdd 0 subring_core
 
 * ASSUMED GATE LEAKAGE
 * The kit's models have no gate tunnelling, so this fixture draws 1 fA out of vbn in its

@@ -24,7 +24,11 @@ Ren en_drive en 1k
 Vbyp byp_drive 0 0
 Rbyp byp_drive byp 1k
 
-Xdut ref_in en byp out n1 n2 vbn vbp vddr vssr vdd 0 subring_core
+* TRIM CODE
+.param trim_code=64
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code code={trim_code}
+
+Xdut ref_in en byp trim6 trim5 trim4 trim3 trim2 trim1 trim0 out n1 n2 vbn vbp vddr vssr vdd 0 subring_core
 
 * RING HOLD
 * Bias fixture: the ring nets sit where both starving paths are saturated, so each

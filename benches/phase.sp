@@ -3,6 +3,7 @@ subring phase-noise estimate: starving-current noise and each path's weight on f
 .include ../cells/subring_core.spice
 .include ../cells/subring_buf.spice
 .include reference.spice
+.include trim_code.spice
 .include noise_spectra.spice
 * supply step and timing of the weight runs
 .param step=3m

@@ -2,6 +2,7 @@ subring power-up with en high, byp held 5 us after the supply is valid
 
 .include ../cells/subring.spice
 .include reference.spice
+.include trim_code.spice
 .param vdd=1.8
 .param cold=0
 .param ramp=10u
@@ -32,7 +33,11 @@ Ren vdd en 1k
 Vbyp byp_drive 0 pwl(0 {vdd*(1 - cold)} {ramp} {vdd} {release} {vdd} {release + 1n} {vdd*(1 - cold)})
 Rbyp byp_drive byp 1k
 
-Xdut ref_in en byp clk vdd 0 subring
+* TRIM CODE
+.param trim_code=64
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code code={trim_code}
+
+Xdut ref_in en byp trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk vdd 0 subring
 
 * FLIP-FLOP LOAD
 Xdivide clk d 0 0 vdd_load vdd_load q sky130_fd_sc_hd__dfxtp_1

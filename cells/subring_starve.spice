@@ -1,11 +1,12 @@
-.subckt subring_starve vbn vbpd vcn vcp en vdd vss
+.subckt subring_starve vbn vbpd sink vcn vcp en vdd vss
 
 * NMOS SINK
-* Two series by two parallel units: the unit's W/L, four times its area for noise.
-XMsink1a sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ 1 uA at gm/ID 13.5, 67 um2 in all
-XMsink1b sink vbn sink1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ series half
-XMsink2a sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ parallel pair
-XMsink2b sink vbn sink2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ series half
+* Two series by two parallel devices, four times the area of one for noise. This is the
+* fixed part of the diode branch, and the trim's shares add to it at sink and vbpd.
+XMsink1a sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.26 l=6 ad=0.66 as=0.66 pd=5.1 ps=5.1 $ 0.8 uA, with the narrow shares of code 64 the diode's 1 uA
+XMsink1b sink vbn sink1 vss sky130_fd_pr__nfet_01v8 w=2.26 l=6 ad=0.66 as=0.66 pd=5.1 ps=5.1 $ series half
+XMsink2a sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.26 l=6 ad=0.66 as=0.66 pd=5.1 ps=5.1 $ parallel pair
+XMsink2b sink vbn sink2 vss sky130_fd_pr__nfet_01v8 w=2.26 l=6 ad=0.66 as=0.66 pd=5.1 ps=5.1 $ series half
 XMsinkc vbpd vcn sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring cascode density, weak inversion
 
 * CASCODED PMOS DIODE

@@ -28,6 +28,7 @@ CONFIG = ROOT / "signoff" / "subring.toml"
 DECK = ROOT / "model" / "point.sp"
 TOP = ROOT / "cells" / "subring.spice"
 REFERENCE = ROOT / "benches" / "reference.spice"
+TRIM_CODE = ROOT / "benches" / "trim_code.spice"
 MODEL = ROOT / "model" / "subring_model.sv"
 MODEL_BENCH = ROOT / "model" / "subring_model_tb.sv"
 PARAMS_NAME = "subring_model_params.svh"
@@ -262,14 +263,14 @@ def deck(point, header, netlist):
         drawn = re.search(r"(?im)^\.subckt\s+subring\s", Path(netlist).read_text())
     except OSError as error:
         raise ModelError(f"cannot read the netlist {netlist}: {error.strerror}") from None
-    fields = {"HEADER": f'"{header}"', "NETLIST": f'"{netlist}"', "REFERENCE": f'"{REFERENCE}"',
+    fields = {"HEADER": f'"{header}"', "NETLIST": f'"{netlist}"', "REFERENCE": f'"{REFERENCE}"', "TRIM_CODE": f'"{TRIM_CODE}"',
               "TOP": "" if drawn else top_cell(),
               "VDD": f"{point.vdd:.6g}", "IREF": f"{point.iref:.6g}",
               "RELEASE": f"{RELEASE:g}", "START": f"{START:g}", "STOP": f"{STOP:g}"}
     text = DECK.read_text()
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
-    left = re.findall(r"@[A-Z]+@", text)
+    left = re.findall(r"@[A-Z_]+@", text)
     if left:
         raise ModelError(f"{DECK}: the field {left[0]} is not filled")
     return text
@@ -468,7 +469,7 @@ def checked_inputs(corner, iref, vdd):
 def fitted_params(corner, out):
     """The corner's parameter file under out, fitted first where it is missing or older than its sources."""
     path = out / corner / "spec" / "model" / corner / PARAMS_NAME
-    sources = [ROOT / "layout" / "core.py", DECK, REFERENCE, Path(__file__), ROOT / "benches" / "measure.py",
+    sources = [ROOT / "layout" / "core.py", DECK, REFERENCE, TRIM_CODE, Path(__file__), ROOT / "benches" / "measure.py",
                ROOT / "benches" / "subring.benches.toml", *sorted((ROOT / "cells").glob("*.spice"))]
     if path.is_file() and path.stat().st_mtime >= max(source.stat().st_mtime for source in sources if source.exists()):
         return path

@@ -6,6 +6,7 @@ subring at one bias current and supply for the model fit, from the operating poi
 .include @HEADER@
 .include @NETLIST@
 .include @REFERENCE@
+.include @TRIM_CODE@
 @TOP@
 .param vdd_point=@VDD@
 .param iref_point=@IREF@
@@ -31,7 +32,11 @@ Ren en_drive en 1k
 Vbyp byp_drive 0 pwl(0 {vdd_point} {release} {vdd_point} {release + 1n} 0)
 Rbyp byp_drive byp 1k
 
-Xdut ref_in en byp clk vdd 0 subring
+* TRIM CODE
+.param trim_code=64
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code code={trim_code}
+
+Xdut ref_in en byp trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk vdd 0 subring
 
 * FLIP-FLOP LOAD
 Xdivide clk d 0 0 vdd_load vdd_load q sky130_fd_sc_hd__dfxtp_1
