@@ -255,16 +255,20 @@ except in rows D1 to E7, where they are from the extracted core.
      - A six-bit trim linear in current cannot hold 1 % steps: codes 0 to 24 step by more than
        1 %.
      - serious (plan)
-     - Seven bits, or overlapping steps, with the largest gap between neighbouring codes as
-       the figure.
-     - Open: the trim is not built.
+     - Seven bits: 0.8 uA fixed and 128 steps of 3.125 nA in the diode branch, whose current
+       frequency follows to a power of 1.4 to 1.8, so one step is 0.4 to 0.6 % of frequency.
+     - The ``trim`` bench's rows ``trim_range_low``, ``trim_range_high`` and
+       ``trim_step_31``, ``trim_step_63`` and ``trim_step_95`` at every corner, and
+       ``make trim-sweep`` for every code at three processes and the major carries under
+       mismatch (``doc/trim_sweep.md``).
    * - E6
      - Trim units hung on the diode's gate add about 15 pF on ``iref`` and break the 5 us cold
        start.
      - serious (plan)
-     - Fine steps from a current divider or switched shares in the sink's drains, with the
-       cold start run at the lowest and highest code.
-     - Open: the trim is not built.
+     - Eight equal shares of 50 nA on ``vbn`` switched in their drains, and a four-bit M-2M
+       ladder on ``vcn`` fed by one of them. The trim adds 61 um2 of gate on ``vbn`` at every
+       code and none on ``iref`` or ``vbpd``.
+     - ``startup_trim_ends``, the start-up row at codes 0 and 127 at every corner.
    * - E7
      - The trim search cannot run from a 32.768 kHz clock: 4096 cycles give 2 million counts
        against a 16-bit counter, and a keep-or-clear search ends up to a whole step off.

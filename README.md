@@ -9,8 +9,9 @@ The macro `subring` is drawn whole: the core, the buffer and the top's routes an
 ```
              +--------------------------------- subring_core ---------------------------------+
  iref ------>| input diode --[pseudo-R]--+-- vbn --> sink, PMOS diode --[pseudo-R]--+-- vbp      |
-             |      |        [bypass]   Cf               (vbpd)        [bypass]   Cf          |
- byp  ------>|      +-------------------+                                                     |
+             |      |        [bypass]   Cf      |        (vbpd)        [bypass]   Cf          |
+ byp  ------>|      +-------------------+       +--> trim: 8 shares, M-2M ladder              |
+ trim[6:0] ->|                                       steered to vbpd or dumped                |
              |                                                                                |
              |      ring: 3 starved stages (n1 n2 out), pull-downs on vbn, pull-ups on vbp ---+--> out
              +--------------------------------------------------------------------------------+     |
@@ -97,6 +98,7 @@ Only `SIGNOFF PASS` is signed off, which is the last line that `signoff` prints.
 | `iref` | input | 1 uA reference, sourced into the pin. While `en` is low the pin is pulled to `vss` and sinks the whole reference current, so the chip must switch its bias off with `en` or count that current in its standby budget |
 | `en` | input | enable, active high, asynchronous. A fall takes effect only while `clk` is low, so `clk` stops low with no runt pulse, and then every branch of the IP turns off, while the reference current still flows into `iref` |
 | `byp` | input | bypass of both filters, active high. The chip holds it high for 5 us after every rise of `en`, and, where `en` is already high while the supply ramps, for 5 us after `vdd` first passes 1.62 V. It is low in normal operation |
+| `trim[6:0]` | input | frequency trim, `vdd` levels, static. The code scales the current that the pull-ups copy, from 0.8 to 1.197 uA in steps of 3.125 nA, and frequency rises with it. Code 64 (`trim[6]` high, the rest low) gives the untrimmed frequency, and every row of the specification is judged there. Every code change moves the bias, so the chip holds `byp` high for 5 us after each change, as after a rise of `en` |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
 Pin placement in the LEF, from the macro's lower left corner (um):
@@ -115,12 +117,13 @@ Pin placement in the LEF, from the macro's lower left corner (um):
 | Block | File | Ports |
 |---|---|---|
 | Input mirror and filter | `cells/subring_inmirror.spice` | `iref vbn en byp bypass_on bypass_off dummy_gate vdd vss` |
-| Starving mirror | `cells/subring_starve.spice` | `vbn vbpd vcn vcp en vdd vss` |
+| Starving mirror | `cells/subring_starve.spice` | `vbn vbpd sink vcn vcp en vdd vss` |
+| Trim | `cells/subring_trim.spice` | `vbn vcn sink vbpd trim[6:0] vdd vss` |
 | Pull-up filter | `cells/subring_pfilter.spice` | `vbpd vbp bypass_on bypass_off dummy_gate vdd vss` |
 | Ring | `cells/subring_ring.spice` | `vbn vcn vbp vcp en n1 n2 out vddr vssr vdd vss` |
 | Buffer (drawn) | `cells/subring_buf.spice`, `layout/buf.py` | `in vbn vbp en clk enq vdd vss` |
-| Core (drawn) | `cells/subring_core.spice`, `layout/core.py` | `iref en byp out n1 n2 vbn vbp vddr vssr vdd vss` |
-| Top (drawn macro) | `cells/subring.spice`, `layout/top.py` | `iref en byp clk vdd vss` |
+| Core (drawn) | `cells/subring_core.spice`, `layout/core.py` | `iref en byp trim[6:0] out n1 n2 vbn vbp vddr vssr vdd vss` |
+| Top (drawn macro) | `cells/subring.spice`, `layout/top.py` | `iref en byp trim[6:0] clk vdd vss` |
 | Test mode | `rtl/subring_fcheck.sv` | `tck rst_n start lim_lo lim_hi rclk count done pass` |
 | Model | `model/subring_model.sv` | `en ibias vdd clk` |
 

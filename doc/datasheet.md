@@ -12,6 +12,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | `iref` | input | 1 uA reference, sourced into the pin by the chip's bias. While `en` is low the pin is pulled to `vss` and sinks the whole reference current, so the chip must switch its bias off with `en` or count that current in its standby budget |
 | `en` | input | enable, active high, asynchronous |
 | `byp` | input | bypass of both filters, active high. Held high for 5 us after every rise of `en` and after `vdd` first passes 1.62 V, low in normal operation |
+| `trim[6:0]` | input | frequency trim, `vdd` levels, static. The code scales the current that the pull-ups copy, from 0.8 to 1.197 uA in steps of 3.125 nA, and frequency rises with it. Code 64 (`trim[6]` high, the rest low) gives the untrimmed frequency, and every row of the specification is judged there. Every code change moves the bias, so the chip holds `byp` high for 5 us after each change, as after a rise of `en` |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
 The macro is 109.785 by 76.855 um in its LEF (`build/layout/subring.lef`, written by `make layout`), with pins placed as below, from its lower left corner (um). Every other metal up to metal 4 is an obstruction.

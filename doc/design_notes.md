@@ -536,3 +536,35 @@ Most of the gap is the ring's own wiring, which the ring's MIM loads were sized 
 The buffer draws 1.053 / 0.648 / 1.765 / 1.455 uA at tt / ss_cold / ff_hot / fs_hot on the `buffer` bench, against 0.652 / 0.385 / 1.081 / 0.904 uA with the estimated wire loads. About 1.2 uA at ff_hot is the charge of `front`, `s`, `clk_b` and `clk` (about 31 fF with their gates) at 19 MHz and 1.98 V, so the 1.0 uA row cannot be met with this topology once drawn. The row stays in `signoff/pending` with the attempts above and in "Crossbar current in the buffer".
 
 The macro has one `vdd`, so its extraction cannot give the buffer's current apart from the core's. The `buffer` bench therefore places the drawn core and the drawn buffer side by side, each extracted on its own, with the top's route capacitance from the macro's extraction (5.6 fF on `out`, 4.3 fF on `enq`) and the buffer on its own supply. Its frequency and duty agree with the macro's to 0.34 % and 0.06 points at every corner (`make check` on commit b0dc318).
+
+## Trim in the diode branch
+
+The trim scales the PMOS diode branch, whose current the pull-ups copy, and leaves the ring's NMOS starving current alone. The ring is limited by its rise, so frequency goes as that current to a power of 1.4 to 1.8, well above the 0.9 that scaling the whole reference gives. With 20 % more or less current on `sink` (a bench current source on the extracted macro of commit af005c0, at the tt, ss, ff and fs processes, 27 C and 1.8 V) the exponent was 1.43 to 1.46 going down and 1.68 to 1.82 going up, so a span of 0.84 to 1.16 of the current already reaches 0.78 to 1.28 of the frequency.
+
+We took 0.8 uA fixed and 0.4 uA in 128 steps of 3.125 nA, with code 64 at 1.0 uA, the branch's old current:
+
+- The fixed part is the old sink at a width of 2.26 um instead of 2.8 um. It is a little more than 0.8 of the unit because the narrow shares carry about 4 % less than their W/L gives, and code 64 then lands on the old frequency at tt (15.49 against 15.48 MHz).
+- The 0.4 uA is eight equal shares on `vbn`, each an `nfet_01v8` of 0.42 by 18 um. Four switch together as bit 6, two as bit 5 and one as bit 4. The eighth feeds a four-bit M-2M ladder whose gates are on `vcn`, so the ladder is that share's cascode and divides exactly the share's current.
+- The shares steer between `sink`, under the diode branch's cascode, and `dump`, under a copy of that cascode, so a share's drain sits near 0.25 V either way. The ladder's legs steer between `vbpd` and `vdd`, where they are far above saturation.
+
+Every share conducts at every code, so `vbn` sees the same 61 um2 of added gate whatever the code, and no switch touches `vbn` or `vbp`. On the extracted macro with the trim's schematic added, tt at 27 C and 1.8 V gave 11.21 MHz at code 0 (0.732 of code 64), 20.70 MHz at code 127 (1.352), steps of 0.48 to 0.50 % at the carries 7/8, 15/16 and 31/32, and 13.0 uW at code 127.
+
+In a DC run of the trim cell alone with ideal biases (`sink` at 0.25 V, `vbpd` 0.75 V below `vdd`), the off switches leak 1 pA into `sink` and 5 pA into `vbpd` at ff_hot, under 0.2 % of the 3.1 nA step. The on switches drop 0.5 mV for the shares and up to 64 mV for the ladder's legs at ss_cold, where the legs still have 0.5 V of drain-source voltage.
+
+## Trim divider and its mismatch
+
+Three dividers were tried in DC Monte Carlo runs of 40 copies at tt (the kit's mismatch models, fixed seeds), with the lines held at 0.25 V:
+
+| Divider | Carry 63 to 64, mean (steps) | Sigma (steps) |
+|---|---|---|
+| seven-bit M-2M ladder on `vbn`, 22 devices of 1.12 by 6 um | 1.57 | 1.21 |
+| eight shares of 0.42 by 18 um on `vbn` and a four-bit M-2M ladder on `vbn` | 2.11 | 0.82 |
+| the same shares as a thermometer code | 1.88 | 0.43 |
+
+A ladder whose devices all hang from `vbn` loses current to the body effect of the devices whose sources sit above `vss`. The four-bit ladder carried 15.2 steps where one share carries 16.1, so every carry into a share stepped by about 1.9 steps. Feeding the ladder from a share and putting its gates on `vcn` removes that, because the ladder then divides exactly the share's current. A thermometer code halves the sigma of the major carry but needs a decoder of about 40 devices, so bits 6 to 4 stay binary. With the ladder on `vcn`, a 40-copy run of the ladder alone gave a sigma of 0.35 steps at its own major carry with 1 by 5 um devices, and 0.71 steps with 0.5 by 2.5 um. We kept the larger ones, which put 65 um2 of gate on `vcn`.
+
+The shares are narrow devices in another model bin than the input diode and the fixed sink, and the kit's process corners move that bin differently. At 27 C and 1.8 V, code 64 gives 13.69 MHz at ss, 17.55 MHz at ff and 13.74 MHz at fs, against 14.40, 16.62 and 14.55 MHz before the trim (the same hand runs), which is 3 to 4 % of the branch's current. Every row is judged at code 64, so the frequency rows move by about 5 % at the slow and fast corners and keep their margins. Wide shares in the diode's bin would need 86 um of length each at 50 nA, so we left it.
+
+## Cold start with the trim
+
+The shares and the ladder slow the cold start. In hand runs of the `startup` bench on the extracted core of commit af005c0 with the trim's schematic added, the error went from 0.04 / 0.31 / 0.07 / 0.22 % at tt / ss_cold / ff_hot / fs_hot to 0.39 / 0.59 / 0.15 / 0.73 % at code 64, and was 0.73 / 1.36 / 0.58 / 1.34 % at code 0 and 0.30 / 0.68 / 0.14 / 0.73 % at code 127. At code 0 the diode branch charges the 2 pF of the `vbp` filter with 0.8 uA instead of 1 uA, and the ladder's 65 um2 on `vcn`, whose branch carries 0.25 uA, delays the diode branch at every code. The row's 2 % holds at both ends, and `startup_trim_ends` holds it there on the drawn macro. Smaller ladder devices would take most of the `vcn` load off but double the ladder's mismatch.
