@@ -226,9 +226,11 @@ def test_point_deck_is_filled(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt subring_core iref en byp out n1 n2 vbn vbp vddr vssr vdd vss\n.ends\n")
     text = fit.deck(POINT, "/h/header.spice", netlist)
-    assert not re.search(r"@[A-Z]+@", text)
+    assert not re.search(r"@[A-Z_]+@", text)
     assert '.include "/h/header.spice"' in text and f'.include "{netlist}"' in text
-    assert re.search(r"(?m)^\.subckt subring iref en byp clk vdd vss$", text)
+    assert re.search(r"(?m)^\.subckt subring iref en byp trim\[6\] trim\[5\] trim\[4\] trim\[3\] trim\[2\] "
+                     r"trim\[1\] trim\[0\] clk vdd vss$", text)
+    assert re.search(r"(?m)^\.include \S*trim_code\.spice", text) and "code={trim_code}" in text
     assert ".param iref_point=1e-06" in text and ".param vdd_point=1.8" in text
     assert "bench_reference current={iref_point}" in text
 
