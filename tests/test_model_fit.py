@@ -228,7 +228,8 @@ def test_point_deck_is_filled(tmp_path):
     text = fit.deck(POINT, "/h/header.spice", netlist)
     assert not re.search(r"@[A-Z]+@", text)
     assert '.include "/h/header.spice"' in text and f'.include "{netlist}"' in text
-    assert re.search(r"(?m)^\.subckt subring iref en byp clk vdd vss$", text)
+    assert re.search(r"(?m)^\.subckt subring iref en byp trim\[6\] trim\[5\] trim\[4\] trim\[3\] trim\[2\] trim\[1\] "
+                     r"trim\[0\] clk vdd vss$", text)
     assert ".param iref_point=1e-06" in text and ".param vdd_point=1.8" in text
     assert "bench_reference current={iref_point}" in text
 
