@@ -2,9 +2,7 @@
 
 import argparse
 import concurrent.futures
-import contextlib
 import csv
-import fcntl
 import math
 import os
 import re
@@ -21,7 +19,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import measure  # noqa: E402
+import ngspice_runs  # noqa: E402
+from ngspice_runs import RunError as ModelError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "subring.limits.toml"
 CONFIG = ROOT / "signoff" / "subring.toml"
@@ -50,14 +49,6 @@ RELEASE, START, STOP = 2e-6, 3e-6, 6e-6
 IREF_TOLERANCE = 1e-3                # the servo must reach the point's current this closely
 NGSPICE_MINUTES = 20
 JOBS = 6                             # ngspice runs at once over every corner of one signoff run
-
-SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                         r"Timestep too small|no such command|Unable to open input file|"
-                         r"^Undefined parameter|^Too (few|many) parameters for subcircuit", re.M)
-
-
-class ModelError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -248,96 +239,27 @@ def run_model(params_path, points, folder):
 
 # TRANSISTOR RUNS
 
-def top_cell(path=TOP):
-    """The subckt subring as cells/subring.spice defines it, less the includes of its blocks."""
-    text = Path(path).read_text()
-    match = re.search(r"(?ims)^\.subckt\s+subring\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        raise ModelError(f"{path} defines no subckt subring")
-    return match[0]
-
-
 def deck(point, header, netlist):
-    # The drawn top comes in the extracted netlist, and then the schematic's copy stays out.
-    try:
-        drawn = re.search(r"(?im)^\.subckt\s+subring\s", Path(netlist).read_text())
-    except OSError as error:
-        raise ModelError(f"cannot read the netlist {netlist}: {error.strerror}") from None
     fields = {"HEADER": f'"{header}"', "NETLIST": f'"{netlist}"', "REFERENCE": f'"{REFERENCE}"', "TRIM_CODE": f'"{TRIM_CODE}"',
-              "TOP": "" if drawn else top_cell(),
+              "TOP": ngspice_runs.schematic_top(netlist, TOP),
               "VDD": f"{point.vdd:.6g}", "IREF": f"{point.iref:.6g}",
               "RELEASE": f"{RELEASE:g}", "START": f"{START:g}", "STOP": f"{STOP:g}"}
-    text = DECK.read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise ModelError(f"{DECK}: the field {left[0]} is not filled")
-    return text
-
-
-@contextlib.contextmanager
-def slot(folder, count):
-    """One of count places, shared through lock files with every process that uses folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for number in range(count):
-            handle = open(folder / f"slot{number}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
-                handle.close()
-            return
-        time.sleep(0.2)
+    return ngspice_runs.fill(DECK, fields)
 
 
 def measure_point(folder, point):
     """Frequency (Hz) of a finished run; raises where the run or its file is unusable."""
     log = folder / "run.log"
-    try:
-        text = log.read_text(errors="replace")
-    except OSError:
-        raise ModelError(f"{point.name}: no ngspice log {log}") from None
-    errors = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
-    if errors:
-        raise ModelError(f"{point.name}: ngspice: {errors[0][:160]}; see {log}")
-    temperatures = set(re.findall(r"Doing analysis at TEMP = (\S+)", text))
+    text = ngspice_runs.read_log(folder, point.name)
     wanted = os.environ.get("SIGNOFF_TEMP")
-    if wanted and any(abs(float(found) - float(wanted)) > 0.01 for found in temperatures):
-        raise ModelError(f"{point.name}: ngspice ran at {', '.join(sorted(temperatures))} C, not {wanted} C; see {log}")
-    current = re.findall(r"(?m)^iref_ua\s*=\s*(\S+)", text)
-    try:
-        measured = float(current[-1]) * 1e-6
-    except (IndexError, ValueError):
-        raise ModelError(f"{point.name}: the log prints no diode current; see {log}") from None
-    if not abs(measured / point.iref - 1) <= IREF_TOLERANCE:
-        raise ModelError(f"{point.name}: the reference gives {measured * 1e6:.5g} uA, not {point.iref * 1e6:.5g} uA; see {log}")
-    try:
-        figures = measure.measure_clock(str(folder / "point.txt"))
-    except measure.MeasureError as error:
-        raise ModelError(f"{point.name}: {error}") from None
-    return figures["freq_mhz"] * 1e6
+    if wanted:
+        ngspice_runs.check_temperature(text, wanted, point.name, log, required=False)
+    ngspice_runs.check_reference(text, point.iref, IREF_TOLERANCE, point.name, log)
+    return ngspice_runs.clock_figures(folder / "point.txt", point.name)["freq_mhz"] * 1e6
 
 
 def simulate(point, folder, header, netlist, slots, jobs):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("point.txt", "run.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "point.sp").write_text(deck(point, header, netlist))
-    with slot(slots, jobs), open(folder / "run.log", "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=NGSPICE_MINUTES * 60,
-                                  env=os.environ | {"OMP_NUM_THREADS": "1"})
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"{point.name}: ngspice ran over {NGSPICE_MINUTES} minutes; see {folder / 'run.log'}") from None
-    if done.returncode != 0:
-        raise ModelError(f"{point.name}: ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    ngspice_runs.run_deck(folder, deck(point, header, netlist), point.name, slots, jobs, NGSPICE_MINUTES, ("point.txt",))
     return measure_point(folder, point)
 
 
@@ -368,10 +290,7 @@ def note(text):
 # BENCH
 
 def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise ModelError(f"${name} is not set; the bench runs under signoff (signoff sim {CONFIG.relative_to(ROOT)} model)")
-    return value
+    return ngspice_runs.environment(name, "model")
 
 
 def bench(jobs):
@@ -470,7 +389,8 @@ def fitted_params(corner, out):
     """The corner's parameter file under out, fitted first where it is missing or older than its sources."""
     path = out / corner / "spec" / "model" / corner / PARAMS_NAME
     sources = [ROOT / "layout" / "core.py", DECK, REFERENCE, TRIM_CODE, Path(__file__), ROOT / "benches" / "measure.py",
-               ROOT / "benches" / "subring.benches.toml", *sorted((ROOT / "cells").glob("*.spice"))]
+               ROOT / "benches" / "ngspice_runs.py", ROOT / "benches" / "subring.benches.toml",
+               *sorted((ROOT / "cells").glob("*.spice"))]
     if path.is_file() and path.stat().st_mtime >= max(source.stat().st_mtime for source in sources if source.exists()):
         return path
     log = out / f"{corner}.log"
