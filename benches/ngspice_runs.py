@@ -4,12 +4,17 @@ import fcntl
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
 import measure
 
+ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/subring.toml"
+TOP = ROOT / "cells" / "subring.spice"
+REFERENCE = ROOT / "benches" / "reference.spice"
+TRIM_CODE = ROOT / "benches" / "trim_code.spice"
 
 SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                          r"Timestep too small|no such command|Unable to open input file|"
@@ -47,6 +52,12 @@ def schematic_top(netlist, top):
     except OSError as error:
         raise RunError(f"cannot read the netlist {netlist}: {error.strerror}") from None
     return "" if drawn else top_cell(top)
+
+
+def circuit_fields(header, netlist):
+    """The includes of a point deck: models, cells, the bench reference, the code drive and the schematic's top where needed."""
+    return {"HEADER": f'"{header}"', "NETLIST": f'"{netlist}"', "REFERENCE": f'"{REFERENCE}"', "TRIM_CODE": f'"{TRIM_CODE}"',
+            "TOP": schematic_top(netlist, TOP)}
 
 
 def fill(template, fields):
@@ -143,3 +154,13 @@ def clock_figures(path, name):
         return measure.measure_clock(str(path))
     except measure.MeasureError as error:
         raise RunError(f"{name}: {error}") from None
+
+
+def report(name, action):
+    """Exit status of action(), with a RunError printed under name."""
+    try:
+        action()
+    except RunError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0

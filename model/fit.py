@@ -25,9 +25,6 @@ from ngspice_runs import RunError as ModelError  # noqa: E402
 LIMITS = ROOT / "signoff" / "subring.limits.toml"
 CONFIG = ROOT / "signoff" / "subring.toml"
 DECK = ROOT / "model" / "point.sp"
-TOP = ROOT / "cells" / "subring.spice"
-REFERENCE = ROOT / "benches" / "reference.spice"
-TRIM_CODE = ROOT / "benches" / "trim_code.spice"
 MODEL = ROOT / "model" / "subring_model.sv"
 MODEL_BENCH = ROOT / "model" / "subring_model_tb.sv"
 PARAMS_NAME = "subring_model_params.svh"
@@ -240,10 +237,8 @@ def run_model(params_path, points, folder):
 # TRANSISTOR RUNS
 
 def deck(point, header, netlist):
-    fields = {"HEADER": f'"{header}"', "NETLIST": f'"{netlist}"', "REFERENCE": f'"{REFERENCE}"', "TRIM_CODE": f'"{TRIM_CODE}"',
-              "TOP": ngspice_runs.schematic_top(netlist, TOP),
-              "VDD": f"{point.vdd:.6g}", "IREF": f"{point.iref:.6g}",
-              "RELEASE": f"{RELEASE:g}", "START": f"{START:g}", "STOP": f"{STOP:g}"}
+    fields = ngspice_runs.circuit_fields(header, netlist) | {
+        "VDD": f"{point.vdd:.6g}", "IREF": f"{point.iref:.6g}", "RELEASE": f"{RELEASE:g}", "START": f"{START:g}", "STOP": f"{STOP:g}"}
     return ngspice_runs.fill(DECK, fields)
 
 
@@ -388,7 +383,8 @@ def checked_inputs(corner, iref, vdd):
 def fitted_params(corner, out):
     """The corner's parameter file under out, fitted first where it is missing or older than its sources."""
     path = out / corner / "spec" / "model" / corner / PARAMS_NAME
-    sources = [ROOT / "layout" / "core.py", DECK, REFERENCE, TRIM_CODE, Path(__file__), ROOT / "benches" / "measure.py",
+    sources = [ROOT / "layout" / "core.py", DECK, ngspice_runs.REFERENCE, ngspice_runs.TRIM_CODE, Path(__file__),
+               ROOT / "benches" / "measure.py",
                ROOT / "benches" / "ngspice_runs.py", ROOT / "benches" / "subring.benches.toml",
                *sorted((ROOT / "cells").glob("*.spice"))]
     if path.is_file() and path.stat().st_mtime >= max(source.stat().st_mtime for source in sources if source.exists()):
