@@ -1,7 +1,7 @@
 CONFIG := signoff/subring.toml
 PYTHON ?= python3
 
-.PHONY: all typical deps sizing test layout layout-png signoff check crossings model logic flow datasheet-plots clean
+.PHONY: all typical deps sizing test layout layout-png signoff check crossings trim-sweep model logic flow datasheet-plots clean
 
 all: typical
 
@@ -78,6 +78,36 @@ crossings: deps $(if $(filter extracted,$(CROSSINGS_VIEW)),layout)
 	measured=$$(grep -cE "^($$pattern) [a-z_]+( [a-z_]+=[^:]+)?: [a-z_]+=" build/crossings/$(CROSSINGS_VIEW).log); \
 	test $$measured = $$runs || { echo "crossings: $$measured of $$runs runs printed figures"; exit 1; }; \
 	exit $$status
+
+# every trim code at the tt, ss and ff processes and the major carries under mismatch at tt, outside CI
+# The drawn macro by default, the schematic with TRIM_SWEEP_VIEW=schematic. TRIM_SWEEP_CODES and
+# TRIM_SWEEP_CARRIES take lists such as 0-127 or 31,60-68, and a carry is run with the code above.
+# Every run is kept in build/trim_sweep/trim_sweep.csv, failures too, and summarised in
+# $(TRIM_SWEEP_DOC)/trim_sweep.md and .png. A failed run fails the target once the summary is written.
+TRIM_SWEEP_CODES ?= 0-127
+TRIM_SWEEP_CARRIES ?= 15,31,47,63,79,95,111
+TRIM_SWEEP_SAMPLES ?= 30
+TRIM_SWEEP_VIEW ?= extracted
+TRIM_SWEEP_DOC ?= doc
+TRIM_SWEEP_CORNERS := tt,ss_cold,ff_hot
+TRIM_SWEEP_RUNS := build/trim_sweep
+trim-sweep: deps $(if $(filter extracted,$(TRIM_SWEEP_VIEW)),layout)
+	$(if $(filter schematic extracted,$(TRIM_SWEEP_VIEW)),,$(error TRIM_SWEEP_VIEW is schematic or extracted))
+	$(if $(filter 0 1,$(TRIM_SWEEP_SAMPLES)),$(error TRIM_SWEEP_SAMPLES is 2 or more))
+	rm -rf $(TRIM_SWEEP_RUNS)
+	mkdir -p $(TRIM_SWEEP_RUNS)
+	export TRIM_SWEEP_CODES="$(TRIM_SWEEP_CODES)" TRIM_SWEEP_CARRIES="$(TRIM_SWEEP_CARRIES)"; \
+	signoff sim $(CONFIG) trim_sweep --corner $(TRIM_SWEEP_CORNERS) $(if $(filter schematic,$(TRIM_SWEEP_VIEW)),--schematic) \
+	  --samples 0 -j 3 --out $(TRIM_SWEEP_RUNS)/process > $(TRIM_SWEEP_RUNS)/process.log 2>&1; process=$$?; \
+	cat $(TRIM_SWEEP_RUNS)/process.log; \
+	signoff sim $(CONFIG) trim_sweep --corner tt $(if $(filter schematic,$(TRIM_SWEEP_VIEW)),--schematic) \
+	  --samples $(TRIM_SWEEP_SAMPLES) -j 3 --out $(TRIM_SWEEP_RUNS)/mismatch > $(TRIM_SWEEP_RUNS)/mismatch.log 2>&1; mismatch=$$?; \
+	cat $(TRIM_SWEEP_RUNS)/mismatch.log; \
+	$(PYTHON) benches/trim_sweep.py summary --process $(TRIM_SWEEP_RUNS)/process --mismatch $(TRIM_SWEEP_RUNS)/mismatch \
+	  --corners $(TRIM_SWEEP_CORNERS) --carries "$(TRIM_SWEEP_CARRIES)" --samples $(TRIM_SWEEP_SAMPLES) \
+	  --view "$(if $(filter schematic,$(TRIM_SWEEP_VIEW)),schematic,extracted macro)" --csv $(TRIM_SWEEP_RUNS)/trim_sweep.csv \
+	  --doc $(TRIM_SWEEP_DOC)/trim_sweep.md --png $(TRIM_SWEEP_DOC)/trim_sweep.png; summary=$$?; \
+	test $$process = 0 && test $$mismatch = 0 && test $$summary = 0
 
 # datasheet curves from fresh runs, outside CI
 # doc/plots.py draws them into doc/*.png from the run folders under build/datasheet.
