@@ -152,10 +152,12 @@ The ring's pull-up in each stage is an always-on current source of 1 uA and only
 | `enable_glitch` | `benches/enable_glitch.sp` | the same circuit with glitches of one width a run (3 ns and 10 ns), each at five phases 12.5 ns apart after equal restarts: `glitch_low_min` and the same pulse figures |
 | `runt` | `benches/runt.sp` | the clock bench's start, a rising edge of `clk` found in a first run, and `en` dropped 5 ns after that edge in a second: `high_ns`, `stopped` |
 | `model` | `model/fit.py bench` (command) | whole circuit at 0.5, 1 and 2 uA and 0.1 V either side of the corner's supply, fit of F0, A and KV, the model in Icarus against fresh runs at 0.7 and 1.4 uA: `error_pct`, `supply_sign_agrees`, `f0_mhz`, `exponent`, `kv_per_v` |
+| `trim` | `benches/trim.py bench` (command) | whole circuit from the operating point at the corner's process, 27 C and 1.8 V, `byp` held 2 us and the clock timed from 2.5 to 3.5 us: a successive-approximation search from bit 6 for the code nearest 16 MHz, ended by a comparison with its neighbours, the found code again at the corner's own temperature and supply, and codes 0, 64 and 127 and the carries 31/32, 63/64 and 95/96: `code`, `freq_mhz`, `error_pct`, `error_signed_pct`, `corner_freq_mhz`, `drift_pct`, `ref_freq_mhz`, `low_ratio`, `high_ratio`, `step_31_pct`, `step_63_pct`, `step_95_pct`, `power_high_uw` (code 127), `runs` |
+| `trim_sweep` | `benches/trim_sweep.py bench` (command) | the trim bench's run at every code of a list, or at the major carries of one mismatch sample, for `make trim-sweep` (no row uses it): `runs`, `failed`, `freq_low_mhz`, `freq_high_mhz`, `largest_step_pct` |
 | `logic` | `benches/logic.py` (command) | `rtl/tb/subring_fcheck_tb.sv` and the reset test `rtl/tb/subring_fcheck_reset_tb.sv` in Icarus on the model's clock: `failures` |
 | `flow` | `flow/run_flow.py` (command) | the stock OpenROAD flow on `subring_fcheck` (sky130hd), then OpenSTA at the slow and fast corners with a 5 % derate: setup and hold slack, `violations` |
 
-Every bench uses the reference in `benches/reference.spice`: a 1 um x 1 um `nfet_01v8` whose noise is copied into `iref`, with 1 MOhm to `vss`. Its gate is servoed to give exactly 1.000 uA at an operating point with `en` high and then held in every transient. The servo's gate is clamped to 0 to 1.98 V, so a corner where it cannot reach 1 uA fails the diode-current rows. `benches/enable_common.spice` holds what the enable decks share, and `benches/noise_spectra.spice` what the noise and phase decks share. `benches/measure.py` turns the waveforms into figures, and `tests/test_measure.py` and `tests/test_enable_measure.py` test it. The `clock` bench's `stop` parameter shortens the run for the 30-sample rows at ss_cold and ff_hot, which measure from 3 to 5 us.
+Every bench uses the reference in `benches/reference.spice`: a 1 um x 1 um `nfet_01v8` whose noise is copied into `iref`, with 1 MOhm to `vss`. Its gate is servoed to give exactly 1.000 uA at an operating point with `en` high and then held in every transient. The servo's gate is clamped to 0 to 1.98 V, so a corner where it cannot reach 1 uA fails the diode-current rows. `benches/enable_common.spice` holds what the enable decks share, and `benches/noise_spectra.spice` what the noise and phase decks share. `benches/measure.py` turns the waveforms into figures, `benches/ngspice_runs.py` holds what the command benches share (deck fields, the lock-file slots that cap their ngspice runs, and the log checks), and `tests/test_measure.py` and `tests/test_enable_measure.py` test it. The `clock` bench's `stop` parameter shortens the run for the 30-sample rows at ss_cold and ff_hot, which measure from 3 to 5 us.
 
 ## Planted faults
 
@@ -177,6 +179,7 @@ The project needs `ngspice` (45), Magic and Netgen, Icarus Verilog, OpenROAD-flo
 - `make check` installs the Python packages, builds the sizing tables, the macro's GDS and LEF, runs the tests, runs `signoff run` on `signoff/subring.toml`, `signoff/core.toml` and `signoff/macro.toml` and prints `signoff/pending`. `.ci/run` calls it.
 - `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the real-number model's frequency in MHz at one point, fitting that corner first where its parameters are not built.
 - `make logic` and `make flow` run the test-mode benches and the stock flow outside `signoff`.
+- `make trim-sweep` runs every trim code at the processes of tt, ss_cold and ff_hot at 27 C and 1.8 V, and the carries 15/16 to 111/112 in steps of 16 codes under 30 fixed-seed mismatch samples at tt, with the drawn macro (`TRIM_SWEEP_VIEW=schematic` for the schematic). `TRIM_SWEEP_CODES`, `TRIM_SWEEP_CARRIES` (lists such as `0-127` or `31,60-68`) and `TRIM_SWEEP_SAMPLES` shorten it, and `TRIM_SWEEP_DOC` moves its summary. Every run, failed ones too, goes to `build/trim_sweep/trim_sweep.csv`, and the summary to `doc/trim_sweep.md` and `doc/trim_sweep.png`. It is not part of CI, and has been tried only on a few codes of the schematic.
 - `make datasheet-plots` runs fresh benches and redraws the datasheet's PNGs with `doc/plots.py`. It is not part of CI.
 - `make crossings` runs the clock, noise, leakage, start-up, enable, enable_glitch, runt, supply-step and power-up benches at ten corner crossings on `crossings/crossings.toml`, with the drawn macro (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
 
