@@ -2,7 +2,7 @@ subring buffer current into a divide-by-two flip-flop, with the core and the buf
 
 .include ../cells/subring.spice
 .include reference.spice
-.include trim_code.spice
+.include trim_drive.spice
 .param vdd=1.8
 .param release=2u
 .param stop=5u
@@ -31,7 +31,7 @@ Rbyp byp_drive byp 1k
 
 * TRIM CODE
 .param trim_code=64
-Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss trim_code code={trim_code}
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss trim_drive code={trim_code}
 
 * CIRCUIT
 * The macro has one vdd, so its extraction cannot split the buffer's current from the

@@ -230,7 +230,7 @@ def test_point_deck_is_filled(tmp_path):
     assert '.include "/h/header.spice"' in text and f'.include "{netlist}"' in text
     assert re.search(r"(?m)^\.subckt subring iref en byp trim\[6\] trim\[5\] trim\[4\] trim\[3\] trim\[2\] "
                      r"trim\[1\] trim\[0\] clk vdd vss$", text)
-    assert re.search(r"(?m)^\.include \S*trim_code\.spice", text) and "code={trim_code}" in text
+    assert re.search(r"(?m)^\.include \S*trim_drive\.spice", text) and "code={trim_code}" in text
     assert ".param iref_point=1e-06" in text and ".param vdd_point=1.8" in text
     assert "bench_reference current={iref_point}" in text
 
