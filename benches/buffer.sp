@@ -31,7 +31,7 @@ Rbyp byp_drive byp 1k
 
 * TRIM CODE
 .param trim_code=64
-Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss trim_code code={trim_code}
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss trim_drive code={trim_code}
 
 * CIRCUIT
 * The macro has one vdd, so its extraction cannot split the buffer's current from the

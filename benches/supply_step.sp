@@ -35,7 +35,7 @@ Rbyp byp_drive byp 1k
 
 * TRIM CODE
 .param trim_code=64
-Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_code code={trim_code}
+Xcode trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_drive code={trim_code}
 
 Xdut ref_in en byp trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk vdd 0 subring
 
