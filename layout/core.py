@@ -51,34 +51,46 @@ def snap(value):
 
 
 class Fet:
-    """A kit transistor from Magic's generator, nf = 1, gate contact on one side."""
+    """A kit transistor from Magic's generator, nf = 1, gate contact on one side. A standing
+    device is turned a quarter turn clockwise: d at its top end, s at its bottom end, and the
+    gate contact along its right side, left at the top end if up and at the bottom if not."""
 
-    def __init__(self, name, model, w, l, d, g, s, up=True):
+    def __init__(self, name, model, w, l, d, g, s, up=True, standing=False):
         self.name, self.model, self.w, self.l = name, model, w, l
-        self.d, self.g, self.s, self.up = d, g, s, up
+        self.d, self.g, self.s, self.up, self.standing = d, g, s, up, standing
         # Offsets of the generator's drawing from its origin, taken from its output.
         p = model.startswith("pfet")
         self.dy = -0.18 if p else -0.155
         self.gate0 = w / 2 + (0.025 if p else 0.005)
         self.top = w / 2 + (0.305 if p else 0.285)
         self.bottom = self.dy - w / 2 - 0.13
-        self.half = l / 2 + 0.29
+        self.half = max(self.top, -self.bottom) if standing else l / 2 + 0.29
         self.sdx = l / 2 + 0.145
         self.x = self.y = 0.0
 
     @property
     def height(self):
-        return self.top - self.bottom
+        return self.l + 0.58 if self.standing else self.top - self.bottom
 
     def place(self, left, base, ceiling):
         self.x = snap(left + self.half)
-        self.y = snap(base - self.bottom) if self.up else snap(ceiling + self.bottom)
+        if self.standing:
+            self.y = snap((base + ceiling) / 2)
+        else:
+            self.y = snap(base - self.bottom) if self.up else snap(ceiling + self.bottom)
 
     def flip(self, y):
         return self.y + y if self.up else self.y - y
 
     def terminals(self):
         """(net, x, y where the strap starts, direction) for drain, gate and source."""
+        if self.standing:
+            # The gate strap keeps 0.16 um from the end contact that it passes.
+            gate_end = self.l / 2 - 0.1
+            return [(self.d, self.x + self.dy, self.y + self.sdx, 1),
+                    (self.g, self.x + self.gate0 + 0.13, self.y + (gate_end if self.up else -gate_end),
+                     1 if self.up else -1),
+                    (self.s, self.x + self.dy, self.y - self.sdx, -1)]
         sd_end = self.flip(self.dy - self.w / 2 + 0.2)
         gate = self.flip(self.gate0 + 0.1)
         away = -1 if self.up else 1
@@ -318,7 +330,7 @@ class Layout:
                 self.rect(diffusion, xa - 0.145, ya - 0.12, xa + 0.145, yb + 0.12)
 
     def fet(self, device):
-        orient = "" if device.up else "v"
+        orient = "90" if device.standing else "" if device.up else "v"
         self.tcl.append(f"device {device.name} sky130::sky130_fd_pr__{device.model} "
                         f"{{w {device.w} l {device.l} nf 1 guard 0 topc 1 botc 0 full_metal 1}} "
                         f"{{{orient}}} {device.x} {device.y}")
@@ -328,7 +340,8 @@ class Layout:
                         f"{{w {W_CLOAD} l {L_CLOAD}}} {{}} {snap(x)} {snap(y)}")
 
     def label(self, net, layer, x, y):
-        self.tcl.append(f"box {snap(x)}um {snap(y)}um {snap(x)}um {snap(y)}um; label {net} c {layer}")
+        # Braces keep Tcl off the brackets of a bus bit such as trim[3].
+        self.tcl.append(f"box {snap(x)}um {snap(y)}um {snap(x)}um {snap(y)}um; label {{{net}}} c {layer}")
 
     def check_straps(self):
         shorts = []
@@ -346,11 +359,11 @@ class Channels:
     of spans lists the x of everything joined to one track, and taps holds (channel, net,
     y) of each track marked "*" for a tap."""
 
-    def __init__(self, lay, channels, channel_base):
+    def __init__(self, lay, channels, channel_base, names=None):
         self.lay, self.y, self.spans, self.taps = lay, {}, {}, []
-        for k, tracks in enumerate(channels):
+        for k, base, tracks in zip(names or range(len(channels)), channel_base, channels):
             for t, entry in enumerate(tracks):
-                ty = channel_base[k] + MARGIN + PITCH * t
+                ty = base + MARGIN + PITCH * t
                 if "*" in entry:
                     self.taps.append((k, entry.replace("*", ""), ty))
                 for net in entry.replace("*", "").split():
@@ -622,7 +635,7 @@ def build(out_dir):
             length = max(xs + [ring_x[net]]) - min(xs + [ring_x[net]])
             ring_span[k] = max(ring_span.get(k, 0), length)
     column_y = {}
-    drawn = {}
+    drawn, lines = {}, {}
     for (k, net, ty), xs in spans.items():
         if net in column_x and (net, k) != (JUMPER_NET, JUMPER_CHANNELS[0]):
             xs.append(column_x[net])
@@ -631,6 +644,11 @@ def build(out_dir):
         if net in ring_nets:
             middle = (x0 + x1) / 2
             x0, x1 = middle - ring_span[k] / 2, middle + ring_span[k] / 2
+        # Nets that share a track must keep clear of each other.
+        for other, a0, a1 in lines.get((k, ty), []):
+            if x0 < a1 + 0.7 and a0 < x1 + 0.7:
+                sys.exit(f"tracks of {net} and {other} overlap in channel {k}")
+        lines.setdefault((k, ty), []).append((net, x0, x1))
         lay.rect("m2", x0 - 0.2, ty - STRAP / 2, x1 + 0.2, ty + STRAP / 2)
         drawn.setdefault((k, net), []).append((ty, snap(x0 - 0.2), snap(x1 + 0.2)))
     columns = {}
@@ -640,6 +658,10 @@ def build(out_dir):
         columns[net] = (x, snap(min(ys) - 0.21), snap(max(max(ys) + 0.21, min(ys) + 0.8)))
         for ty in ys:
             lay.via2(x, ty)
+    for name, (x, y0, y1) in columns.items():
+        for other, (a, b0, b1) in columns.items():
+            if other < name and abs(a - x) < 0.72 and y0 < b1 + 0.3 and b0 < y1 + 0.3:
+                sys.exit(f"m3 columns of {name} and {other} collide at x = {x:.2f}")
 
     # PORTS
     for net in PORTS:
