@@ -24,6 +24,10 @@ W_MIN, L_MIN = 0.42, 0.15        # logic and switches
 W_NOR_P, L_NOR_P = 0.84, 0.15    # series pull-ups of the NOR
 W_CLOAD, L_CLOAD = 2.45, 2.45      # ring load MIM
 W_TIE = 0.46                     # deep n-well tie diode, square
+W_SINK = 2.26                    # sink devices, narrower than the unit by the trim's shares
+W_SHARE, L_SHARE = 0.42, 18      # trim share on vbn, longest bin at this width
+W_LEG, L_LEG = 1, 5              # M-2M ladder unit, lvt
+W_DUMPC, L_DUMPC = 2, 0.5        # dump cascode, lvt
 
 # WIRING RULES (um)
 PITCH = 0.5          # m2 track pitch
@@ -110,6 +114,10 @@ def punit(name, d, g, s):
     return Fet(name, PLVT, W_PUNIT, L_PUNIT, d, g, s)
 
 
+def sink(name, d, s):
+    return Fet(name, NFET, W_SINK, L_NUNIT, d, "vbn", s, False)
+
+
 def logic(name, model, d, g, s, up, w=W_MIN):
     return Fet(name, model, w, L_MIN, d, g, s, up)
 
@@ -151,13 +159,13 @@ ROW_NARRAY = [
     unit("Mndummy1", "vss", "vss", "vss"),
     unit("Mnstarve1a", "nstarve1", "vbn", "vssr"),
     unit("Mnstarve2a", "nstarve2", "vbn", "vssr"),
-    unit("Msink1a", "sink1", "vbn", "vss"),
+    sink("Msink1a", "sink1", "vss"),
     unit("Mnstarve3a", "nstarve3", "vbn", "vssr"),
-    unit("Msink2a", "sink2", "vbn", "vss"),
+    sink("Msink2a", "sink2", "vss"),
     unit("Mdiode", "iref", "iref", "vss"),
-    unit("Msink2b", "sink", "vbn", "sink2"),
+    sink("Msink2b", "sink", "sink2"),
     unit("Mnstarve3b", "nstarve3", "vbn", "vssr"),
-    unit("Msink1b", "sink", "vbn", "sink1"),
+    sink("Msink1b", "sink", "sink1"),
     unit("Mnstarve2b", "nstarve2", "vbn", "vssr"),
     unit("Mnstarve1b", "nstarve1", "vbn", "vssr"),
     Fet("Mbiasp", NFET, W_BIASP, L_BIASP, "vcp", "vbn", "vss", False),
@@ -221,6 +229,71 @@ ROW_PARRAY = [
     punit("Mpdummy2", "vdd", "vdd", "vdd"),
 ]
 
+# TRIM
+# The trim's rows lie under the core's own, so that its code pins reach the bottom edge
+# beside iref and byp. Its shares of vbn are 18 um long and stand on end: lying down, the
+# row of ten would be 191 um wide.
+BITS = range(6, -1, -1)
+
+
+def share(name, drain):
+    return Fet(name, NFET, W_SHARE, L_SHARE, "vss", "vss" if drain == "vss" else "vbn", drain, True, True)
+
+
+# Bit 6 takes both ends and the third place from each end and bit 5 the second, so both are
+# centred on the row. Bit 4 and the ladder's share take the two middle places.
+SHARES = [
+    share("Mtdummy1", "vss"),
+    share("Mseg6a", "seg6"),
+    share("Mseg5a", "seg5"),
+    share("Mseg6b", "seg6"),
+    share("Mseg4", "seg4"),
+    share("Msegl", "lad"),
+    share("Mseg6c", "seg6"),
+    share("Mseg5b", "seg5"),
+    share("Mseg6d", "seg6"),
+    share("Mtdummy2", "vss"),
+]
+
+
+def leg(name, top, bottom):
+    return Fet(name, NLVT, W_LEG, L_LEG, top, "vss" if top == "vss" else "vcn", bottom, False, True)
+
+
+# Each of the ladder's nets lies at the top ends of its devices or at the bottom ends, never
+# at both, so no net needs a column between trim1 and trim2.
+LADDER = [
+    leg("Mldummy1", "vss", "vss"),
+    leg("Mtermb", "vdd", "term"),
+    leg("Mterma", "lad0", "term"),
+    leg("Mleg0b", "top0", "leg0"),
+    leg("Mleg0a", "lad0", "leg0"),
+    leg("Mser0", "lad0", "lad1"),
+    leg("Mleg1a", "leg1", "lad1"),
+    leg("Mleg1b", "leg1", "top1"),
+    leg("Mser1", "lad2", "lad1"),
+    leg("Mleg2a", "lad2", "leg2"),
+    leg("Mleg2b", "top2", "leg2"),
+    leg("Mser2", "lad2", "lad"),
+    leg("Mleg3a", "leg3", "lad"),
+    leg("Mleg3b", "leg3", "top3"),
+    leg("Mldummy2", "vss", "vss"),
+]
+
+# The inverters face trim0 with their gates, where the code pins arrive, and the switches
+# face trim1, where the inverters' outputs are. Bits 6 to 4 steer a segment to sink or dump,
+# bits 3 to 0 a ladder leg to vbpd or vdd.
+INVERTERS_P = [logic(f"Minvp{k}", PFET, f"trim_b[{k}]", f"trim[{k}]", "vdd", False) for k in BITS]
+INVERTERS_N = [logic(f"Minvn{k}", NFET, f"trim_b[{k}]", f"trim[{k}]", "vss", False) for k in BITS]
+SEGMENT_SWITCHES, LEG_SWITCHES = [], []
+for k in BITS:
+    line, node, spill = ("sink", f"seg{k}", "dump") if k > 3 else ("vbpd", f"top{k}", "vdd")
+    (SEGMENT_SWITCHES if k > 3 else LEG_SWITCHES).extend([
+        logic(f"Muse{k}", NFET, line, f"trim[{k}]", node, True),
+        logic(f"Mdump{k}", NFET, node, f"trim_b[{k}]", spill, True)])
+DUMP_CASCODE = Fet("Mdumpc", NLVT, W_DUMPC, L_DUMPC, "dump", "vcn", "vdd", True)
+TRIM_LOGIC = INVERTERS_P + INVERTERS_N + SEGMENT_SWITCHES + [DUMP_CASCODE] + LEG_SWITCHES
+
 # CHANNELS
 # Tracks bottom to top. Nets on one track must not overlap in x. "vss*" and "vdd*"
 # put a substrate or well tap under that track. The ring's gate tracks have an empty
@@ -237,9 +310,31 @@ CHANNELS = [
     ["vdd*", "vbp", "vbpd"],
 ]
 
+# Trim channels bottom to top: trim0 under the logic and the shares, trim1 over the logic
+# and under the ladder, trim2 over the ladder and the shares. In trim1 the gate tracks of
+# the switches under the ladder lie below every track that the ladder reaches down to.
+# dump keeps a track to itself up to the shares, which tests/faults/trim_msb_half.patch
+# draws on.
+TRIM_NAMES = ["trim0", "trim1", "trim2"]
+TRIM_CHANNELS = [
+    ["vss*", "trim[0] vbpd", "vdd", "trim[6] sink", "trim[1] vcn", "trim[4] top0 top1 top2 top3", "lad", "dump",
+     "trim[5] seg6", "trim[3] seg5", "trim[2] seg4"],
+    ["vdd*", "trim_b[3]", "trim_b[2]", "trim_b[1]", "trim_b[0]", "trim[3]", "trim[2]", "trim[1]", "trim[0]",
+     "trim_b[6] vcn", "trim_b[5] top1", "trim_b[4] term leg0 lad1 leg2 lad top3", "trim[6]", "trim[5]", "trim[4]",
+     "vss"],
+    ["vss", "vbn", "vss*", "vdd lad0 leg1 lad2 leg3", "top0 top2"],
+]
+
 LEFT_COLUMNS = ["vss", "vdd", "en", "byp", "en_b_i", "bypass_off", "bypass_on", "dummy_gate", "iref",
                 "en_b_r", "vddr"]
 RIGHT_COLUMNS = ["vcn", "vcp", "en_b_s", "vbpd", "vbp"]
+# The right edge takes the trim's bias from the core's channels down to trim0 and trim2,
+# vbn between two vss columns. Next to the core, vbn's column put 0.15 fF on vbpd through
+# the vbp filter's deep n-well. In channel 2 only the vss track beside vbn joins: the tap
+# track, drawn on across the macro, ran under vbp's shield and added 1.4 fF from vbp to vss.
+EDGE_COLUMNS = ["vss", "vbn", "vss", "sink", "vcn", "vbpd"]
+EDGE_TRACKS = [(2, "vbn"), (2, "vss", "vbn"), (3, "sink"), (3, "vcn"), (3, "vbpd"),
+               ("trim2", "vbn"), ("trim2", "vss"), ("trim0", "sink"), ("trim0", "vcn"), ("trim0", "vbpd")]
 
 # SHIELDS
 # A filter node coupled to a net that does not follow its own reference takes a share of
@@ -272,7 +367,7 @@ proc device {name generator parameters orient x y} {
 }
 """
 
-PORTS = "iref en byp out n1 n2 vbn vbp vddr vssr vdd vss".split()
+PORTS = ["iref", "en", "byp"] + [f"trim[{k}]" for k in BITS] + "out n1 n2 vbn vbp vddr vssr vdd vss".split()
 
 
 class Layout:
@@ -453,7 +548,15 @@ def build(out_dir):
     row_height = [max(d.height for d in row) for row in rows]
     row_height[1] = max(row_height[1], max(d.height for d in FILTER) + 2 * GUARD_MARGIN)
 
-    y = 0.0
+    # The shares stand as high as the logic, trim1 and the ladder together, or higher.
+    trim_height = [MARGIN * 2 + PITCH * (len(tracks) - 1) for tracks in TRIM_CHANNELS]
+    logic_height = max(d.height for d in TRIM_LOGIC)
+    ladder_height = max(d.height for d in LADDER)
+    zone = max(SHARES[0].height, logic_height + trim_height[1] + ladder_height)
+    trim_base = [0.0, trim_height[0] + logic_height, trim_height[0] + zone]
+    lift = trim_base[2] + trim_height[2]
+
+    y = lift
     channel_base, row_base = [], []
     for k in range(len(CHANNELS)):
         channel_base.append(y)
@@ -512,14 +615,44 @@ def build(out_dir):
     right_edge = max(array_right, max(d.x + d.half for row in rows for d in row)) + 1.0
     starve_right = max(d.x + d.half for d in STARVE_N + STARVE_P) + 1.0
     right_x = {net: starve_right + COLUMN * k for k, net in enumerate(RIGHT_COLUMNS)}
+    edge_x = {f"{net} edge {k}": right_edge + 0.2 + COLUMN * k for k, net in enumerate(EDGE_COLUMNS)}
+
+    # TRIM PLACEMENT
+    logic_ceiling = trim_height[0] + logic_height
+    x = row_place(INVERTERS_P, x_start, trim_height[0], logic_height)
+    well_right = x + 1.0
+    x = row_place(INVERTERS_N + SEGMENT_SWITCHES + [DUMP_CASCODE], well_right + 1.0, trim_height[0],
+                  logic_height) + GAP
+    ladder_base = trim_base[2] - ladder_height
+    x = row_place(LADDER, x + 1.0, ladder_base, ladder_height)
+    share_width = sum(2 * d.half for d in SHARES) + GAP * (len(SHARES) - 1)
+    row_place(SHARES, right_edge - 0.8 - share_width, trim_height[0], zone)
+    trim_rows = [(TRIM_LOGIC, "trim0", "trim1"), (LADDER, "trim1", "trim2"), (SHARES, "trim0", "trim2")]
+
+    # Each code pin's column stands between its own inverter and the next, and each ladder
+    # column in the gap right of its device. A leg's two switches stand under the ladder,
+    # just left of the leg's column.
+    trim_device = {d.name: d for row, _, _ in trim_rows for d in row}
+
+    def gap_right(name):
+        return trim_device[name].x + trim_device[name].half + GAP / 2
+
+    trim_x = {f"trim[{k}]": trim_device[f"Minvn{k}"].x + HALF_STEP for k in BITS}
+    trim_x.update({"lad": gap_right("Mser2"), "top3": gap_right("Mleg3b"), "top1": gap_right("Mleg1b"),
+                   "top2": gap_right("Mleg2b"), "top0": gap_right("Mleg0b"),
+                   "vcn trim": (DUMP_CASCODE.x + DUMP_CASCODE.half + LADDER[0].x - LADDER[0].half) / 2})
+    for k in range(4):
+        pair = [trim_device[f"Muse{k}"], trim_device[f"Mdump{k}"]]
+        row_place(pair, trim_x[f"top{k}"] - 4 * pair[0].half - 1.5 * GAP, trim_height[0], logic_height)
 
     # DEVICES
-    for row in rows:
+    for row in rows + [row for row, _, _ in trim_rows]:
         for device in row:
             lay.fet(device)
 
     # TRACKS AND STRAPS
-    channels = Channels(lay, CHANNELS, channel_base)
+    channels = Channels(lay, CHANNELS + TRIM_CHANNELS, channel_base + trim_base,
+                        list(range(len(CHANNELS))) + TRIM_NAMES)
     track_y, track, spans, connect = channels.y, channels.track, channels.spans, channels.connect
 
     for r, row in enumerate(rows):
@@ -528,6 +661,12 @@ def build(out_dir):
                 if device.name == "Mdiode" and net == "iref" and direction > 0:
                     continue
                 connect(r if direction < 0 else r + 1, net, x, y0)
+    for row, below, above in trim_rows:
+        for device in row:
+            for net, x, y0, direction in device.terminals():
+                connect(below if direction < 0 else above, net, x, y0)
+    # vcn crosses trim0 from the right edge to its own column up to trim1.
+    spans.setdefault(("trim0", "vcn", track("trim0", "vcn")), [])
 
     # The input diode's drain joins its gate on m1 instead of a strap, which keeps iref
     # out of the channel shared with the ring.
@@ -561,10 +700,12 @@ def build(out_dir):
              max(d.x + d.half for d in ROW_INMIRROR_P) + 1.0, row_base[0] + row_height[0] + 0.5)
     pmos_right = max(d.x + d.half for d in rows[4] + rows[5]) + 1.0
     lay.rect("nwell", x_start - 1.0, row_base[4] - 0.6, pmos_right, top - 0.2)
+    lay.rect("nwell", x_start - 1.0, logic_ceiling - INVERTERS_P[0].height - 0.3, well_right,
+             track("trim1", "vdd") + 0.5)
 
     # TAPS
     tap_right = {0: max(d.x + d.half for d in ROW_INMIRROR_P) + 0.5, 5: pmos_right - 0.5,
-                 6: pmos_right - 0.5}
+                 6: pmos_right - 0.5, "trim1": well_right - 0.5}
     for k, net, ty in channels.taps:
         x1 = tap_right.get(k, right_edge - 1.5)
         if k == SHIELD_CHANNEL:  # the vbp capacitors' well crosses this tap
@@ -628,18 +769,38 @@ def build(out_dir):
     # COLUMNS AND TRACKS
     # On each channel the tracks of n1, n2 and out are drawn to the longest of the three,
     # grown equally at both ends.
-    column_x = dict(left_x, **right_x, **ring_x, vssr=bar)
+    core_x = dict(left_x, **right_x, **ring_x, vssr=bar)
     ring_span = {}
     for (k, net, ty), xs in spans.items():
         if net in ring_x:
             length = max(xs + [ring_x[net]]) - min(xs + [ring_x[net]])
             ring_span[k] = max(ring_span.get(k, 0), length)
+
+    # Trim columns by name and the channels that each joins
+    trim_columns = {f"trim[{k}]": (f"trim[{k}]", ("trim0", "trim1")) for k in BITS}
+    trim_columns.update({"lad": ("lad", ("trim0", "trim1")), "top3": ("top3", ("trim0", "trim1")),
+                         "top1": ("top1", ("trim0", "trim1")), "top2": ("top2", ("trim0", "trim2")),
+                         "top0": ("top0", ("trim0", "trim2")), "vcn trim": ("vcn", ("trim0", "trim1"))})
+    trim_x.update(edge_x)
+
+    def joins(k, net, ty):
+        found = [name for name, (other, keys) in trim_columns.items() if other == net and k in keys]
+        for key, other, *beside in EDGE_TRACKS:
+            if (key, other) == (k, net) and (not beside or ty == track(k, net, track(k, beside[0]))):
+                found += [name for name in edge_x if name.startswith(f"{net} edge")]
+        if k in TRIM_NAMES:
+            return found + ([net] if net in ("vss", "vdd") else [])
+        if net in core_x and (net, k) != (JUMPER_NET, JUMPER_CHANNELS[0]):
+            found.append(net)
+        return found
+
+    column_x = dict(core_x, **trim_x)
     column_y = {}
     drawn, lines = {}, {}
     for (k, net, ty), xs in spans.items():
-        if net in column_x and (net, k) != (JUMPER_NET, JUMPER_CHANNELS[0]):
-            xs.append(column_x[net])
-            column_y.setdefault(net, []).append(ty)
+        for name in joins(k, net, ty):
+            xs.append(column_x[name])
+            column_y.setdefault(name, []).append(ty)
         x0, x1 = min(xs), max(xs)
         if net in ring_nets:
             middle = (x0 + x1) / 2
@@ -652,10 +813,10 @@ def build(out_dir):
         lay.rect("m2", x0 - 0.2, ty - STRAP / 2, x1 + 0.2, ty + STRAP / 2)
         drawn.setdefault((k, net), []).append((ty, snap(x0 - 0.2), snap(x1 + 0.2)))
     columns = {}
-    for net, ys in column_y.items():
-        x = column_x[net]
+    for name, ys in column_y.items():
+        x = column_x[name]
         lay.rect("m3", x - 0.21, min(ys) - 0.21, x + 0.21, max(max(ys) + 0.21, min(ys) + 0.8))
-        columns[net] = (x, snap(min(ys) - 0.21), snap(max(max(ys) + 0.21, min(ys) + 0.8)))
+        columns[name] = (x, snap(min(ys) - 0.21), snap(max(max(ys) + 0.21, min(ys) + 0.8)))
         for ty in ys:
             lay.via2(x, ty)
     for name, (x, y0, y1) in columns.items():
@@ -682,7 +843,7 @@ def build(out_dir):
 
     # Where the top cell joins the core: m2 tracks as (y, x0, x1) by channel and net, m3
     # columns as (x, y0, y1), and the right edge of the PMOS rows' n-well.
-    return {"tracks": drawn, "columns": columns, "nwell_right": pmos_right, "top": top}
+    return {"tracks": drawn, "columns": columns, "nwell_right": pmos_right, "top": top, "lift": lift}
 
 
 def write_cell(lay, cell, out_dir, log):

@@ -7,6 +7,7 @@ import core  # noqa: E402
 from core import Layout, snap  # noqa: E402
 
 # PLACEMENT (um)
+# Heights are taken from the foot of the core's own rows, over the trim's.
 NWELL_GAP = 1.3      # core's PMOS n-well to the buffer's cell edge (nwell.2a asks 1.27)
 BUFFER_FLOOR = 48.0  # lowest edge of the buffer, above the core's channel 4 tap
 
@@ -19,7 +20,9 @@ VSS_STRAP = (46.2, 47.8)
 VSS_STRAP_LEFT = 55.0
 STRAP_VIAS = 10.0    # pitch of the via stacks along a strap
 
-PINS = {"iref": "input", "en": "input", "byp": "input", "clk": "output", "vdd": "inout", "vss": "inout"}
+CODE = [f"trim[{k}]" for k in core.BITS]
+PINS = dict({"iref": "input", "en": "input", "byp": "input", "clk": "output", "vdd": "inout", "vss": "inout"},
+            **{net: "input" for net in CODE})
 USES = {"vdd": "power", "vss": "ground"}
 
 
@@ -33,7 +36,9 @@ def stack(lay, x, y):
 def build(out_dir):
     core_pins = core.build(out_dir)
     buffer_pins = buf.build(out_dir)
-    tracks, columns = core_pins["tracks"], core_pins["columns"]
+    tracks, columns, lift = core_pins["tracks"], core_pins["columns"], core_pins["lift"]
+    vdd_strap = (VDD_STRAP[0] + lift, VDD_STRAP[1] + lift)
+    vss_strap = (VSS_STRAP[0] + lift, VSS_STRAP[1] + lift)
     lay = Layout()
 
     def track(channel, net):
@@ -45,13 +50,14 @@ def build(out_dir):
     bx = snap(core_pins["nwell_right"] + NWELL_GAP - box[0])
     out_y, _, out_end = track(4, "out")
     _, _, y0, _, y1 = buffer_pins["in"]
-    by = snap(max(BUFFER_FLOOR - box[1], out_y - (y0 + y1) / 2))
+    by = snap(max(BUFFER_FLOOR + lift - box[1], out_y - (y0 + y1) / 2))
 
     def pin(net):
         layer, x0, y0, x1, y1 = buffer_pins[net]
         return layer, bx + x0, by + y0, bx + x1, by + y1
 
-    right = max([bx + box[2]] + [x1 for spans in tracks.values() for _, _, x1 in spans])
+    right = max([bx + box[2]] + [x1 for spans in tracks.values() for _, _, x1 in spans]
+                + [x + 0.21 for x, _, _ in columns.values()])
 
     def enter_left(net, y, x_from, xj):
         """An m2 from x_from at y into the buffer's left-edge pin, with an m3 jog at xj if
@@ -118,8 +124,8 @@ def build(out_dir):
         lay.rect("m3", x - 0.21, min(ys) - 0.21, x + 0.21, max(ys) + 0.21)
 
     # SUPPLY STRAPS
-    lay.rect("m4", 0.4, VDD_STRAP[0], right, VDD_STRAP[1])
-    strap_y = (VDD_STRAP[0] + VDD_STRAP[1]) / 2
+    lay.rect("m4", 0.4, vdd_strap[0], right, vdd_strap[1])
+    strap_y = (vdd_strap[0] + vdd_strap[1]) / 2
     x_vdd, _, vdd_top = columns["vdd"]
     lay.via3(x_vdd, vdd_top - 0.25)
     x_vddr, _, vddr_top = columns["vddr"]
@@ -131,9 +137,9 @@ def build(out_dir):
         stack(lay, x, tap_y)
         x += STRAP_VIAS
 
-    lay.rect("m4", VSS_STRAP_LEFT, VSS_STRAP[0], right, VSS_STRAP[1])
+    lay.rect("m4", VSS_STRAP_LEFT, vss_strap[0], right, vss_strap[1])
     vss_y = max(tracks[(3, "vss")], key=lambda t: t[2])[0]
-    vss_mid = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
+    vss_mid = (vss_strap[0] + vss_strap[1]) / 2
     for x in (VSS_STRAP_LEFT + 2.0, xv + 2.5):
         lay.via2(x, vss_y)
         lay.rect("m3", x - 0.21, vss_y - 0.21, x + 0.21, vss_mid + 0.21)
@@ -154,9 +160,9 @@ def build(out_dir):
             lay.via3(x, target)
 
     # PINS
-    # iref and byp reach the bottom edge on their own columns.
+    # iref, byp and the code reach the bottom edge on their own columns.
     labels = []
-    for net in ("iref", "byp"):
+    for net in ["iref", "byp"] + CODE:
         x, y0, _ = columns[net]
         lay.rect("m3", x - 0.21, 0.2, x + 0.21, y0 + 0.3)
         labels.append((net, "m3", x - 0.21, 0.2, x + 0.21, 1.0))
@@ -165,15 +171,15 @@ def build(out_dir):
         layer, x0, y0, x1, y1 = pin(net)
         lay.rect(layer, x0, y0, right, y1)
         labels.append((net, layer, x0, y0, right, y1))
-    labels.append(("vdd", "m4", 0.4, VDD_STRAP[0], right, VDD_STRAP[1]))
-    labels.append(("vss", "m4", VSS_STRAP_LEFT, VSS_STRAP[0], right, VSS_STRAP[1]))
+    labels.append(("vdd", "m4", 0.4, vdd_strap[0], right, vdd_strap[1]))
+    labels.append(("vss", "m4", VSS_STRAP_LEFT, vss_strap[0], right, vss_strap[1]))
 
     tcl = ["drc off", "units internal", "snap internal", "load subring -silent",
            "box 0um 0um 0um 0um", "getcell subring_core child 0 0", "identify Xcore", "select clear",
            f"box {bx}um {by}um {bx}um {by}um", "getcell subring_buf child 0 0", "identify Xbuf",
            "select clear"] + lay.tcl
     for index, (net, layer, x0, y0, x1, y1) in enumerate(labels, 1):
-        tcl.append(f"box {snap(x0)}um {snap(y0)}um {snap(x1)}um {snap(y1)}um; label {net} c {layer}")
+        tcl.append(f"box {snap(x0)}um {snap(y0)}um {snap(x1)}um {snap(y1)}um; label {{{net}}} c {layer}")
         tcl.append(f"port make {index}; port class {PINS[net]}; port use {USES.get(net, 'signal')}")
     tcl += ["select top cell", "save subring", "gds write subring.gds", "lef write subring.lef -hide",
             "quit -noprompt"]
