@@ -536,3 +536,29 @@ Most of the gap is the ring's own wiring, which the ring's MIM loads were sized 
 The buffer draws 1.053 / 0.648 / 1.765 / 1.455 uA at tt / ss_cold / ff_hot / fs_hot on the `buffer` bench, against 0.652 / 0.385 / 1.081 / 0.904 uA with the estimated wire loads. About 1.2 uA at ff_hot is the charge of `front`, `s`, `clk_b` and `clk` (about 31 fF with their gates) at 19 MHz and 1.98 V, so the 1.0 uA row cannot be met with this topology once drawn. The row stays in `signoff/pending` with the attempts above and in "Crossbar current in the buffer".
 
 The macro has one `vdd`, so its extraction cannot give the buffer's current apart from the core's. The `buffer` bench therefore places the drawn core and the drawn buffer side by side, each extracted on its own, with the top's route capacitance from the macro's extraction (5.6 fF on `out`, 4.3 fF on `enq`) and the buffer on its own supply. Its frequency and duty agree with the macro's to 0.34 % and 0.06 points at every corner (`make check` on commit b0dc318).
+
+## Trim drawn under the core
+
+The trim is drawn by `layout/core.py` in rows of its own under the core's rows, so that the code pins reach the bottom edge 15 to 23 um right of `iref`. The eight shares on `vbn` are 18 um long. Lying down, their row with its two dummies would be 191 um wide, so they stand on end, in one row of ten at the right, all turned the same way. Bit 6's shares take both ends and the third place from each end and bit 5's the second, so both have their centroid at the middle of the row. Bit 4 and the ladder's share take the two middle places. The ladder's thirteen devices stand in a row of their own with a dummy at each end, and each of its nets lies at the top ends of the devices or at the bottom ends, never at both. The switches and the inverters are minimum logic devices in one row with the dump cascode, and each leg's two switches stand under that leg. The sink's four devices keep their places in the NMOS array at their new width.
+
+The shares' 18.6 um set the height of the trim rows, 28.4 um, and the macro is now 115.1 by 105.2 um (12117 um2) against 109.8 by 76.9 um (8446 um2). `vbn` reaches the shares on an m3 column at the right edge between two `vss` columns and runs along their gate ends between two `vss` tracks. `sink`, `vcn` and `vbpd` come down the edge beyond the second `vss` column. The shares' gates are the only new connections to `vbn`, so no junction was added on it.
+
+We read the coupling of the filter nodes from the extracted core as before (`signoff extract signoff/core.toml`, commit af005c0 against the drawn trim), in fF:
+
+| Coupling | Before | After |
+|---|---|---|
+| `vbn` to every net but `vss` and `iref` | 7.65 | 8.03 |
+| `vbn` to nets that follow `vdd` (`vdd`, `vbpd`, `vbp`, `vcp`, `dummy_gate`, `bypass_off`) | 2.65 | 2.54 |
+| `vbn` to the shares' drains (`seg6`, `seg5`, `seg4`, `lad`) | | 0.47 |
+| `vbp` to every net but `vdd` and `vbpd` | 7.85 | 7.90 |
+| `vbp` to `vss` | 3.10 | 3.13 |
+
+The shares' drains couple to `vbn` inside the devices and sit near 0.25 V under the switches and cascodes, so they do not follow `vdd`. In the NMOS array `nstarve1` to `nstarve3` and `vssr` gained 0.14 fF beside the narrower sink devices, and the sink's own nets lost as much. `vbp` gains 0.05 fF to `vcn`, whose track now crosses `vbp`'s column on its way to the right edge.
+
+What failed while drawing it:
+
+- The first `vss` edge column joined both `vss` tracks of channel 2. The tap track was then drawn on across the macro, one track under `vbp`'s shield, and `vbp` to `vss` rose from 3.10 to 4.47 fF. Only the `vss` track beside `vbn` joins the column now.
+- `vbn`'s column first stood next to the core, 0.8 um from the `vbp` filter's guard ring, and `vbn` to `vbpd` rose from 0.36 to 0.49 fF, to the filter's deep n-well and its ring, which are on `vbpd`. A `vss` column now stands between them, and the figure is 0.34 fF.
+- Every bench with the code stopped in ngspice with "Undefined parameter [trim_code]", because the parameter `trim_code` and the subcircuit that drives the pins had the same name. The subcircuit is now `trim_drive`.
+
+`signoff run signoff/macro.toml` gives 15.52 / 11.99 / 19.66 MHz at tt / ss_cold / ff_hot at code 64 (15.48 / 12.55 / 18.87 MHz before), and `signoff run signoff/core.toml` a noise reduction of 19.84 / 19.79 / 17.54 dB (20.01 / 20.03 / 17.17 dB). Both end SIGNOFF PASS. We did not separate how much of the move at the slow and fast corners comes from the trim's schematic and how much from its wiring.
