@@ -32,7 +32,9 @@ IREF_TOLERANCE = 1e-3
 # on is still settling at 1 us: released there, code 64 ran 0.65 % fast at tt. The clock is
 # then timed from 2.5 to 3.5 us. Against the same deck timed as model/point.sp (3 to 6 us),
 # the schematic at 27 C and 1.8 V read -0.017, -0.018 and -0.014 % at codes 0, 64 and 127 at
-# tt, -0.013 % at code 0 at ss and -0.015 % at code 127 at ff.
+# tt, -0.013 % at code 0 at ss and -0.015 % at code 127 at ff. The deck then took the step
+# control of benches/clock.sp, which on the extracted macro at tt and code 64 read 15.5183
+# against 15.5222 MHz (-0.025 %) in 21 s instead of 48 s.
 RELEASE, START, STOP = 2e-6, 2.5e-6, 3.5e-6
 NGSPICE_MINUTES = 20
 JOBS = 3                             # ngspice runs at once over every corner of one signoff run

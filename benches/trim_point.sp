@@ -44,6 +44,9 @@ Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 * KICK
 .ic v(xdut.n1)=0
 
+* The step control of benches/clock.sp, which halves the run time.
+.option trtol=1
+
 .save v(clk) v(q) v(vdd) i(vdd) i(v.xref.vpin) v(ref_in) v(xref.gate) v(xref.track)
 
 .control
@@ -58,7 +61,7 @@ alter vgate_held dc = gate
 alter vcomp_held dc = track
 alter vhold dc = 1
 
-tran 0.1n $&stop $&start
+tran 0.05n $&stop $&start 0.5n
 
 let divided = v(q)
 let supply = v(vdd)
