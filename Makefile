@@ -35,10 +35,15 @@ build/layout/subring.gds: layout/top.py layout/core.py layout/buf.py
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/subring.gds -rd png=doc/layout.png
 
+# The drawn core and macro are judged beside the whole circuit, on two cores of their own.
 signoff: sizing layout
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
-	signoff run signoff/macro.toml
+	mkdir -p build
+	signoff run -j 2 signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run -j 2 signoff/macro.toml > build/signoff_macro.log 2>&1 & macro=$$!; \
+	signoff run $(CONFIG); whole=$$?; \
+	wait $$core; drawn_core=$$?; wait $$macro; drawn_macro=$$?; \
+	cat build/signoff_core.log build/signoff_macro.log; \
+	test $$whole = 0 && test $$drawn_core = 0 && test $$drawn_macro = 0
 
 check: deps sizing test signoff
 	@echo "Open items (signoff/pending):"
@@ -82,11 +87,13 @@ crossings: deps $(if $(filter extracted,$(CROSSINGS_VIEW)),layout)
 # every trim code at the tt, ss and ff processes and the major carries under mismatch at tt, outside CI
 # The drawn macro by default, the schematic with TRIM_SWEEP_VIEW=schematic. TRIM_SWEEP_CODES and
 # TRIM_SWEEP_CARRIES take lists such as 0-127 or 31,60-68, and a carry is run with the code above.
+# TRIM_SWEEP_JOBS ngspice runs go at once.
 # Every run is kept in build/trim_sweep/trim_sweep.csv, failures too, and summarised in
 # $(TRIM_SWEEP_DOC)/trim_sweep.md and .png. A failed run fails the target once the summary is written.
 TRIM_SWEEP_CODES ?= 0-127
 TRIM_SWEEP_CARRIES ?= 15,31,47,63,79,95,111
 TRIM_SWEEP_SAMPLES ?= 30
+TRIM_SWEEP_JOBS ?= 6
 TRIM_SWEEP_VIEW ?= extracted
 TRIM_SWEEP_DOC ?= doc
 TRIM_SWEEP_CORNERS := tt,ss_cold,ff_hot
@@ -96,7 +103,7 @@ trim-sweep: deps $(if $(filter extracted,$(TRIM_SWEEP_VIEW)),layout)
 	$(if $(filter 0 1,$(TRIM_SWEEP_SAMPLES)),$(error TRIM_SWEEP_SAMPLES is 2 or more))
 	rm -rf $(TRIM_SWEEP_RUNS)
 	mkdir -p $(TRIM_SWEEP_RUNS)
-	export TRIM_SWEEP_CODES="$(TRIM_SWEEP_CODES)" TRIM_SWEEP_CARRIES="$(TRIM_SWEEP_CARRIES)"; \
+	export TRIM_SWEEP_CODES="$(TRIM_SWEEP_CODES)" TRIM_SWEEP_CARRIES="$(TRIM_SWEEP_CARRIES)" TRIM_SWEEP_JOBS="$(TRIM_SWEEP_JOBS)"; \
 	signoff sim $(CONFIG) trim_sweep --corner $(TRIM_SWEEP_CORNERS) $(if $(filter schematic,$(TRIM_SWEEP_VIEW)),--schematic) \
 	  --samples 0 -j 3 --out $(TRIM_SWEEP_RUNS)/process > $(TRIM_SWEEP_RUNS)/process.log 2>&1; process=$$?; \
 	cat $(TRIM_SWEEP_RUNS)/process.log; \

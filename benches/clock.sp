@@ -5,7 +5,7 @@ subring clock into a divide-by-two flip-flop, from the operating point
 .include trim_drive.spice
 .param vdd=1.8
 .param release=2u
-.param stop=8u
+.param stop=4u
 .csparam stop={stop}
 
 * SUPPLIES
@@ -60,9 +60,9 @@ alter vgate_held dc = gate
 alter vcomp_held dc = track
 alter vhold dc = 1
 
-tran 0.05n $&stop 3u 0.5n
+tran 0.05n $&stop 2.5u 0.5n
 let vbn_pp = -1
-meas tran vbn_pp pp v(xdut.vbn) from=3u to=$&stop > /dev/null
+meas tran vbn_pp pp v(xdut.vbn) from=2.5u to=$&stop > /dev/null
 if vbn_pp lt 0
   echo "vbn_ripple_mv = failed"
 else

@@ -269,12 +269,14 @@ def measure_clock(path, buffer=False):
     return check_finite(figures, path)
 
 
-def measure_startup(cold_path, reference_path, start=10e-6, stop=12e-6):
+def measure_startup(cold_path, reference_path, start=10e-6, stop=12e-6, reference_start=None, reference_stop=None):
+    """Frequency from start to stop after en rises in a cold run, against the reference run
+    from reference_start to reference_stop after its start (by default the same window)."""
     cold = read_wrdata(cold_path, COLD_COLUMNS)
     enable = rising_crossings(cold["time"], cold["en"], supply_level(cold, cold_path))
     if len(enable) == 0:
         raise MeasureError(f"{cold_path}: en never rises")
-    return compare_windows(cold_path, cold, enable[0], reference_path, start, stop)
+    return compare_windows(cold_path, cold, enable[0], reference_path, start, stop, reference_start, reference_stop)
 
 
 def measure_powerup(cold_path, reference_path, start=10e-6, stop=12e-6, reference_start=None, reference_stop=None):
@@ -534,6 +536,10 @@ def main(argv=None):
     startup.add_argument("reference")
     startup.add_argument("--from", dest="start", type=float, default=10e-6, help="window start after enable, s")
     startup.add_argument("--to", dest="stop", type=float, default=12e-6, help="window end after enable, s")
+    startup.add_argument("--reference-from", dest="reference_start", type=float,
+                         help="window start in the reference run, s (default: --from)")
+    startup.add_argument("--reference-to", dest="reference_stop", type=float,
+                         help="window end in the reference run, s (default: --to)")
     powerup = commands.add_parser("powerup", help="frequency after the fall of byp in a power-up run against a reference run")
     powerup.add_argument("cold")
     powerup.add_argument("reference")
@@ -571,7 +577,7 @@ def main(argv=None):
             figures = measure_powerup(args.cold, args.reference, args.start, args.stop,
                                       args.reference_start, args.reference_stop)
         else:
-            figures = measure_startup(args.cold, args.reference, args.start, args.stop)
+            figures = measure_startup(args.cold, args.reference, args.start, args.stop, args.reference_start, args.reference_stop)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -75,9 +75,10 @@ let release_s = byp_fall_s - 5e-9
 let vbp_above_vbpd = (v(xdut.vbp) - v(xdut.xcore.vbpd))*1e3
 meas tran vbp_release_mv find vbp_above_vbpd at=$&release_s
 
+* The reference is settled from its operating point, so a 2 us window from 2.5 us will do.
 alterparam cold = 0
 reset
-tran 0.05n 12.4u 0 0.5n
+tran 0.05n 4.6u 0 0.5n
 let supply = v(vdd)
 wrdata reference.txt clk supply
 .endc

@@ -305,7 +305,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Frequency of every trim code, and of the major carries under mismatch.")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("bench", help="the signoff command of bench trim_sweep, at $SIGNOFF_CORNER or one sample")
-    run.add_argument("--jobs", type=int, default=trim.JOBS, help=f"ngspice runs at once over all corners (default {trim.JOBS})")
+    run.add_argument("--jobs", type=int, default=int(os.environ.get("TRIM_SWEEP_JOBS") or trim.JOBS),
+                     help=f"ngspice runs at once over all corners (default $TRIM_SWEEP_JOBS or {trim.JOBS})")
     report = commands.add_parser("summary", help="the merged table, the summary document and its plot")
     report.add_argument("--process", required=True, help="--out folder of the signoff sim at the processes")
     report.add_argument("--mismatch", required=True, help="--out folder of the signoff sim of the samples")

@@ -24,10 +24,13 @@ XMdiodec vbpd vcp diode vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 * 1.62 to 1.98 V there.
 * Both branches hang from vbn alone. Feeding vcn from vbpd closes a loop through the sink
 * cascode that stays off from a cold enable.
+* The vcn branch runs at twice the vcp branch's current, because vcn also drives the trim
+* ladder's 65 um2 of gate, which at 0.25 uA held the wake-up back by about 0.4 us. Three
+* times pushed the supply-step error at ss_cold past 1 %.
 XMbiasp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=6 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ quarter NMOS unit, 0.25 uA
 XMcasp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets vcp
-XMbiasn vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copies the vcp branch, 0.25 uA
-XMcasn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets vcn, long for the VDS margin
+XMbiasn vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=6 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the vcp branch, 0.5 uA, for the trim ladder's gates
+XMcasn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets vcn, long for the VDS margin
 
 * POWER-DOWN
 * vbp follows vbpd through the vbp filter's bypass, which is forced on while en is low.

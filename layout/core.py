@@ -8,6 +8,7 @@ W_BIASP, L_BIASP = 0.7, 6        # quarter unit
 W_PUNIT, L_PUNIT = 6, 6          # pfet_01v8_lvt unit on vbp and vbpd
 W_RES, L_RES = 6, 0.5            # pseudo-resistor
 W_CF, L_CF = 12, 15              # MOS filter capacitors, NMOS on vbn and PMOS on vbp
+L_CF_VBN = 10                    # the trim's shares make up part of the rest on vbn
 W_BYPASS, L_BYPASS = 0.84, 0.15
 W_DUMMY, L_DUMMY = 0.42, 0.15
 W_BYPASS_VBP, W_DUMMY_VBP = 2, 1 # lvt, for the diode's small gate drive
@@ -15,8 +16,8 @@ W_BYPASSP_VBP, W_DUMMYP_VBP = 0.84, 0.42  # PMOS half of the vbp bypass
 W_SINKC, L_SINKC = 2, 0.5
 W_DIODEC, L_DIODEC = 4, 0.5
 W_CASP, L_CASP = 0.84, 6
-W_BIASN, L_BIASN = 0.84, 6
-W_CASN, L_CASN = 0.42, 10
+W_BIASN, L_BIASN = 1.68, 6
+W_CASN, L_CASN = 0.84, 10
 W_PCASC, L_PCASC = 2, 0.5
 W_NCASC, L_NCASC = 4, 0.5
 W_NSWITCH, L_NSWITCH = 1.26, 0.45
@@ -151,7 +152,7 @@ FILTER_VBP = filter_devices("_vbp", "vbpd", "vbp", NLVT, W_BYPASS_VBP, W_DUMMY_V
 RING_VBP = [Fet("Mbypassp_vbp", PFET, W_BYPASSP_VBP, L_BYPASS, "vbpd", "bypass_off", "vbp", False),
             Fet("Mdummyp_vbp", PFET, W_DUMMYP_VBP, L_DUMMY, "vbp", "bypass_on", "vbp", False)]
 
-CAPACITOR = Fet("Mcf", NLVT, W_CF, L_CF, "vss", "vbn", "vss", True)
+CAPACITOR = Fet("Mcf", NLVT, W_CF, L_CF_VBN, "vss", "vbn", "vss", True)
 CAPACITORS_VBP = [Fet(f"Mcf{k}_vbp", PLVT, W_CF, L_CF, "vdd", "vbp", "vdd", True) for k in (1, 2)]
 
 # Common centroid about the input diode, with the quarter unit at the end.

@@ -45,6 +45,9 @@ Xfeedback q 0 0 vdd_load vdd_load d sky130_fd_sc_hd__inv_1
 * KICK
 .ic v(xdut.n1)=0
 
+* step ceiling and truncation check as in benches/clock.sp
+.option trtol=1
+
 .save v(clk) v(q) v(vdd) i(vdd) i(v.xref.vpin) v(ref_in) v(xdut.vbn) v(xref.gate) v(xref.track)
 
 .control
@@ -59,7 +62,7 @@ alter vgate_held dc = gate
 alter vcomp_held dc = track
 alter vhold dc = 1
 
-tran 0.1n $&stop $&start
+tran 0.05n $&stop $&start 0.5n
 
 let divided = v(q)
 let supply = v(vdd)

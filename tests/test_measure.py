@@ -261,6 +261,21 @@ def test_startup_window_options(tmp_path):
     assert values["error_pct"] == pytest.approx(100 * (1 - 10 / 12), rel=1e-6)
 
 
+def test_startup_reference_window(tmp_path):
+    # The reference runs its 12 MHz clock up to 9.8 us after its start and 16 MHz after it.
+    result = run("startup", cold_file(tmp_path / "cold.txt", 16e6), reference_file(tmp_path / "reference.txt"),
+                 "--reference-from", "2e-6", "--reference-to", "8e-6")
+    values = figures(result)
+    assert values["freq_cold_mhz"] == pytest.approx(16.0, rel=1e-6)
+    assert values["freq_reference_mhz"] == pytest.approx(12.0, rel=1e-6)
+    assert values["error_pct"] == pytest.approx(100 * (16 / 12 - 1), rel=1e-6)
+
+
+def test_startup_reversed_reference_window_fails(tmp_path):
+    assert_failed(run("startup", cold_file(tmp_path / "cold.txt", 16e6), reference_file(tmp_path / "reference.txt"),
+                      "--reference-from", "8e-6", "--reference-to", "2e-6"))
+
+
 def test_startup_without_enable_fails(tmp_path):
     time = np.linspace(0.0, 14e-6, 2001)
     path = write_wrdata(tmp_path / "cold.txt", time, clk=np.zeros_like(time),

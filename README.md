@@ -4,7 +4,7 @@ subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130
 
 ![subring macro layout](doc/layout.png)
 
-The macro `subring` is drawn whole: the core, the buffer and the top's routes and straps, 109.8 by 76.9 um (8446 um2), with its LEF written by the build (`build/layout/subring.lef`). Pins `iref` and `byp` are on metal 3 at the bottom edge, `en` and `clk` on metal 3 at the right edge, and `vdd` and `vss` are metal 4 straps (pin table).
+The macro `subring` is drawn whole: the core with its trim, the buffer and the top's routes and straps, 115.1 by 105.2 um (12117 um2), with its LEF written by the build (`build/layout/subring.lef`). Pins `iref`, `byp` and `trim[6:0]` are on metal 3 at the bottom edge, `en` and `clk` on metal 3 at the right edge, and `vdd` and `vss` are metal 4 straps (pin table).
 
 ```
              +--------------------------------- subring_core ---------------------------------+
@@ -105,12 +105,13 @@ Pin placement in the LEF, from the macro's lower left corner (um):
 
 | Pin | Layer | Edge | Shape |
 |---|---|---|---|
-| `byp` | metal 3 | bottom | x 2.40 to 2.82, from the edge up 6.7 |
-| `iref` | metal 3 | bottom | x 6.40 to 6.82, from the edge up 9.2 |
-| `vss` | metal 4 | right | strap, x 54.61 to the edge, y 46.00 to 47.60 |
-| `en` | metal 3 | right | y 58.85 to 59.27, x 106.10 to the edge |
-| `clk` | metal 3 | right | y 64.78 to 65.20, x 106.10 to the edge |
-| `vdd` | metal 4 | left and right | strap across the macro, y 74.90 to 76.70 |
+| `byp` | metal 3 | bottom | x 2.40 to 2.82, from the edge up 35.1 |
+| `iref` | metal 3 | bottom | x 6.40 to 6.82, from the edge up 37.6 |
+| `trim[6]` to `trim[0]` | metal 3 | bottom | 0.42 wide at a pitch of 1.33, `trim[6]` at x 21.34 to `trim[0]` at x 29.32, from the edge up 0.9 to 5.4 |
+| `vss` | metal 4 | right | strap, x 54.61 to the edge, y 74.38 to 75.98 |
+| `en` | metal 3 | right | y 87.23 to 87.65, x 106.10 to the edge |
+| `clk` | metal 3 | right | y 93.16 to 93.58, x 106.10 to the edge |
+| `vdd` | metal 4 | left and right | strap across the macro, y 103.28 to 105.08 |
 
 ## Blocks
 
@@ -134,6 +135,8 @@ The buffer has one port beyond the plan, `enq`. It is the enable after the buffe
 `make layout` runs `layout/top.py`, which draws the core (`layout/core.py`) and the buffer (`layout/buf.py`) with Magic's sky130 device generators, places both in the top cell `subring`, draws the routes, straps and pins, and writes `build/layout/subring.gds` and the macro's LEF `build/layout/subring.lef`. Neither is committed.
 
 In the core, the NMOS units on `vbn` (input diode, sink, the ring's starving pairs and the cascode-bias quarter unit) form one row with dummies at its ends, and the PMOS units (the diode on `vbpd` and the ring's pull-ups on `vbp`) another, in one n-well. The three ring stages are drawn alike with their 13.5 fF MIM loads. Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`. The `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its bypass and that half's dummy. The pull-up filter's two 1 pF PMOS-gate capacitors have a tapped n-well of their own beside the `vbn` capacitor, which reaches under the `vbp` tracks. Both filter nodes are shielded so that a supply step does not move them: `vbp` runs between `vdd` tracks over `vdd` metal and well, and `vbn` between `vss` and `iref`.
+
+The trim lies in rows of its own under the core's. Its eight shares on `vbn` are 18 um long and stand on end in one row, all turned the same way, with a dummy at each end and bit 6's four shares spread so that bits 6 and 5 have their centroid at the middle of the row. The ladder's thirteen devices stand in a row of their own with a dummy at each end, and the switches, inverters and dump cascode are minimum devices in a third row. `vbn` reaches the shares on a metal 3 column between two `vss` columns and runs along their gate ends between `vss` tracks.
 
 The buffer (30.8 by 20.0 um) sits in the empty corner right of the core's PMOS array, so the macro keeps the core's bounding box. Its input device is drawn as the ring's switch, with the starving device beside it, and the `s` inverter, bypass and logic follow it, so `front` and `s` stay short. The ring's `out` runs on its own track to the buffer's input and passes under the bias columns on metal 1 beneath a `vdd` plate. `vbp` reaches the buffer along the core's top track under the `vdd` strap, and `vbn` on a column over the NMOS array beside `vss` tracks only. `vdd` and `vss` are metal 4 straps, and the buffer's substrate taps join the core's `vss` through the `vss` strap, so the macro has one substrate ground. `doc/design_notes.md` gives the extracted wiring of every route. `make layout-png` draws `doc/layout.png`.
 

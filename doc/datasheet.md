@@ -15,16 +15,17 @@ Every figure below names the run that made it and whether it comes from the extr
 | `trim[6:0]` | input | frequency trim, `vdd` levels, static. The code scales the current that the pull-ups copy, from 0.8 to 1.197 uA in steps of 3.125 nA, and frequency rises with it. Code 64 (`trim[6]` high, the rest low) gives the untrimmed frequency, and every row of the specification is judged there. Every code change moves the bias, so the chip holds `byp` high for 5 us after each change, as after a rise of `en` |
 | `clk` | output | full-swing clock into one flip-flop clock pin |
 
-The macro is 109.785 by 76.855 um in its LEF (`build/layout/subring.lef`, written by `make layout`), with pins placed as below, from its lower left corner (um). Every other metal up to metal 4 is an obstruction.
+The macro is 115.14 by 105.235 um in its LEF (`build/layout/subring.lef`, written by `make layout`), with pins placed as below, from its lower left corner (um). Every other metal up to metal 4 is an obstruction.
 
 | Pin | Layer | Edge | Shape |
 |---|---|---|---|
-| `byp` | metal 3 | bottom | x 2.40 to 2.82, from the edge up 6.7 |
-| `iref` | metal 3 | bottom | x 6.40 to 6.82, from the edge up 9.2 |
-| `vss` | metal 4 | right | strap, x 54.61 to the edge, y 46.00 to 47.60 |
-| `en` | metal 3 | right | y 58.85 to 59.27, x 106.10 to the edge |
-| `clk` | metal 3 | right | y 64.78 to 65.20, x 106.10 to the edge |
-| `vdd` | metal 4 | left and right | strap across the macro, y 74.90 to 76.70 |
+| `byp` | metal 3 | bottom | x 2.40 to 2.82, from the edge up 35.1 |
+| `iref` | metal 3 | bottom | x 6.40 to 6.82, from the edge up 37.6 |
+| `trim[6]` to `trim[0]` | metal 3 | bottom | 0.42 wide at a pitch of 1.33, `trim[6]` at x 21.34 to `trim[0]` at x 29.32, from the edge up 0.9 to 5.4 |
+| `vss` | metal 4 | right | strap, x 54.61 to the edge, y 74.38 to 75.98 |
+| `en` | metal 3 | right | y 87.23 to 87.65, x 106.10 to the edge |
+| `clk` | metal 3 | right | y 93.16 to 93.58, x 106.10 to the edge |
+| `vdd` | metal 4 | left and right | strap across the macro, y 103.28 to 105.08 |
 
 ## Operating conditions
 
@@ -211,7 +212,7 @@ The plot comes from `make datasheet-plots`, whose start-up run at tt gives the s
 
 ![subring macro layout](layout.png)
 
-The macro is drawn by `layout/top.py`, which places the core (`layout/core.py`) and the buffer (`layout/buf.py`), both built with Magic's sky130 device generators, and draws the routes, the supply straps and the pins. Its bounding box is that of the core, 109.8 by 76.9 um (8446 um2), because the buffer (30.8 by 20.0 um) fills an empty corner beside the core's PMOS array. `signoff run signoff/macro.toml` passes DRC, LVS, extraction and the LEF check on the macro and on the buffer alone, and `signoff run signoff/core.toml` on the core.
+The macro is drawn by `layout/top.py`, which places the core (`layout/core.py`) and the buffer (`layout/buf.py`), both built with Magic's sky130 device generators, and draws the routes, the supply straps and the pins. Its bounding box is that of the core, 115.1 by 105.2 um (12117 um2), because the buffer (30.8 by 20.0 um) fills an empty corner beside the core's PMOS array. The trim's rows lie under the core's own, and its eight shares stand on end because each is 18 um long. `signoff run signoff/macro.toml` passes DRC, LVS, extraction and the LEF check on the macro and on the buffer alone, and `signoff run signoff/core.toml` on the core.
 
 - Each filter's pseudo-resistor, NMOS bypass switch and dummy sit in a p-well on the filter's diode node (`iref` or `vbpd`) over a deep n-well, inside a guard ring. The `vbn` filter's n-well ring is tied to `vdd`, and the `vbp` filter's ring is tied to `vbpd` and holds the PMOS half of its transmission gate.
 - The pull-up filter's two 1 pF PMOS-gate capacitors sit in a tapped n-well of their own beside the `vbn` capacitor, and their n-well also reaches under the `vbp` tracks. `vbp` runs between `vdd` shield tracks over `vdd` metal, and `vbn` between `vss` and `iref`, so that a supply step moves the filter nodes as little as the routing allows (`supply_step` row).
