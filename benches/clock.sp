@@ -5,7 +5,7 @@ subring clock into a divide-by-two flip-flop, from the operating point
 .include trim_drive.spice
 .param vdd=1.8
 .param release=2u
-.param stop=4u
+.param stop=3.5u
 .csparam stop={stop}
 
 * SUPPLIES

@@ -37,7 +37,7 @@ IREF_TOLERANCE = 1e-3
 # against 15.5222 MHz (-0.025 %) in 21 s instead of 48 s.
 RELEASE, START, STOP = 2e-6, 2.5e-6, 3.5e-6
 NGSPICE_MINUTES = 20
-JOBS = 3                             # ngspice runs at once over every corner of one signoff run
+JOBS = 4                             # ngspice runs at once over every corner of one signoff run
 
 
 @dataclass(frozen=True)

@@ -41,8 +41,8 @@ CURRENT_RANGE = (0.25e-6, 4e-6)      # what make model accepts
 
 # TRANSIENT
 # byp is held while the ring starts from the operating point, as in benches/clock.sp, and
-# the clock is timed from START to STOP: 12 periods at 0.5 uA and ss_cold.
-RELEASE, START, STOP = 2e-6, 2.5e-6, 4e-6
+# the clock is timed from START to STOP: 8 periods at 0.5 uA and ss_cold.
+RELEASE, START, STOP = 2e-6, 2.5e-6, 3.5e-6
 IREF_TOLERANCE = 1e-3                # the servo must reach the point's current this closely
 NGSPICE_MINUTES = 20
 JOBS = 6                             # ngspice runs at once over every corner of one signoff run

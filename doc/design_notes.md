@@ -594,3 +594,38 @@ What failed while drawing it:
 - Every bench with the code stopped in ngspice with "Undefined parameter [trim_code]", because the parameter `trim_code` and the subcircuit that drives the pins had the same name. The subcircuit is now `trim_drive`.
 
 `signoff run signoff/macro.toml` gives 15.52 / 11.99 / 19.66 MHz at tt / ss_cold / ff_hot at code 64 (15.48 / 12.55 / 18.87 MHz before), and `signoff run signoff/core.toml` a noise reduction of 19.84 / 19.79 / 17.54 dB (20.01 / 20.03 / 17.17 dB). Both end SIGNOFF PASS. We did not separate how much of the move at the slow and fast corners comes from the trim's schematic and how much from its wiring.
+
+## Wake-up and supply step with the trim drawn
+
+The first `signoff run signoff/subring.toml` on the drawn trim missed four rows at ss_cold. `enable_restarts_clock` and `enable_glitch_restarts_clock` got nine pulses where ten must follow every rise of `en` within 4 us, `enable_wake` was 3.28 us against 3 us, and `startup_trim_ends` was 2.61 % at code 0. Waveforms of the `startup` bench with `vbpd`, `vcn`, `vbn` and `vbp` saved showed the cause:
+
+- `vcn` now drives the ladder's 65 um2 of gate from a branch of 0.25 uA, and reached its final value about 0.4 us later than before the trim (about 2.7 against 2.3 us after `en`). The diode branch cannot pull `vbpd` down before its cascode has a gate, so `vbp` started its slew late.
+- The shares' 61 um2 on `vbn` slowed `vbn`'s charge by about 10 %.
+- At code 0 the diode branch slews the `vbp` filter with 0.8 uA, and `vbpd` was still 2 mV above its final value when `byp` fell at 5.5 us.
+
+We tried the fixes on copies of the extracted macro at ss_cold, changing device sizes in the netlist:
+
+| `vcn` branch | `vbn` capacitor | Wake-up (us) | Restarts | Supply step (%) |
+|---|---|---|---|---|
+| 0.25 uA | 12 by 15 um | 3.28 | missed | 0.58 |
+| 0.5 uA | 12 by 15 um | 2.96 | missed | 0.73 |
+| 0.75 uA | 12 by 15 um | | | 1.11 |
+| 0.75 uA | 12 by 12 um | 2.80 | met | 1.05 |
+| 0.5 uA | 12 by 12 um | 2.86 | missed | 0.62 |
+| 0.5 uA | 12 by 10 um | 2.80 | met | 0.54 |
+
+A faster `vcn` alone did not bring the wake-up back, and three times the current pushed the supply-step error past its 1 % at ss_cold. We did not find out why the `vcn` branch's current moves that error. The `vcn` branch now runs at twice the `vcp` branch's current (0.5 uA, both its devices twice as wide, so `vcn` keeps its value), and the `vbn` capacitor is 12 by 10 um (1 pF). The shares' gates make up part of what the capacitor lost, and the noise reduction of the NMOS path at ff_hot went from 17.5 to 16.8 dB against its 10 dB. The 0.25 uA more costs 0.45 uW.
+
+## CI time with the trim
+
+The trim put 54 devices and 331 capacitors into the extracted macro (153 devices and 708 capacitors in all, against 99 and 377). Every run of the whole circuit took about 1.6 times as long: `clock` at tt went from 33 to 52 s for 8 us. Taking the capacitors on the trim's nets out of a copy only took 13 % off, so the devices set most of it. With the `trim` bench, the start-up row at both end codes and the trim fault added, `signoff run signoff/subring.toml` took 33 min, 1838 s of it in the rows, and 239 min of CPU.
+
+We shortened the runs that did not need their length, each checked against the longer run on the extracted macro at tt:
+
+- `clock` runs 3.5 us and times the clock from 2.5 us, with `byp` still released at 2 us. After the same release, a window from 2.5 to 3.5 us read within 0.02 % of one from 3 to 6 us at codes 0, 64 and 127 (`benches/trim.py`). The mismatch rows at ss_cold and ff_hot use the same run, where they used 5 us before. A run takes about 23 s at tt, where it took 52 s for 8 us.
+- The model's transistor runs take the step control of `clock` (a 0.5 ns ceiling and trtol=1), which read 15.5200 against 15.5221 MHz at tt and 1 uA in 36 s instead of 83 s, and time the clock from 2.5 to 3.5 us.
+- The start-up reference starts from its operating point and is settled at once, so it runs 4.6 us and is timed from 2.5 to 4.5 us, where the cold run keeps its 10 to 12 us after `en`.
+- `signoff/core.toml` and `signoff/macro.toml` run beside `signoff/subring.toml` on two cores each.
+- The trim's rows come first in `benches/subring.benches.toml`, so that its four searches, each a chain of about nine runs, start early, and the bench runs four ngspice processes at once instead of three.
+
+A release of `byp` at 1.5 us with a window from 2.5 to 3.5 us would have saved another 10 %, but read 0.14 % fast at ss_cold and 0.31 % at ff_hot, so we kept 2 us.
