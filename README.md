@@ -176,6 +176,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | `logic_timeout_keeps_ring_state.patch` | a time-out leaves the ring domain out of reset | `logic_failures` |
 | `filter_without_deep_nwell.patch` | the filters' p-wells drawn without their deep n-wells | LVS in `signoff/core.toml` |
 | `buffer_input_on_n2.patch` | the top routes the buffer's input from the ring's `n2` track instead of `out` | LVS in `signoff/macro.toml` |
+| `trim_msb_half.patch` | two of bit 6's four trim shares drawn with their drains on the dump line, so bit 6 steers half its weight | `trim_code_typ` (the search at tt lands above code 96) |
 
 ## Use
 

@@ -85,6 +85,34 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98
 
 The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with the fitted parameters below. No drawn cell's schematic carries an estimated wire load, because LVS does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs 50 to 61 % fast, and only the extracted macro is signed off. The buffer draws 1.765 uA at ff_hot against its 1.0 uA budget. Most of it charges the buffer's own drawn nets, and the attempts to lower it are in the design notes.
 
+## Trim
+
+The code on `trim[6:0]` sets the current of the PMOS diode branch, which the ring's pull-ups copy: 0.8 uA fixed and the code times 3.125 nA, so 0.8 to 1.197 uA. Frequency goes as that current to a power of 1.4 to 1.8, because the ring is limited by its rise, so one code step is 0.3 to 0.6 % of frequency. Code 64 gives the untrimmed frequency, and every row of the specification is judged there. A chip is trimmed once at test, at 27 C and 1.8 V, by a search for the code nearest its target with `byp` held high for 5 us after each code change, and then keeps its code.
+
+The current comes from eight equal shares of 50 nA on `vbn`, switched in their drains to the diode branch or to a dump line. Four switch as bit 6, two as bit 5 and one as bit 4, and the eighth feeds a four-bit M-2M ladder on `vcn` for bits 3 to 0. The shares always conduct, so the load on `vbn` does not depend on the code, and no switch touches `vbn` or `vbp`. The switches leak under 0.2 % of a step into the diode branch at ff_hot.
+
+The `trim` bench runs the extracted macro at each corner's process at 27 C and 1.8 V (ss_cold with high passives, ff_hot with low ones). It searches for the code nearest 16 MHz from bit 6 down and compares the code found with its neighbours, then runs that code again at the corner's own temperature and supply.
+
+| Figure | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
+|---|---|---|---|---|---|---|
+| Code nearest 16 MHz | 32 to 96 at tt | 71 | 119 | 30 | 100 | extracted macro, `trim` |
+| Frequency at that code (MHz) | | 16.037 | 16.000 | 16.000 | 16.000 | extracted macro, `trim` |
+| Trimmed error against 16 MHz (%) | at most 1, goal 0.5 | 0.229 | 0.003 | 0.002 | 0.002 | extracted macro, `trim` |
+| Drift at the corner's own temperature and supply (%) | goal within 2 | 0 | -0.39 | +4.17 (missed) | +2.52 (missed) | extracted macro, `trim` |
+| Frequency at code 64 (MHz) | | 15.489 | 12.326 | 19.086 | 13.660 | extracted macro, `trim` |
+| Frequency at code 0 over code 64 | at most 0.78 | 0.732 | 0.760 | 0.711 | 0.765 | extracted macro, `trim` |
+| Frequency at code 127 over code 64 | at least 1.28 | 1.357 | 1.348 | 1.358 | 1.321 | extracted macro, `trim` |
+| Step from code 31 to 32 (%) | 0 to 1 | 0.544 | 0.449 | 0.564 | 0.322 | extracted macro, `trim` |
+| Step from code 63 to 64 (%) | 0 to 1 | 0.378 | 0.468 | 0.394 | 0.412 | extracted macro, `trim` |
+| Step from code 95 to 96 (%) | 0 to 1 | 0.430 | 0.529 | 0.504 | 0.431 | extracted macro, `trim` |
+| Supply power at code 127 (uW) | at most 16 at tt | 13.47 | 12.40 | 14.65 | 12.73 | extracted macro, `trim` |
+| Start-up error at code 0 (%) | at most 2 | 0.300 | 0.759 | 0.378 | 0.861 | extracted macro, `startup` |
+| Start-up error at code 127 (%) | at most 2 | 0.057 | 0.111 | 0.190 | 0.623 | extracted macro, `startup` |
+
+The drift is the ring's own temperature coefficient, about +5 % from 27 to 70 C at 1.98 V, which a one-point trim does not remove. A drift within 2 % at every corner, as a general-purpose microcontroller's factory-trimmed RC oscillator holds, is missed at ff_hot and fs_hot.
+
+The ss process needs code 119 of 127, because its code 64 runs at 12.33 MHz at 27 C and 1.8 V. Its top code gives 16.62 MHz, so a part at the ss process that runs more than 3.7 % slower than the typical part there, about 1.7 sigma of the mismatch spread at tt, cannot be trimmed up to 16 MHz. The shares are narrow devices in another model bin than the input diode and the fixed sink. The kit's process corners move that bin further, by 3 to 4 % of the branch's current at code 64, which lowers code 64's frequency at the ss and fs processes by about 5 % and raises it at ff by as much (`doc/design_notes.md`, "Trim divider and its mismatch").
+
 ## Routes in the macro
 
 The top draws the route from the ring's `out` to the buffer's input, about 51 um of metal 2 that passes under the bias columns on metal 1 beneath a `vdd` plate. It adds 5.64 fF to `out`, whose extracted wiring is 17.76 fF in all (8.20 fF inside the core and 3.92 fF inside the buffer). `out` is a timing node of the ring, so frequency moves by about 1 % per fF there. The route to `enq` adds 4.28 fF. `out` couples less than 0.2 fF to `vbp` and `vbpd` (`signoff extract signoff/macro.toml subring` on commit 0843215).
