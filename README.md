@@ -1,6 +1,6 @@
 # subring
 
-subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current, so the reference's flicker noise is removed before it reaches the ring. The ring's pull-ups, which set most of its frequency, get a second filter of the same kind between the PMOS diode and their gate, so the flicker noise of the mirror devices is removed too. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter". A production test mode in SystemVerilog (`rtl/subring_fcheck.sv`) counts ring cycles within a tester window and compares the count with two limit words, and a real-number model (`model/subring_model.sv`) gives frequency against bias current, supply and corner. The datasheet is `doc/datasheet.md`.
+subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a mirror whose gate is fed through an RC low-pass filter. The filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current, so the reference's flicker noise is removed before it reaches the ring. The ring's pull-ups, which set most of its frequency, get a second filter of the same kind between the PMOS diode and their gate, so the flicker noise of the mirror devices is removed too. A seven-bit trim on `trim[6:0]` scales the current that the pull-ups copy, so a chip can be trimmed to 16 MHz at test. The technique follows the study of a low-noise current source for ring oscillators (Han, Okada and Matsuzawa, Tokyo Institute of Technology), section "Current source with low-pass filter". A production test mode in SystemVerilog (`rtl/subring_fcheck.sv`) counts ring cycles within a tester window and compares the count with two limit words, and a real-number model (`model/subring_model.sv`) gives frequency against bias current, supply and corner. The datasheet is `doc/datasheet.md`.
 
 ![subring macro layout](doc/layout.png)
 
@@ -25,47 +25,55 @@ The macro `subring` is drawn whole: the core with its trim, the buffer and the t
 
 ## Results
 
-All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone of commit b0dc318, at 1 uA reference current. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives). The first three are the specification's. fs_hot is the project's own, held because the NMOS-only bypass of `vbp` once failed to start there.
+All figures are from the `signoff run` of `make check`, run by `.ci/run` on a clean clone of commit c095111, at 1 uA reference current and trim code 64. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives). The first three are the specification's. fs_hot is the project's own, held because the NMOS-only bypass of `vbp` once failed to start there.
 
-Each figure names its view. "Extracted macro" is the drawn top `subring` (core, buffer and the routes between them) as one flat netlist with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `powerup`, `supply_step`, `enable`, `enable_glitch`, `runt`, `model`) simulate it with only the flip-flop load, a kit cell, as a schematic, and `signoff` labels their rows "on the schematic" because of that load. The `buffer` bench places the drawn core and the drawn buffer side by side, each extracted, since the macro's one `vdd` cannot split the buffer's current from the core's. The `phase` bench loads the extracted core with the extracted buffer and the top's route capacitance on `out`. The `noise` and `leakage` benches hold the extracted core alone. The `logic` and `flow` benches have no analog corner.
+Each figure names its view. "Extracted macro" is the drawn top `subring` (core with its trim, buffer and the routes between them) as one flat netlist with extracted capacitance. The whole-circuit benches (`clock`, `startup`, `powerup`, `supply_step`, `enable`, `enable_glitch`, `runt`, `model`, `trim`) simulate it with only the flip-flop load, a kit cell, as a schematic, and `signoff` labels their rows "on the schematic" because of that load. The `buffer` bench places the drawn core and the drawn buffer side by side, each extracted, since the macro's one `vdd` cannot split the buffer's current from the core's. The `phase` bench loads the extracted core with the extracted buffer and the top's route capacitance on `out`. The `noise` and `leakage` benches hold the extracted core alone. The `logic` and `flow` benches have no analog corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 15.48 | 12.55 | 18.87 | 15.14 | extracted macro, `clock` |
-| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 11.46 | 19.99 | | extracted macro, `clock` (3 to 5 us) |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0237 | | | | extracted macro, `clock` |
-| Supply power with the reference current (uW) | at most 16 at tt | 11.22 | 9.30 | 13.88 | 13.09 | extracted macro, `clock` |
-| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 1.053 (missed) | 0.648 | 1.765 (missed) | 1.455 (missed) | extracted core and buffer, `buffer` |
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 at every corner | 15.49 | 11.93 | 19.67 | 14.21 | extracted macro, `clock` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 10.98 | 20.77 | | extracted macro, `clock` |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0220 | | | | extracted macro, `clock` |
+| Supply power with the reference current (uW) | at most 16 at tt | 11.91 | 9.67 | 15.05 | 13.30 | extracted macro, `clock` |
+| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 1.052 (missed) | 0.618 | 1.819 (missed) | 1.387 (missed) | extracted core and buffer, `buffer` |
 | Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 | extracted macro, `clock` |
-| Narrowest low phase of `clk`, share of the period (%) | at least 40 | 49.0 | 46.5 | 46.6 | 47.0 | extracted macro, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.01 | 20.03 | 17.17 | 19.25 | extracted core, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.040 | 0.314 | 0.074 | 0.219 | extracted macro, `startup` |
-| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | +0.047 | -0.065 | +0.032 | -0.083 | extracted macro, `startup` |
-| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.070 | 0.220 | 0.081 | 0.146 | extracted macro, `powerup` |
-| Frequency 2 to 4 us after a supply step against the new supply held (%) | within 1 | +0.43 | +0.72 | -0.51 | -0.70 | extracted macro, `supply_step` |
-| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0020 | extracted core, `leakage` |
-| Offset on `vbp` with an assumed 1 fA of gate leakage (mV) | within 0.2 | -0.009 | -0.127 | -0.0005 | -0.0019 | extracted core, `leakage` |
-| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 32.9 | 42.6 | 28.2 | 34.9 | extracted macro, `enable` |
-| Narrowest `clk` high pulse around every glitch of `en` (ns) | at least 25 | 32.9 | 42.4 | 28.2 | 34.9 | extracted macro, `enable_glitch` |
-| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | at least 25 | 32.9 | 42.6 | 28.2 | 34.8 | extracted macro, `runt` |
+| Narrowest low phase of `clk`, share of the period (%) | at least 40 | 48.8 | 46.5 | 46.2 | 47.3 | extracted macro, `clock` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 19.68 | 19.52 | 16.80 | 18.69 | extracted core, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.068 | 0.434 | 0.097 | 0.417 | extracted macro, `startup` |
+| Start-up error at trim codes 0 and 127 (%) | at most 2 | 0.300, 0.057 | 0.759, 0.111 | 0.378, 0.190 | 0.861, 0.623 | extracted macro, `startup` |
+| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | -0.010 | -0.167 | -0.106 | -0.008 | extracted macro, `startup` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.493 | 0.042 | 0.182 | 0.391 | extracted macro, `powerup` |
+| Frequency 2 to 4 us after a supply step against the new supply held (%) | within 1 | +0.42 | +0.54 | -0.64 | -0.66 | extracted macro, `supply_step` |
+| Offset on `vbn` with an assumed 1 fA of gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0019 | extracted core, `leakage` |
+| Offset on `vbp` with an assumed 1 fA of gate leakage (mV) | within 0.2 | -0.009 | -0.128 | -0.0005 | -0.0019 | extracted core, `leakage` |
+| Narrowest `clk` high pulse around every drop of `en` (ns) | at least 25 | 33.0 | 44.9 | 27.4 | 37.1 | extracted macro, `enable` |
+| Narrowest `clk` high pulse around every glitch of `en` (ns) | at least 25 | 33.0 | 44.8 | 27.3 | 37.0 | extracted macro, `enable_glitch` |
+| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | at least 25 | 32.9 | 44.8 | 27.2 | 36.9 | extracted macro, `runt` |
 | `clk` stops low after every drop, restarts after every rise | both | yes | yes | yes | yes | extracted macro, `enable`, `enable_glitch`, `runt` |
-| Wake-up, `en` rising to the first `clk` edge, longest (us) | at most 3 | 2.20 | 2.54 | 1.84 | 1.89 | extracted macro, `enable` |
-| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 2 | 1 | 2 | 2 | extracted macro, `enable_glitch` |
-| Model against fresh transistor runs, worst point (%) | at most 3 | 0.52 | 0.43 | 0.39 | 0.52 | model and extracted macro, `model` |
+| Wake-up, `en` rising to the first `clk` edge, longest (us) | at most 3 | 2.40 | 2.80 | 2.00 | 2.14 | extracted macro, `enable` |
+| Glitches of each width (3 ns and 10 ns) that fall while `clk` is low, fewest | at least 1 | 2 | 3 | 3 | 2 | extracted macro, `enable_glitch` |
+| Model against fresh transistor runs, worst point (%) | at most 3 | 0.39 | 0.42 | 0.44 | 0.48 | model and extracted macro, `model` |
 | Model's supply slope has the transistors' sign | yes | yes | yes | yes | yes | model and extracted macro, `model` |
 | Failed checks of the test-mode bench and its reset test | 0 | 0 | | | | Icarus on the model, `logic` |
 | Setup and hold slack of the test-mode logic, slow and fast corners with 5 % derate (ns) | at least 0 | setup 11.70 (slow) and 15.08 (fast), hold 0.198 (slow) and 0.146 (fast) | | | | OpenROAD flow, `flow` |
 | Routing and antenna violations of the test-mode logic | 0 | 0 | | | | OpenROAD flow, `flow` |
-| Frequency of the macro alone (MHz) | 10 to 24 | 15.48 | 12.55 | 18.87 | | extracted macro, `clock` in `signoff/macro.toml` |
+| Frequency of the macro alone (MHz) | 10 to 24 | 15.49 | 11.93 | 19.67 | | extracted macro, `clock` in `signoff/macro.toml` |
+| Trim code nearest 16 MHz at 27 C and 1.8 V | 32 to 96 at tt | 71 | | | | extracted macro, `trim` |
+| Trim range, frequency at codes 0 and 127 over code 64, at 27 C and 1.8 V | at most 0.78, at least 1.28 | 0.732, 1.357 | 0.760, 1.348 | 0.711, 1.358 | 0.765, 1.321 | extracted macro, `trim` |
+| Trim steps at the carries 31/32, 63/64 and 95/96 (%) | 0 to 1 | 0.544, 0.378, 0.430 | 0.449, 0.468, 0.529 | 0.564, 0.394, 0.504 | 0.322, 0.412, 0.431 | extracted macro, `trim` |
+| Trimmed error against 16 MHz at 27 C and 1.8 V (%) | at most 1 | 0.229 | 0.003 | 0.002 | 0.002 | extracted macro, `trim` |
+| Supply power at trim code 127, 27 C and 1.8 V (uW) | at most 16 at tt | 13.47 | | | | extracted macro, `trim` |
 
 Goals that gate nothing (stretch rows):
 
 | Goal | Target | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Noise reduction at 10 kHz, PMOS path (`vddr`) (dB) | at least 20 | 25.14 | 24.14 | 22.97 | 23.40 | extracted core, `noise` |
-| Noise reduction at 10 kHz, NMOS path (`vssr`) (dB) | at least 20 | 20.01 | 20.03 | 17.17 (missed) | 19.25 (missed) | extracted core, `noise` |
-| Phase-noise benefit of the filters at 10 kHz, estimate (dB) | at least 18 | 20.6 | 18.9 | 19.7 | 19.7 | estimate, extracted core and buffer, `phase` |
-| `clk` duty, high share of the period (%) | 45 to 55 | 51.0 | 53.4 | 53.4 | 53.0 | extracted macro, `clock` |
+| Noise reduction at 10 kHz, PMOS path (`vddr`) (dB) | at least 20 | 24.96 | 24.20 | 22.83 | 23.77 | extracted core, `noise` |
+| Noise reduction at 10 kHz, NMOS path (`vssr`) (dB) | at least 20 | 19.68 (missed) | 19.52 (missed) | 16.80 (missed) | 18.69 (missed) | extracted core, `noise` |
+| Phase-noise benefit of the filters at 10 kHz, estimate (dB) | at least 18 | 20.8 | 20.0 | 19.5 | 20.9 | estimate, extracted core and buffer, `phase` |
+| `clk` duty, high share of the period (%) | 45 to 55 | 51.1 | 53.5 | 53.8 | 52.7 | extracted macro, `clock` |
+| Trimmed error against 16 MHz at 27 C and 1.8 V (%) | at most 0.5 | 0.229 | 0.003 | 0.002 | 0.002 | extracted macro, `trim` |
+| Drift after the trim, at the corner's own temperature and supply (%) | within 2 | 0 | -0.39 | +4.17 (missed) | +2.52 (missed) | extracted macro, `trim` |
 
 The same run gives these figures, which no row bounds:
 
@@ -73,22 +81,22 @@ The same run gives these figures, which no row bounds:
 |---|---|---|---|---|---|
 | Filter resistance from `vbn` to `iref` (GOhm) | 9.10 | 126 | 0.47 | 1.97 | extracted core, `leakage` |
 | Filter resistance from `vbp` to `vbpd` (GOhm) | 9.08 | 127 | 0.465 | 1.87 | extracted core, `leakage` |
-| Ripple on `vbn` while running (mV peak to peak) | 4.97 | 4.67 | 4.71 | 5.42 | extracted macro, `clock` |
-| Standby current from `vdd` with `en` low (nA) | 0.14 | 0.04 | 7.3 | 12.6 | extracted macro, `enable` |
+| Ripple on `vbn` while running (mV peak to peak) | 5.16 | 4.79 | 4.92 | 5.60 | extracted macro, `clock` |
+| Standby current from `vdd` with `en` low (nA) | 0.68 | 0.57 | 9.8 | 16.5 | extracted macro, `enable` |
 | Standby current into `iref` with `en` low (nA) | 1664 | 1693 | 1628 | 1673 | extracted macro, `enable` |
-| Standby current in all, `vdd` and `iref` (nA) | 1664 | 1693 | 1635 | 1685 | extracted macro, `enable` |
-| `clk` rise, 10 to 90 % (ns) | 0.359 | 0.559 | 0.298 | 0.341 | extracted macro, `enable` |
-| `clk` fall, 90 to 10 % (ns) | 0.237 | 0.300 | 0.231 | 0.240 | extracted macro, `enable` |
-| Weight of the pull-ups' current on frequency, `sens_p` | +1.486 | +1.727 | +1.244 | +1.406 | extracted core and buffer, `phase` |
-| Weight of the NMOS starving current on frequency, `sens_n` | -0.557 | -0.767 | -0.357 | -0.494 | extracted core and buffer, `phase` |
-| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -65.2 | -62.7 | -65.3 | -65.0 | estimate, `phase` |
-| The same with both filters bypassed, estimate (dBc/Hz) | -44.6 | -43.8 | -45.6 | -45.4 | estimate, `phase` |
+| Standby current in all, `vdd` and `iref` (nA) | 1665 | 1694 | 1638 | 1689 | extracted macro, `enable` |
+| `clk` rise, 10 to 90 % (ns) | 0.370 | 0.557 | 0.309 | 0.350 | extracted macro, `enable` |
+| `clk` fall, 90 to 10 % (ns) | 0.240 | 0.307 | 0.232 | 0.246 | extracted macro, `enable` |
+| Weight of the pull-ups' current on frequency, `sens_p` | +1.484 | +1.621 | +1.261 | +1.355 | extracted core and buffer, `phase` |
+| Weight of the NMOS starving current on frequency, `sens_n` | -0.555 | -0.659 | -0.377 | -0.436 | extracted core and buffer, `phase` |
+| Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -65.4 | -64.0 | -65.2 | -66.1 | estimate, `phase` |
+| The same with both filters bypassed, estimate (dBc/Hz) | -44.7 | -43.9 | -45.7 | -45.1 | estimate, `phase` |
 
-The buffer's current misses its 1.0 uA row at tt, ff_hot and fs_hot. Drawn, its nets carry 4 to 5 fF of wiring each, and charging them takes most of that current (`doc/design_notes.md`, "Macro drawn around the core"). It stands in `signoff/pending`. The supply-step row holds at every corner, at ss_cold with 0.28 % to spare. The step moves `vdd` by 0.36 V at ss_cold, ff_hot and fs_hot and by 0.18 V at tt. The noise reduction of the worse path is the NMOS path (`vssr`) at every corner, because the pull-ups' gate has its own filter, and the NMOS path's 20 dB goal is missed at ff_hot and fs_hot. The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. The corner crossings are in `doc/crossings.md`, where every row holds on the drawn macro, the supply step at sf_cold (0.991 %) by the least margin. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
+The buffer's current misses its 1.0 uA row at tt, ff_hot and fs_hot. Drawn, its nets carry 4 to 5 fF of wiring each, and charging them takes most of that current (`doc/design_notes.md`, "Macro drawn around the core"). It stands in `signoff/pending`. The supply-step row holds at every corner, at fs_hot with 0.34 % to spare. The step moves `vdd` by 0.36 V at ss_cold, ff_hot and fs_hot and by 0.18 V at tt. The noise reduction of the worse path is the NMOS path (`vssr`) at every corner, because the pull-ups' gate has its own filter, and the NMOS path's 20 dB goal is missed at every corner since the `vbn` capacitor went from 1.5 to 1 pF for the trim (`doc/design_notes.md`, "Wake-up and supply step with the trim drawn"). The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low and is still falling there, so it is an upper bound. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. The corner crossings are in `doc/crossings.md`. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
 
 `signoff run signoff/macro.toml` passes DRC (KLayout's deck and Magic's full rules), LVS, extraction and the LEF check on the macro and on the buffer alone, holds the macro's frequency row and catches its planted fault. `signoff run signoff/core.toml` does the same for the core and holds the noise row on the core alone.
 
-Only `SIGNOFF PASS` is signed off, which is the last line that `signoff` prints. `signoff/core.toml` and `signoff/macro.toml` end `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met at the four corners and the three planted faults are caught, except the buffer's supply current, which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`. `.ci/run` on a clean clone of commit b0dc318 with an empty HOME took 18 min 14 s on 8 cores, 908 s of it in the rows of `signoff/subring.toml`.
+Only `SIGNOFF PASS` is signed off, which is the last line that `signoff` prints. `signoff/core.toml` and `signoff/macro.toml` end `SIGNOFF PASS`. `signoff/subring.toml` ends `SIGNOFF OPEN`: every row is met at the four corners and the four planted faults are caught, except the buffer's supply current, which stands in `signoff/pending` with the attempts recorded in `doc/design_notes.md`. `make check` prints `signoff/pending`. `.ci/run` on a clean clone of commit c095111 with `../shared` beside it and an empty HOME took 25 min 20 s on 8 cores, 1288 s of it in the rows of `signoff/subring.toml`, with the drawn core and macro judged beside it.
 
 ## Pins
 
@@ -112,6 +120,25 @@ Pin placement in the LEF, from the macro's lower left corner (um):
 | `en` | metal 3 | right | y 87.23 to 87.65, x 106.10 to the edge |
 | `clk` | metal 3 | right | y 93.16 to 93.58, x 106.10 to the edge |
 | `vdd` | metal 4 | left and right | strap across the macro, y 103.28 to 105.08 |
+
+## Trim
+
+`trim[6:0]` scales the current of the PMOS diode branch, which the ring's pull-ups copy, from 0.8 to 1.197 uA in steps of 3.125 nA. Frequency follows that current to a power of 1.4 to 1.8, so a step is 0.3 to 0.7 % of frequency. Code 64 gives the untrimmed frequency, and every row of the specification is judged there. The current comes from eight shares of 50 nA on `vbn`, switched in their drains, and a four-bit M-2M ladder on `vcn` fed by one of them (`cells/subring_trim.spice`). The `trim` bench searches for the code nearest 16 MHz at each corner's process at 27 C and 1.8 V and runs it again at the corner's own temperature and supply (extracted macro, `make check` on a clean clone of the commit named under Results):
+
+| Figure | Limit | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Code nearest 16 MHz | 32 to 96 at tt | 71 | 119 | 30 | 100 |
+| Trimmed error against 16 MHz (%) | at most 1, goal 0.5 | 0.229 | 0.003 | 0.002 | 0.002 |
+| Drift at the corner's own temperature and supply (%) | goal within 2 | 0 | -0.39 | +4.17 (missed) | +2.52 (missed) |
+| Frequency at code 0 over code 64 | at most 0.78 | 0.732 | 0.760 | 0.711 | 0.765 |
+| Frequency at code 127 over code 64 | at least 1.28 | 1.357 | 1.348 | 1.358 | 1.321 |
+| Steps at the carries 31/32, 63/64 and 95/96 (%) | 0 to 1 | 0.544, 0.378, 0.430 | 0.449, 0.468, 0.529 | 0.564, 0.394, 0.504 | 0.322, 0.412, 0.431 |
+| Supply power at code 127 (uW) | at most 16 at tt | 13.47 | 12.40 | 14.65 | 12.73 |
+| Start-up error at codes 0 and 127 (%) | at most 2 | 0.300, 0.057 | 0.759, 0.111 | 0.378, 0.190 | 0.861, 0.623 |
+
+`make trim-sweep` ran every code at the three processes of the specification (`doc/trim_sweep.md`, commit 556a388). Every step rises with the code, the largest gap between neighbouring codes is 0.68 % at tt, 0.69 % at ss and 0.71 % at ff, and power at tt goes from 10.42 uW at code 0 to 13.47 uW at code 127. In 30 mismatch samples at tt the carry from 63 to 64 exceeds 1 % in 4 samples (at most 1.67 %), and the other major carries in 0 to 3, which is recorded and not met. The drift after a one-point trim is the ring's own temperature coefficient, and its 2 % goal is missed at the hot corners. At the ss process 16 MHz needs code 119, so a part there more than 3.7 % slower than typical cannot reach it. The datasheet has the details.
+
+![Frequency against trim code](doc/trim_sweep.png)
 
 ## Blocks
 
@@ -186,8 +213,8 @@ The project needs `ngspice` (45), Magic and Netgen, Icarus Verilog, OpenROAD-flo
 - `make check` installs the Python packages, builds the sizing tables, the macro's GDS and LEF, runs the tests, runs `signoff run` on `signoff/subring.toml`, `signoff/core.toml` and `signoff/macro.toml` and prints `signoff/pending`. `.ci/run` calls it.
 - `make model CORNER=tt IREF=1.2e-6 VDD=1.7` prints the real-number model's frequency in MHz at one point, fitting that corner first where its parameters are not built.
 - `make logic` and `make flow` run the test-mode benches and the stock flow outside `signoff`.
-- `make trim-sweep` runs every trim code at the processes of tt, ss_cold and ff_hot at 27 C and 1.8 V, and the carries 15/16 to 111/112 in steps of 16 codes under 30 fixed-seed mismatch samples at tt, with the drawn macro (`TRIM_SWEEP_VIEW=schematic` for the schematic). `TRIM_SWEEP_CODES`, `TRIM_SWEEP_CARRIES` (lists such as `0-127` or `31,60-68`) and `TRIM_SWEEP_SAMPLES` shorten it, and `TRIM_SWEEP_DOC` moves its summary. Every run, failed ones too, goes to `build/trim_sweep/trim_sweep.csv`, and the summary to `doc/trim_sweep.md` and `doc/trim_sweep.png`. It is not part of CI, and has been tried only on a few codes of the schematic.
+- `make trim-sweep` runs every trim code at the processes of tt, ss_cold and ff_hot at 27 C and 1.8 V, and the carries 15/16 to 111/112 in steps of 16 codes under 30 fixed-seed mismatch samples at tt, with the drawn macro (`TRIM_SWEEP_VIEW=schematic` for the schematic). `TRIM_SWEEP_CODES`, `TRIM_SWEEP_CARRIES` (lists such as `0-127` or `31,60-68`) and `TRIM_SWEEP_SAMPLES` shorten it, and `TRIM_SWEEP_DOC` moves its summary. Every run, failed ones too, goes to `build/trim_sweep/trim_sweep.csv`, and the summary to `doc/trim_sweep.md` and `doc/trim_sweep.png`. It is not part of CI. Its last full run, on the drawn macro of commit 556a388, took 41 min on 8 cores with 8 runs at once (`TRIM_SWEEP_JOBS=8`).
 - `make datasheet-plots` runs fresh benches and redraws the datasheet's PNGs with `doc/plots.py`. It is not part of CI.
 - `make crossings` runs the clock, noise, leakage, start-up, enable, enable_glitch, runt, supply-step and power-up benches at ten corner crossings on `crossings/crossings.toml`, with the drawn macro (`CROSSINGS_VIEW=schematic` for the schematic). It is not part of CI, and its last results are in `doc/crossings.md`.
 
-The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits, and `benches/subring.benches.toml`, which holds the cells, benches and project rows that `crossings/crossings.toml` shares. It lists the drawn core, buffer and top, and each bench gets the extraction of the cells it instantiates. The drawn cells carry no estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs 50 to 61 % fast (`doc/design_notes.md`) and only the extracted macro is signed off. `signoff/macro.toml` judges the drawn top and the buffer on their own, with the macro's LEF.
+The configuration includes `signoff/subring.limits.toml`, an unedited copy of the locked limits, and `benches/subring.benches.toml`, which holds the cells, benches and project rows that `crossings/crossings.toml` shares. It lists the drawn core, buffer and top, and each bench gets the extraction of the cells it instantiates. The drawn cells carry no estimated wire loads, since LVS refuses ideal elements, so the schematic alone runs 51 to 60 % fast (`doc/design_notes.md`) and only the extracted macro is signed off. `signoff/macro.toml` judges the drawn top and the buffer on their own, with the macro's LEF.

@@ -1,6 +1,6 @@
 # subring datasheet
 
-subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a cascoded mirror whose gate is fed through an RC low-pass filter, and the filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current. The filter removes the reference's flicker noise before it reaches the ring. The ring's pull-ups, which set most of its frequency, have a second filter of the same kind on their gate, so the mirror devices' flicker noise is removed too. A buffer squares the ring's slow edges into one flip-flop clock pin, and a production test mode in SystemVerilog counts ring cycles within a tester window.
+subring is a 16 MHz, 16 uW clock oscillator for the always-on domain of a SKY130 chip. It runs open loop from a 1 uA reference current. Three current-starved inverters are biased by a cascoded mirror whose gate is fed through an RC low-pass filter, and the filter's resistor is a diode-connected NMOS pseudo-resistor that carries no DC current. The filter removes the reference's flicker noise before it reaches the ring. The ring's pull-ups, which set most of its frequency, have a second filter of the same kind on their gate, so the mirror devices' flicker noise is removed too. A seven-bit trim on `trim[6:0]` scales the current that the pull-ups copy, so a chip can be trimmed to 16 MHz at test. A buffer squares the ring's slow edges into one flip-flop clock pin, and a production test mode in SystemVerilog counts ring cycles within a tester window.
 
 Every figure below names the run that made it and whether it comes from the extracted macro, the extracted core, the schematic or the real-number model. The whole macro (core, buffer and the routes between them) is drawn, and its extracted netlist with capacitance is what sign-off simulates, with only the flip-flop load, a kit cell, as a schematic.
 
@@ -45,45 +45,45 @@ The same holds at power-up. Where `en` is already high while the supply ramps, t
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|
-| Wake-up, `en` rising to the first `clk` edge, longest (us) | 2.20 | 2.54 | 1.84 | 1.89 | extracted macro, `enable` |
-| Supply current from `vdd` with `en` low (nA) | 0.14 | 0.04 | 7.3 | 12.6 | extracted macro, `enable` |
+| Wake-up, `en` rising to the first `clk` edge, longest (us) | 2.40 | 2.80 | 2.00 | 2.14 | extracted macro, `enable` |
+| Supply current from `vdd` with `en` low (nA) | 0.68 | 0.57 | 9.8 | 16.5 | extracted macro, `enable` |
 | Current into `iref` with `en` low, bench reference (nA) | 1664 | 1693 | 1628 | 1673 | extracted macro, `enable` |
-| Narrowest `clk` high pulse around a drop of `en` (ns) | 32.9 | 42.6 | 28.2 | 34.9 | extracted macro, `enable` |
-| Narrowest `clk` high pulse around a glitch of `en` (ns) | 32.9 | 42.4 | 28.2 | 34.9 | extracted macro, `enable_glitch` |
-| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | 32.9 | 42.6 | 28.2 | 34.8 | extracted macro, `runt` |
-| Glitches of `en` (3 ns and 10 ns) taken, of 10 | 6 | 3 | 4 | 5 | extracted macro, `enable_glitch` |
-| Power-up error, 10 to 12 us after `byp` falls (%) | 0.070 | 0.220 | 0.081 | 0.146 | extracted macro, `powerup` |
+| Narrowest `clk` high pulse around a drop of `en` (ns) | 33.0 | 44.9 | 27.4 | 37.1 | extracted macro, `enable` |
+| Narrowest `clk` high pulse around a glitch of `en` (ns) | 33.0 | 44.8 | 27.3 | 37.0 | extracted macro, `enable_glitch` |
+| `clk` pulse in progress when `en` falls 5 ns after its rise (ns) | 32.9 | 44.8 | 27.2 | 36.9 | extracted macro, `runt` |
+| Glitches of `en` (3 ns and 10 ns) taken, of 10 | 6 | 6 | 7 | 4 | extracted macro, `enable_glitch` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | 0.493 | 0.042 | 0.182 | 0.391 | extracted macro, `powerup` |
 
 After every low of `en` the `vbp` filter's transmission gate carries `vbp` to `vdd`, so each wake-up starts from the same state. The first periods after the wake-up are slow (at ss_cold 234, 148 and 124 ns against 80 ns) while the starving gates settle through the bypass, and the tenth `clk` pulse comes about 3.6 us after `en` at ss_cold. A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby currents are the means over the last 5 us of a 20 us low of `en`. The supply current is still falling there, so it is an upper bound. The current into `iref` is the bench reference's with the pin at `vss`, its 1 uA and the held current of its 1 MOhm, so a chip bias that stays on costs at least 1.8 uW while `en` is low.
 
 ## Results
 
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives), at 1 uA. Extracted figures come from `signoff run signoff/subring.toml` in `make check` on a clean clone of commit b0dc318. Schematic figures come from `signoff sim signoff/subring.toml clock --schematic` on commit 0843215, with no wire load at all, and model figures from the `model` bench of the same run as the extracted ones.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low) and fs_hot (fs process, 1.98 V, 70 C, typical passives), at 1 uA. Every row is judged at trim code 64. Extracted figures come from `signoff run signoff/subring.toml` in `make check` on a clean clone of commit c095111. Schematic figures come from `signoff sim signoff/subring.toml clock --schematic` on commit c095111, with no wire load at all, and model figures from the `model` bench of the same run as the extracted ones.
 
 | Figure | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 15.48 | 12.55 | 18.87 | 15.14 | extracted macro, `clock` |
-| Frequency (MHz) | | 23.59 | 18.81 | 30.41 | 23.20 | schematic, `clock` |
-| Frequency (MHz) | | 15.54 | 12.57 | 18.98 | 15.26 | model, `model` |
-| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 11.46 | 19.99 | | extracted macro, `clock` |
-| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0237 | | | | extracted macro, `clock` |
-| Supply power (uW) | at most 16 at tt | 11.22 | 9.30 | 13.88 | 13.09 | extracted macro, `clock` |
-| Supply power (uW) | | 10.58 | 8.89 | 12.86 | 12.25 | schematic, `clock` |
-| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 1.053 (missed) | 0.648 | 1.765 (missed) | 1.455 (missed) | extracted core and buffer, `buffer` |
+| Frequency (MHz) | 14 to 18 at tt, 10 to 24 | 15.49 | 11.93 | 19.67 | 14.21 | extracted macro, `clock` |
+| Frequency (MHz) | | 23.53 | 17.99 | 31.45 | 21.93 | schematic, `clock` |
+| Frequency (MHz) | | 15.54 | 12.09 | 19.70 | 14.16 | model, `model` |
+| Frequency, mean less and plus three sigma of 30 mismatch samples (MHz) | 10 to 24 | | 10.98 | 20.77 | | extracted macro, `clock` |
+| Mismatch sigma/mean of frequency, 30 samples | at most 0.05 | 0.0220 | | | | extracted macro, `clock` |
+| Supply power (uW) | at most 16 at tt | 11.91 | 9.67 | 15.05 | 13.30 | extracted macro, `clock` |
+| Supply power (uW) | | 11.27 | 9.26 | 13.97 | 12.50 | schematic, `clock` |
+| Buffer supply current with its flip-flop load (uA) | at most 1.0 | 1.052 (missed) | 0.618 | 1.819 (missed) | 1.387 (missed) | extracted core and buffer, `buffer` |
 | Clock periods per flip-flop period | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 | extracted macro, `clock` |
-| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 20.01 | 20.03 | 17.17 | 19.25 | extracted core, `noise` |
-| Noise reduction at 10 kHz, PMOS path (dB) | goal 20 | 25.14 | 24.14 | 22.97 | 23.40 | extracted core, `noise` |
-| Noise reduction at 10 kHz, NMOS path (dB) | goal 20 | 20.01 | 20.03 | 17.17 | 19.25 | extracted core, `noise` |
-| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.040 | 0.314 | 0.074 | 0.219 | extracted macro, `startup` |
-| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | +0.047 | -0.065 | +0.032 | -0.083 | extracted macro, `startup` |
-| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.070 | 0.220 | 0.081 | 0.146 | extracted macro, `powerup` |
-| Frequency 2 to 4 us after a supply step, against the new supply held (%) | within 1 | +0.43 | +0.72 | -0.51 | -0.70 | extracted macro, `supply_step` |
-| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0020 | extracted core, `leakage` |
-| Offset on `vbp` with 1 fA of assumed gate leakage (mV) | within 0.2 | -0.009 | -0.127 | -0.0005 | -0.0019 | extracted core, `leakage` |
-| Model against transistors, worst fresh point (%) | at most 3 | 0.52 | 0.43 | 0.39 | 0.52 | model and extracted macro, `model` |
-| Phase noise at 10 kHz, estimate (dBc/Hz) | | -65.2 | -62.7 | -65.3 | -65.0 | estimate, extracted core and buffer, `phase` |
+| Noise reduction at 10 kHz, worse path (dB) | at least 10 | 19.68 | 19.52 | 16.80 | 18.69 | extracted core, `noise` |
+| Noise reduction at 10 kHz, PMOS path (dB) | goal 20 | 24.96 | 24.20 | 22.83 | 23.77 | extracted core, `noise` |
+| Noise reduction at 10 kHz, NMOS path (dB) | goal 20 | 19.68 | 19.52 | 16.80 | 18.69 | extracted core, `noise` |
+| Start-up error, 10 to 12 us after enable (%) | at most 2 | 0.068 | 0.434 | 0.097 | 0.417 | extracted macro, `startup` |
+| V(`vbp`) - V(`vbpd`) 5 ns before `byp` falls (mV) | within 0.5 | -0.010 | -0.167 | -0.106 | -0.008 | extracted macro, `startup` |
+| Power-up error, 10 to 12 us after `byp` falls (%) | at most 2 | 0.493 | 0.042 | 0.182 | 0.391 | extracted macro, `powerup` |
+| Frequency 2 to 4 us after a supply step, against the new supply held (%) | within 1 | +0.42 | +0.54 | -0.64 | -0.66 | extracted macro, `supply_step` |
+| Offset on `vbn` with 1 fA of assumed gate leakage (mV) | at most 0.2 | 0.009 | 0.125 | 0.0005 | 0.0019 | extracted core, `leakage` |
+| Offset on `vbp` with 1 fA of assumed gate leakage (mV) | within 0.2 | -0.009 | -0.128 | -0.0005 | -0.0019 | extracted core, `leakage` |
+| Model against transistors, worst fresh point (%) | at most 3 | 0.39 | 0.42 | 0.44 | 0.48 | model and extracted macro, `model` |
+| Phase noise at 10 kHz, estimate (dBc/Hz) | | -65.4 | -64.0 | -65.2 | -66.1 | estimate, extracted core and buffer, `phase` |
 
-The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with the fitted parameters below. No drawn cell's schematic carries an estimated wire load, because LVS does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs 50 to 61 % fast, and only the extracted macro is signed off. The buffer draws 1.765 uA at ff_hot against its 1.0 uA budget. Most of it charges the buffer's own drawn nets, and the attempts to lower it are in the design notes.
+The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with the fitted parameters below. No drawn cell's schematic carries an estimated wire load, because LVS does not accept ideal capacitors. The ring's load capacitors are sized with the drawn wiring, so the schematic alone runs 51 to 60 % fast, and only the extracted macro is signed off. The buffer draws 1.819 uA at ff_hot against its 1.0 uA budget. Most of it charges the buffer's own drawn nets, and the attempts to lower it are in the design notes.
 
 ## Trim
 
@@ -109,6 +109,12 @@ The `trim` bench runs the extracted macro at each corner's process at 27 C and 1
 | Start-up error at code 0 (%) | at most 2 | 0.300 | 0.759 | 0.378 | 0.861 | extracted macro, `startup` |
 | Start-up error at code 127 (%) | at most 2 | 0.057 | 0.111 | 0.190 | 0.623 | extracted macro, `startup` |
 
+Every code was run at the tt, ss and ff processes at 27 C and 1.8 V by `make trim-sweep` on commit 556a388 (`doc/trim_sweep.md`, 804 runs, none failed). Frequency rises with the code at every step of all three processes, and the largest gap between neighbouring codes is 0.680 % at tt (codes 125 to 126), 0.688 % at ss (123 to 124) and 0.711 % at ff (43 to 44), against the 1 % that the trim needs. Supply power at tt goes from 10.42 uW at code 0 through 11.91 uW at code 64 to 13.47 uW at code 127, and from 11.03 to 14.65 uW at ff.
+
+![Frequency against trim code at the tt, ss and ff processes](trim_sweep.png)
+
+Under mismatch the major carries are wider. In 30 fixed-seed samples at tt the step from code 63 to 64 has a mean of 0.38 % and a sigma of 0.55 %, and exceeds 1 % in 4 samples (at most 1.67 %) and goes down in others (at least -1.08 %). The carries 31/32 and 95/96 exceed 1 % in 2 and 3 samples, 15/16, 47/48 and 79/80 in 1, 1 and 2, and 111/112 in none. A part whose target falls in such a gap is trimmed to within 0.84 % at worst, against 0.5 % for a part without one. The spread comes from the three binary-weighted groups of shares, whose 50 nA devices of 7.6 um2 differ by about 1.7 % each (one sigma, from a DC Monte Carlo run of 40 copies). A thermometer code for bits 6 to 4 would halve it at the cost of a decoder (`doc/design_notes.md`, "Trim divider and its mismatch").
+
 The drift is the ring's own temperature coefficient, about +5 % from 27 to 70 C at 1.98 V, which a one-point trim does not remove. A drift within 2 % at every corner, as a general-purpose microcontroller's factory-trimmed RC oscillator holds, is missed at ff_hot and fs_hot.
 
 The ss process needs code 119 of 127, because its code 64 runs at 12.33 MHz at 27 C and 1.8 V. Its top code gives 16.62 MHz, so a part at the ss process that runs more than 3.7 % slower than the typical part there, about 1.7 sigma of the mismatch spread at tt, cannot be trimmed up to 16 MHz. The shares are narrow devices in another model bin than the input diode and the fixed sink. The kit's process corners move that bin further, by 3 to 4 % of the branch's current at code 64, which lowers code 64's frequency at the ss and fs processes by about 5 % and raises it at ff by as much (`doc/design_notes.md`, "Trim divider and its mismatch").
@@ -121,13 +127,13 @@ The top draws the route from the ring's `out` to the buffer's input, about 51 um
 
 | Figure | Limit | tt | ss_cold | ff_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| `clk` duty, high (%) | goal 45 to 55 | 51.0 | 53.4 | 53.4 | 53.0 | extracted macro, `clock` |
-| Narrowest low phase, share of the period (%) | at least 40 | 49.0 | 46.5 | 46.6 | 47.0 | extracted macro, `clock` |
-| Narrowest high pulse (ns) | at least 25 | 32.9 | 42.4 | 28.2 | 34.8 | extracted macro, `enable`, `enable_glitch`, `runt` |
-| `clk` rise, 10 to 90 % (ns) | | 0.359 | 0.559 | 0.298 | 0.341 | extracted macro, `enable` |
-| `clk` fall, 90 to 10 % (ns) | | 0.237 | 0.300 | 0.231 | 0.240 | extracted macro, `enable` |
+| `clk` duty, high (%) | goal 45 to 55 | 51.1 | 53.5 | 53.8 | 52.7 | extracted macro, `clock` |
+| Narrowest low phase, share of the period (%) | at least 40 | 48.8 | 46.5 | 46.2 | 47.3 | extracted macro, `clock` |
+| Narrowest high pulse (ns) | at least 25 | 32.9 | 44.8 | 27.2 | 36.9 | extracted macro, `enable`, `enable_glitch`, `runt` |
+| `clk` rise, 10 to 90 % (ns) | | 0.370 | 0.557 | 0.309 | 0.350 | extracted macro, `enable` |
+| `clk` fall, 90 to 10 % (ns) | | 0.240 | 0.307 | 0.232 | 0.246 | extracted macro, `enable` |
 
-The edges are measured into the flip-flop load on its own supply, through the macro's drawn `clk` wiring. The duty is set in the buffer, where the pull-up on `front` (0.43 of a PMOS unit) decides how soon `clk` falls after the ring's `out` falls, and the `s` inverter's 20 um P side limit how late `clk` rises. Every high pulse must last 25 ns, which is 47 % of the period at 18.9 MHz. At the crossings the duty spans 46.0 % (sf, 1.62 V, 0 C) to 53.0 %, and the low phase stays at 47.0 % or more of the period. Under mismatch (30 samples of the `clock` bench, 3 to 5 us) the duty spans 49.1 to 56.4 % at ss_cold and 47.9 to 56.7 % at ff_hot, and the low phase stays at 43.6 % and 43.3 % or more of the period.
+The edges are measured into the flip-flop load on its own supply, through the macro's drawn `clk` wiring. The duty is set in the buffer, where the pull-up on `front` (0.43 of a PMOS unit) decides how soon `clk` falls after the ring's `out` falls, and the `s` inverter's 20 um P side limit how late `clk` rises. Every high pulse must last 25 ns, which is 49 % of the period at 19.7 MHz. Under mismatch (30 samples of the `clock` bench, timed from 2.5 to 3.5 us) the duty spans 50.4 to 57.2 % at ss_cold and 49.7 to 57.3 % at ff_hot, and the low phase stays at 42.8 % and 42.7 % or more of the period.
 
 ## Crossings
 
@@ -145,12 +151,12 @@ The parameters come from the `model` bench in `make check`, fitted on the extrac
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| F0 (MHz) | 15.537 | 12.783 | 18.901 | 15.138 |
-| A | 0.868 | 0.909 | 0.856 | 0.860 |
-| KV (1/V) | 0.082 | 0.092 | 0.022 | 0.043 |
-| Worst error over the fresh runs (%) | 0.52 | 0.43 | 0.39 | 0.52 |
+| F0 (MHz) | 15.536 | 12.086 | 19.697 | 14.160 |
+| A | 0.853 | 0.903 | 0.840 | 0.885 |
+| KV (1/V) | 0.081 | 0.064 | 0.023 | 0.052 |
+| Worst error over the fresh runs (%) | 0.39 | 0.42 | 0.44 | 0.48 |
 
-The supply moves frequency by only 0.4 to 1.8 % over 0.2 V (KV above), because the ring is starved by cascoded sources. A KV of the wrong sign would therefore still fall within the 3 % row, so the bench also checks that the model's frequency moves with supply the same way as the transistors' at both fresh currents (`model_supply_sign`).
+The supply moves frequency by only 0.5 to 1.6 % over 0.2 V (KV above), because the ring is starved by cascoded sources. A KV of the wrong sign would therefore still fall within the 3 % row, so the bench also checks that the model's frequency moves with supply the same way as the transistors' at both fresh currents (`model_supply_sign`).
 
 ![Frequency against bias and supply](model_curves.png)
 
@@ -201,10 +207,10 @@ ngspice has no periodic noise analysis, so the phase noise below is an estimate 
 
 | Corner | Weight of the pull-ups (`sens_p`) | Weight of the NMOS pairs (`sens_n`) | Filtered (dBc/Hz) | Bypassed (dBc/Hz) | Benefit (dB) | Filtered, fully correlated bound (dBc/Hz) | Path correlation, filtered |
 |---|---|---|---|---|---|---|---|
-| tt | +1.486 | -0.557 | -65.2 | -44.6 | 20.6 | -61.1 | 0.25 |
-| ss_cold | +1.727 | -0.767 | -62.7 | -43.8 | 18.9 | -58.2 | 0.32 |
-| ff_hot | +1.244 | -0.357 | -65.3 | -45.6 | 19.7 | -61.9 | 0.18 |
-| fs_hot | +1.406 | -0.494 | -65.0 | -45.4 | 19.7 | -61.1 | 0.29 |
+| tt | +1.484 | -0.555 | -65.4 | -44.7 | 20.8 | -61.0 | 0.33 |
+| ss_cold | +1.621 | -0.659 | -64.0 | -43.9 | 20.0 | -59.0 | 0.41 |
+| ff_hot | +1.261 | -0.377 | -65.2 | -45.7 | 19.5 | -61.5 | 0.22 |
+| fs_hot | +1.355 | -0.436 | -66.1 | -45.1 | 20.9 | -61.6 | 0.38 |
 
 All figures are estimates at 10 kHz offset from a 16 MHz carrier, by `model/phase_noise.py` from the `phase` bench in `make check`, on the extracted core with the extracted buffer and the top's route capacitance as the ring's load. The goal for the benefit is 18 dB (`phase_noise_benefit_goal`, a stretch row).
 
@@ -216,7 +222,7 @@ The `phase` bench holds the ring nets at mid-swing through bench resistors, so t
 - The fractional frequency noise is wp^2 Sp/Ip^2 + wn^2 Sn/In^2 + 2 wp wn Re(Spn)/(Ip In), with the measured weights wp and wn and the cross spectrum Spn, which the difference spectrum gives.
 - L(fm) = 10 log10(S_f(fm) / (2 fm^2)), where S_f is the frequency noise in Hz^2/Hz.
 
-The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.2 to 1.7). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.4 to -0.8). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads 3.4 to 4.5 dB above the filtered estimate, because with both filters in the paths are only 18 to 32 % correlated at 10 kHz.
+The ring is limited by its rise. A node ramps up on the pull-up current from a floor near 0.1 V, and more pull-up current both steepens the ramp and lifts the floor, so frequency moves more than in proportion to it (wp of 1.3 to 1.6). More NMOS current pulls the floor lower, so frequency falls as it grows (wn of -0.4 to -0.7). The negative weight cancels part of the noise that both paths share through `vbn`. The fully correlated bound, (|wp| sqrt(Sp)/Ip + |wn| sqrt(Sn)/In)^2, reads 3.7 to 5.0 dB above the filtered estimate, because with both filters in the paths are only 22 to 41 % correlated at 10 kHz.
 
 The estimate rests on these assumptions:
 
@@ -230,9 +236,9 @@ After `en` rises the chip holds `byp` high for 5 us, so the starving gates charg
 
 ![Start-up at tt](startup.png)
 
-- The first `clk` periods, about 2.2 us after `en` rises, run at 4.4 MHz. The frequency then climbs without overshoot as the starving gates settle (`vbpd` and `vbp` come down from `vdd` on the sink's 1 uA), and it is within 0.2 % of its final value from about 4.7 us.
-- From 4.5 to 5 us and from 5.5 to 6 us the mean frequency rises by 0.17 %, from 15.427 to 15.453 MHz, the end of that settling and the step at the release of `byp` together.
-- From 10 to 12 us after enable the ring runs at 15.460 MHz against 15.467 MHz in a run from the operating point, an error of 0.040 % (limit 2 %). The largest error is 0.314 % at ss_cold (12.561 MHz against 12.600 MHz). There the ring already runs at 12.568 MHz from 4.5 to 5 us, so the gap is not settling left when `byp` falls.
+- The first `clk` periods, about 2.4 us after `en` rises, run at 4.4 MHz. The frequency then climbs without overshoot as the starving gates settle (`vcn` comes up first, then `vbpd` and `vbp` come down from `vdd` on the diode branch's 1 uA), and it is within 0.2 % of its final value from about 5.0 us after `en`.
+- From 4.5 to 5 us and from 5.5 to 6 us of the run (`en` rises at 0.5 us and `byp` falls at 5.5 us) the mean frequency rises by 2.0 %, from 15.12 to 15.42 MHz, most of it the end of that settling. The trim's gates on `vbn` and `vcn` made this settling later than before (`doc/design_notes.md`, "Wake-up and supply step with the trim drawn").
+- From 10 to 12 us after enable the ring runs at 15.428 MHz against 15.438 MHz in a run from the operating point, an error of 0.068 % (limit 2 %). The largest error at code 64 is 0.434 % at ss_cold (11.880 MHz against 11.932 MHz), and at the trim's end codes 0.861 % (fs_hot, code 0).
 
 The plot comes from `make datasheet-plots`, whose start-up run at tt gives the same figures as the `startup` bench in `make check`.
 

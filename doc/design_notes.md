@@ -629,3 +629,7 @@ We shortened the runs that did not need their length, each checked against the l
 - The trim's rows come first in `benches/subring.benches.toml`, so that its four searches, each a chain of about nine runs, start early, and the bench runs four ngspice processes at once instead of three.
 
 A release of `byp` at 1.5 us with a window from 2.5 to 3.5 us would have saved another 10 %, but read 0.14 % fast at ss_cold and 0.31 % at ff_hot, so we kept 2 us.
+
+## Trim carries under mismatch
+
+`make trim-sweep` on commit 556a388 ran every code at the tt, ss and ff processes and the major carries in 30 mismatch samples at tt (`doc/trim_sweep.md`). At the processes every step is positive and the largest is 0.71 % (ff, codes 43 to 44). Under mismatch the carry from 63 to 64 has a sigma of 0.55 % and exceeds 1 % in 4 of 30 samples (at most 1.67 %), and the carries 31/32 and 95/96 in 2 and 3. The DC Monte Carlo of the shares ("Trim divider and its mismatch") predicted a sigma of about 0.82 steps, 0.32 %, for that carry, so the drawn macro is worse by about 1.7 times. We did not find out how much of that comes from the ladder, the switches or the drawn wiring. The figure is recorded, not met. A thermometer code for bits 6 to 4, larger shares or a redundant step would each narrow it. The trim search lands within half a step of 16 MHz wherever the steps are within 1 %, and within 0.84 % in the worst sample.
