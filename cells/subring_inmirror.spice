@@ -10,7 +10,7 @@ XMdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=6 ad=0.81 as=0.81 pd=6
 XMres iref iref vbn iref sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 126 GOhm at ss_cold, 9 GOhm at tt, zero DC current
 
 * FILTER CAPACITOR
-XMcf vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF, lvt keeps it inverted at vbn = 0.63 V; smaller for the trim's shares and the wake-up
+XMcf vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF, lvt keeps it inverted at vbn = 0.63 V, cut from 1.5 pF for the wake-up with the trim
 
 * BYPASS SWITCH AND DUMMY
 XMbypass iref bypass_on vbn iref sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NMOS only, twice the dummy

@@ -256,19 +256,22 @@ except in rows D1 to E7, where they are from the extracted core.
        1 %.
      - serious (plan)
      - Seven bits: 0.8 uA fixed and 128 steps of 3.125 nA in the diode branch, whose current
-       frequency follows to a power of 1.4 to 1.8, so one step is 0.4 to 0.6 % of frequency.
+       frequency follows to a power of 1.4 to 1.8, so one step is 0.3 to 0.7 % of frequency.
      - The ``trim`` bench's rows ``trim_range_low``, ``trim_range_high`` and
-       ``trim_step_31``, ``trim_step_63`` and ``trim_step_95`` at every corner, and
-       ``make trim-sweep`` for every code at three processes and the major carries under
-       mismatch (``doc/trim_sweep.md``).
+       ``trim_step_31``, ``trim_step_63`` and ``trim_step_95`` at every corner (``make
+       check`` on commit c095111), and ``make trim-sweep`` on commit 556a388 for every code at
+       three processes (largest gap 0.71 %) and the major carries under 30 mismatch samples,
+       where 13 of 210 carries exceed 1 % (``doc/trim_sweep.md``, recorded, not met).
    * - E6
      - Trim units hung on the diode's gate add about 15 pF on ``iref`` and break the 5 us cold
        start.
      - serious (plan)
      - Eight equal shares of 50 nA on ``vbn`` switched in their drains, and a four-bit M-2M
        ladder on ``vcn`` fed by one of them. The trim adds 61 um2 of gate on ``vbn`` at every
-       code and none on ``iref`` or ``vbpd``.
-     - ``startup_trim_ends``, the start-up row at codes 0 and 127 at every corner.
+       code and none on ``iref`` or ``vbpd``. The ladder's gates slowed ``vcn``, so its branch
+       runs at 0.5 uA, and the ``vbn`` capacitor is 1 pF.
+     - ``startup_trim_ends``, the start-up row at codes 0 and 127 at every corner, at most
+       0.86 % (``make check`` on commit c095111), and the wake-up and restart rows.
    * - E7
      - The trim search cannot run from a 32.768 kHz clock: 4096 cycles give 2 million counts
        against a 16-bit counter, and a keep-or-clear search ends up to a whole step off.

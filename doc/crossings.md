@@ -202,6 +202,41 @@ Every glitch run stopped and restarted the clock, and every drop of `en` stopped
 - The duty goal (45 to 55 %) is met at every crossing, at least 46.0 % at sf_cold.
 - The NMOS path's 20 dB noise goal is still missed at five crossings (16.65 dB at sf_hot), since the core is unchanged.
 
+## The drawn macro with the trim
+
+`make crossings CROSSINGS_JOBS=7` on commit c095111, from 09:22 to 09:50 UTC on 26 December 2026: the macro with the seven-bit trim drawn, at trim code 64, with the `vcn` branch at 0.5 uA and the 1 pF `vbn` capacitor. The benches and views are those of the previous section.
+
+| Crossing | Frequency (MHz) | Power (uW) | Duty (%) | Low phase (%) | Start-up error (%) | `vbp` - `vbpd` at release (mV) | Power-up error (%) | Supply-step error (%) |
+|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 19.40 | 11.21 | 48.2 | 51.8 | 0.040 | +0.062 | 0.276 | +0.66 |
+| ss_hot | 12.45 | 9.70 | 49.9 | 50.1 | 0.261 | +0.398 | 0.279 | +0.66 |
+| ff_cold | 19.07 | 14.68 | 51.6 | 48.4 | 0.423 | +0.035 | 0.580 | -0.38 |
+| ss_high_supply | 12.42 | 12.65 | 52.1 | 47.9 | 0.009 | +0.088 | 0.284 | -0.60 |
+| ss_passives_low | 14.59 | 9.84 | 49.5 | 50.4 | 0.106 | +0.077 | 0.285 | +0.88 |
+| ff_passives_high | 16.64 | 14.71 | 52.0 | 48.0 | 0.127 | +0.061 | 0.578 | -0.43 |
+| fs_hot | 14.21 | 13.30 | 52.7 | 47.3 | 0.417 | -0.008 | 0.391 | -0.66 |
+| fs_cold | 13.20 | 9.82 | 51.2 | 48.8 | 0.110 | +0.020 | 0.433 | +0.81 |
+| sf_hot | 18.13 | 14.37 | 53.0 | 47.0 | 0.143 | +0.022 | 0.212 | -0.84 |
+| sf_cold | 17.19 | 10.82 | 44.9 | 55.1 | 0.272 | -0.003 | 0.678 | +0.82 |
+
+| Crossing | Narrowest clk high, drops (ns) | Narrowest, glitches (ns) | `runt` pulse (ns) | Wake-up (us) | Fewest glitches of a width while clk is low | Worse noise path (dB) | `vbn` offset (mV) | `vbp` offset (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ff_low_supply | 24.6 | 24.6 | 24.6 | 2.02 | 2 | 16.74 | 0.0005 | -0.0005 |
+| ss_hot | 40.1 | 40.1 | 40.0 | 2.57 | 3 | 18.32 | 0.0016 | -0.0015 |
+| ff_cold | 27.1 | 27.0 | 26.9 | 2.20 | 2 | 20.17 | 0.0255 | -0.0265 |
+| ss_high_supply | 41.9 | 41.9 | 41.9 | 2.77 | 2 | 19.71 | 0.1247 | -0.1324 |
+| ss_passives_low | 33.9 | 33.8 | 34.0 | 2.78 | 2 | 19.52 | 0.1252 | -0.1283 |
+| ff_passives_high | 31.3 | 31.2 | 31.1 | 2.02 | 3 | 16.80 | 0.0005 | -0.0005 |
+| fs_hot | 37.1 | 37.0 | 36.9 | 2.14 | 2 | 18.69 | 0.0019 | -0.0019 |
+| fs_cold | 38.8 | 38.8 | 38.7 | 2.40 | 3 | 19.53 | 0.1703 | -0.1754 |
+| sf_hot | 29.2 | 29.2 | 29.2 | 2.37 | 3 | 16.29 | 0.0004 | -0.0004 |
+| sf_cold | 26.1 | 26.1 | 26.1 | 2.58 | 2 | 20.07 | 0.0185 | -0.0193 |
+
+Every glitch run stopped and restarted the clock, and every drop of `en` stopped it low and restarted it, at every crossing. The supply-step row now holds at every crossing, by the least margin at ss_passives_low (+0.88 %). Rows missed:
+
+- The 25 ns pulse rows (`enable_no_runt`, `enable_glitch_no_runt` and `runt_high`) at ff_low_supply, with 24.55 to 24.57 ns. The narrow trim shares raise code 64's current at the ff process (`doc/design_notes.md`, "Trim divider and its mismatch"), so the ring there runs at 19.40 MHz against 18.58 MHz before, and the running clock's own high time at 1.62 V fell from 25.7 to 24.6 ns. It stands in `signoff/pending`. Trimmed to 16 MHz, a part's period is 62.5 ns, so at the duty measured there its high pulse would be near 31 ns, a figure reasoned and not run.
+- The stretch goals: the duty (45 to 55 %) at sf_cold with 44.9 %, and the NMOS path's 20 dB noise goal at eight crossings (16.29 dB at sf_hot).
+
 ## Notes on the enable figures
 
 - The standby current is the supply current over the last 5 us of a 20 us low of `en`. It is still falling there, roughly as 1/t, so it bounds the settled leakage from above.

@@ -137,7 +137,7 @@ The edges are measured into the flip-flop load on its own supply, through the ma
 
 ## Crossings
 
-The benches were also run at ten corner crossings outside CI (`make crossings` on commit cebbc01, results in `doc/crossings.md`), on the drawn macro. Every row holds at every crossing. Frequency spans 13.04 MHz (ss at 1.98 V) to 18.58 MHz (ff at 1.62 V), the start-up error is at most 0.25 % (ss at 70 C), the power-up error at most 0.18 %, the worse noise path's reduction at least 16.65 dB (sf at 70 C) and both leakage offsets within 0.176 mV (fs at 0 C). The narrowest `clk` high pulse is 25.74 ns (ff at 1.62 V) against 25 ns, and the supply step at sf, 1.62 V, 0 C (+0.991 %) holds its 1 % by the least margin.
+The benches were also run at ten corner crossings outside CI (`make crossings` on commit c095111, results in `doc/crossings.md`), on the drawn macro with the trim at code 64. Frequency spans 12.42 MHz (ss at 1.98 V) to 19.40 MHz (ff at 1.62 V), the start-up error is at most 0.42 % (ff at 0 C), the power-up error at most 0.68 % (sf at 0 C), the supply step at most +0.88 % (ss with low passives), the worse noise path's reduction at least 16.29 dB (sf at 70 C) and both leakage offsets within 0.176 mV (fs at 0 C). Every row holds except the three 25 ns pulse rows at ff, 1.62 V, 70 C, where the narrowest `clk` high pulse is 24.55 ns: the narrow trim shares raise code 64's frequency at the ff process by about 5 %, which took the high phase below 25 ns there. It stands in `signoff/pending`.
 
 ## Model
 

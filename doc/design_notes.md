@@ -593,7 +593,7 @@ What failed while drawing it:
 - `vbn`'s column first stood next to the core, 0.8 um from the `vbp` filter's guard ring, and `vbn` to `vbpd` rose from 0.36 to 0.49 fF, to the filter's deep n-well and its ring, which are on `vbpd`. A `vss` column now stands between them, and the figure is 0.34 fF.
 - Every bench with the code stopped in ngspice with "Undefined parameter [trim_code]", because the parameter `trim_code` and the subcircuit that drives the pins had the same name. The subcircuit is now `trim_drive`.
 
-`signoff run signoff/macro.toml` gives 15.52 / 11.99 / 19.66 MHz at tt / ss_cold / ff_hot at code 64 (15.48 / 12.55 / 18.87 MHz before), and `signoff run signoff/core.toml` a noise reduction of 19.84 / 19.79 / 17.54 dB (20.01 / 20.03 / 17.17 dB). Both end SIGNOFF PASS. We did not separate how much of the move at the slow and fast corners comes from the trim's schematic and how much from its wiring.
+On this first drawing of the trim, before the change of the next entry, `signoff run signoff/macro.toml` gave 15.52 / 11.99 / 19.66 MHz at tt / ss_cold / ff_hot at code 64 (15.48 / 12.55 / 18.87 MHz before), and `signoff run signoff/core.toml` a noise reduction of 19.84 / 19.79 / 17.54 dB (20.01 / 20.03 / 17.17 dB). Both end SIGNOFF PASS. The move at the slow and fast corners is about what the narrow shares gave with the trim as a schematic on the old extracted core ("Trim divider and its mismatch"), so the trim's wiring adds little to it.
 
 ## Wake-up and supply step with the trim drawn
 
@@ -633,3 +633,7 @@ A release of `byp` at 1.5 us with a window from 2.5 to 3.5 us would have saved a
 ## Trim carries under mismatch
 
 `make trim-sweep` on commit 556a388 ran every code at the tt, ss and ff processes and the major carries in 30 mismatch samples at tt (`doc/trim_sweep.md`). At the processes every step is positive and the largest is 0.71 % (ff, codes 43 to 44). Under mismatch the carry from 63 to 64 has a sigma of 0.55 % and exceeds 1 % in 4 of 30 samples (at most 1.67 %), and the carries 31/32 and 95/96 in 2 and 3. The DC Monte Carlo of the shares ("Trim divider and its mismatch") predicted a sigma of about 0.82 steps, 0.32 %, for that carry, so the drawn macro is worse by about 1.7 times. We did not find out how much of that comes from the ladder, the switches or the drawn wiring. The figure is recorded, not met. A thermometer code for bits 6 to 4, larger shares or a redundant step would each narrow it. The trim search lands within half a step of 16 MHz wherever the steps are within 1 %, and within 0.84 % in the worst sample.
+
+## Pulse rows at the ff_low_supply crossing
+
+`make crossings` on commit c095111 missed the three 25 ns pulse rows at ff_low_supply (ff, 1.62 V, 70 C), with 24.55 to 24.57 ns against 25.74 ns before the trim. The narrow trim shares carry more of the diode branch's current at the ff process than the wide sink does, so code 64 runs there at 19.40 MHz against 18.58 MHz, and the high phase, about 48 % of the period, fell below 25 ns. Every other row holds at every crossing, and the supply step holds with +0.88 % at most, where sf_cold once had +0.991 %. The miss stands in `signoff/pending`. Lengthening the buffer's high phase would cost duty at the other corners, which we have not tried.
