@@ -256,7 +256,7 @@ except in rows D1 to E7, where they are from the extracted core.
        1 %.
      - serious (plan)
      - Seven bits: 0.8 uA fixed and 128 steps of 3.125 nA in the diode branch, whose current
-       frequency follows to a power of 1.4 to 1.8, so one step is 0.3 to 0.7 % of frequency.
+       frequency follows to a power of 1.4 to 1.8, so one step is 0.2 to 0.7 % of frequency.
      - The ``trim`` bench's rows ``trim_range_low``, ``trim_range_high`` and
        ``trim_step_31``, ``trim_step_63`` and ``trim_step_95`` at every corner (``make
        check`` on commit c095111), and ``make trim-sweep`` on commit 556a388 for every code at

@@ -123,7 +123,7 @@ Pin placement in the LEF, from the macro's lower left corner (um):
 
 ## Trim
 
-`trim[6:0]` scales the current of the PMOS diode branch, which the ring's pull-ups copy, from 0.8 to 1.197 uA in steps of 3.125 nA. Frequency follows that current to a power of 1.4 to 1.8, so a step is 0.3 to 0.7 % of frequency. Code 64 gives the untrimmed frequency, and every row of the specification is judged there. The current comes from eight shares of 50 nA on `vbn`, switched in their drains, and a four-bit M-2M ladder on `vcn` fed by one of them (`cells/subring_trim.spice`). The `trim` bench searches for the code nearest 16 MHz at each corner's process at 27 C and 1.8 V and runs it again at the corner's own temperature and supply (extracted macro, `make check` on a clean clone of the commit named under Results):
+`trim[6:0]` scales the current of the PMOS diode branch, which the ring's pull-ups copy, from 0.8 to 1.197 uA in steps of 3.125 nA. Frequency follows that current to a power of 1.4 to 1.8, so a step is 0.2 to 0.7 % of frequency. Code 64 gives the untrimmed frequency, and every row of the specification is judged there. The current comes from eight shares of 50 nA on `vbn`, switched in their drains, and a four-bit M-2M ladder on `vcn` fed by one of them (`cells/subring_trim.spice`). The `trim` bench searches for the code nearest 16 MHz at each corner's process at 27 C and 1.8 V and runs it again at the corner's own temperature and supply (extracted macro, `make check` on a clean clone of the commit named under Results):
 
 | Figure | Limit | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ Pin placement in the LEF, from the macro's lower left corner (um):
 | Supply power at code 127 (uW) | at most 16 at tt | 13.47 | 12.40 | 14.65 | 12.73 |
 | Start-up error at codes 0 and 127 (%) | at most 2 | 0.300, 0.057 | 0.759, 0.111 | 0.378, 0.190 | 0.861, 0.623 |
 
-`make trim-sweep` ran every code at the three processes of the specification (`doc/trim_sweep.md`, commit 556a388). Every step rises with the code, the largest gap between neighbouring codes is 0.68 % at tt, 0.69 % at ss and 0.71 % at ff, and power at tt goes from 10.42 uW at code 0 to 13.47 uW at code 127. In 30 mismatch samples at tt the carry from 63 to 64 exceeds 1 % in 4 samples (at most 1.67 %), and the other major carries in 0 to 3, which is recorded and not met. The drift after a one-point trim is the ring's own temperature coefficient, and its 2 % goal is missed at the hot corners. At the ss process 16 MHz needs code 119, so a part there more than 3.7 % slower than typical cannot reach it. The datasheet has the details.
+`make trim-sweep` ran every code at the three processes of the specification (`doc/trim_sweep.md`, commit 556a388). Every step rises with the code, the largest gap between neighbouring codes is 0.68 % at tt, 0.69 % at ss and 0.71 % at ff, and power at tt goes from 10.42 uW at code 0 to 13.47 uW at code 127. In 30 mismatch samples at tt the carry from 63 to 64 exceeds 1 % in 4 samples (at most 1.67 %), and the other major carries in 0 to 3, which is recorded and not met. The drift after a one-point trim is the ring's own temperature coefficient, and its 2 % goal is missed at the hot corners. At the ss process 16 MHz needs code 119, so a part there more than 3.7 % slower than the nominal part of that process cannot reach it. The datasheet has the details.
 
 ![Frequency against trim code](doc/trim_sweep.png)
 

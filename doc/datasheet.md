@@ -87,7 +87,7 @@ The model's frequency is F0 (1 + KV (VDD - 1.8 V)) at the corner's supply, with 
 
 ## Trim
 
-The code on `trim[6:0]` sets the current of the PMOS diode branch, which the ring's pull-ups copy: 0.8 uA fixed and the code times 3.125 nA, so 0.8 to 1.197 uA. Frequency goes as that current to a power of 1.4 to 1.8, because the ring is limited by its rise, so one code step is 0.3 to 0.6 % of frequency. Code 64 gives the untrimmed frequency, and every row of the specification is judged there. A chip is trimmed once at test, at 27 C and 1.8 V, by a search for the code nearest its target with `byp` held high for 5 us after each code change, and then keeps its code.
+The code on `trim[6:0]` sets the current of the PMOS diode branch, which the ring's pull-ups copy: 0.8 uA fixed and the code times 3.125 nA, so 0.8 to 1.197 uA. Frequency goes as that current to a power of 1.4 to 1.8, because the ring is limited by its rise, so one code step is 0.2 to 0.7 % of frequency. Code 64 gives the untrimmed frequency, and every row of the specification is judged there. A chip is trimmed once at test, at 27 C and 1.8 V, by a search for the code nearest its target with `byp` held high for 5 us after each code change, and then keeps its code.
 
 The current comes from eight equal shares of 50 nA on `vbn`, switched in their drains to the diode branch or to a dump line. Four switch as bit 6, two as bit 5 and one as bit 4, and the eighth feeds a four-bit M-2M ladder on `vcn` for bits 3 to 0. The shares always conduct, so the load on `vbn` does not depend on the code, and no switch touches `vbn` or `vbp`. The switches leak under 0.2 % of a step into the diode branch at ff_hot.
 
@@ -117,7 +117,7 @@ Under mismatch the major carries are wider. In 30 fixed-seed samples at tt the s
 
 The drift is the ring's own temperature coefficient, about +5 % from 27 to 70 C at 1.98 V, which a one-point trim does not remove. A drift within 2 % at every corner, as a general-purpose microcontroller's factory-trimmed RC oscillator holds, is missed at ff_hot and fs_hot.
 
-The ss process needs code 119 of 127, because its code 64 runs at 12.33 MHz at 27 C and 1.8 V. Its top code gives 16.62 MHz, so a part at the ss process that runs more than 3.7 % slower than the typical part there, about 1.7 sigma of the mismatch spread at tt, cannot be trimmed up to 16 MHz. The shares are narrow devices in another model bin than the input diode and the fixed sink. The kit's process corners move that bin further, by 3 to 4 % of the branch's current at code 64, which lowers code 64's frequency at the ss and fs processes by about 5 % and raises it at ff by as much (`doc/design_notes.md`, "Trim divider and its mismatch").
+The ss process needs code 119 of 127, because its code 64 runs at 12.33 MHz at 27 C and 1.8 V. Its top code gives 16.62 MHz, so a part at the ss process that runs more than 3.7 % slower than the nominal part there, about 1.7 sigma of the mismatch spread at tt, cannot be trimmed up to 16 MHz. The shares are narrow devices in another model bin than the input diode and the fixed sink. The kit's process corners move that bin further, by 3 to 4 % of the branch's current at code 64, which lowers code 64's frequency at the ss and fs processes by about 5 % and raises it at ff by as much (`doc/design_notes.md`, "Trim divider and its mismatch").
 
 ## Routes in the macro
 
