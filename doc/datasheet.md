@@ -113,9 +113,9 @@ Every code was run at the tt, ss and ff processes at 27 C and 1.8 V by `make tri
 
 ![Frequency against trim code at the tt, ss and ff processes](trim_sweep.png)
 
-Under mismatch the major carries are wider. In 30 fixed-seed samples at tt the step from code 63 to 64 has a mean of 0.38 % and a sigma of 0.55 %, and exceeds 1 % in 4 samples (at most 1.67 %) and goes down in others (at least -1.08 %). The carries 31/32 and 95/96 exceed 1 % in 2 and 3 samples, 15/16, 47/48 and 79/80 in 1, 1 and 2, and 111/112 in none. A part whose target falls in such a gap is trimmed to within 0.84 % at worst, against 0.5 % for a part without one. The spread comes from the three binary-weighted groups of shares, whose 50 nA devices of 7.6 um2 differ by about 1.7 % each (one sigma, from a DC Monte Carlo run of 40 copies). A thermometer code for bits 6 to 4 would halve it at the cost of a decoder (`doc/design_notes.md`, "Trim divider and its mismatch").
+Under mismatch the major carries are wider. In 30 fixed-seed samples at tt the step from code 63 to 64 has a mean of 0.38 % and a sigma of 0.55 %, and exceeds 1 % in 4 samples (at most 1.67 %) and goes down in others (at least -1.08 %). The carries 31/32 and 95/96 exceed 1 % in 2 and 3 samples, 15/16, 47/48 and 79/80 in 1, 1 and 2, and 111/112 in none. A part whose target falls in such a gap is trimmed to within 0.84 % at worst, against 0.5 % for a part without one. The spread comes from the three binary-weighted groups of shares, whose 50 nA devices of 7.6 um2 differ by about 1.7 % each (one sigma, from a DC Monte Carlo run of 40 copies). A thermometer code for bits 6 to 4 about halved it in that Monte Carlo run, at the cost of a decoder (`doc/design_notes.md`, "Trim divider and its mismatch").
 
-The drift is the ring's own temperature coefficient, about +5 % from 27 to 70 C at 1.98 V, which a one-point trim does not remove. A drift within 2 % at every corner, as a general-purpose microcontroller's factory-trimmed RC oscillator holds, is missed at ff_hot and fs_hot.
+The drift is the ring's own temperature and supply coefficient, +4.17 % from 27 C and 1.8 V to 70 C and 1.98 V at the ff process, which a one-point trim does not remove. A drift within 2 % at every corner, as a general-purpose microcontroller's factory-trimmed RC oscillator holds, is missed at ff_hot and fs_hot.
 
 The ss process needs code 119 of 127, because its code 64 runs at 12.33 MHz at 27 C and 1.8 V. Its top code gives 16.62 MHz, so a part at the ss process that runs more than 3.7 % slower than the nominal part there, about 1.7 sigma of the mismatch spread at tt, cannot be trimmed up to 16 MHz. The shares are narrow devices in another model bin than the input diode and the fixed sink. The kit's process corners move that bin further, by 3 to 4 % of the branch's current at code 64, which lowers code 64's frequency at the ss and fs processes by about 5 % and raises it at ff by as much (`doc/design_notes.md`, "Trim divider and its mismatch").
 
