@@ -34,7 +34,7 @@ The configuration holds the specification's rows that apply at every corner (fre
 | sf_hot | 26.07 | 13.03 | 2.000 | 13.97 | 0.374 | 0.00037 | 0.024 |
 | sf_cold | 23.79 | 9.15 | 2.000 | 16.30 | 18.8 | 0.019 | 0.008 |
 
-| Crossing | Narrowest clk high (ns) | Of the running high time (%) | Stops, restarts | Wake-up (us) | Standby (nA) | Duty (%) | clk rise (ns) | Glitches taken, narrowest (ns) |
+| Crossing | Narrowest clk high (ns) | Of the running high time (%) | Stops, restarts | Wake-up (us) | Standby, `en` low and `byp` high (nA) | Duty (%) | clk rise (ns) | Glitches taken, narrowest (ns) |
 |---|---|---|---|---|---|---|---|---|
 | ff_low_supply | 14.9 | 99.9 | yes, yes | 1.30 | 5.5 | 42.6 | 0.071 | 2 of 4, 10 |
 | ss_hot | 23.1 | 99.8 | yes, yes | 1.53 | 0.25 | 44.2 | 0.098 | 2 of 4, 3 |
@@ -71,7 +71,7 @@ The core (filter, starving mirror and ring) is simulated from its drawn layout w
 | sf_hot | 18.25 | 12.65 | 2.000 | 14.02 | 0.37 | 0.00036 | 0.171 |
 | sf_cold | 16.88 | 8.96 | 2.000 | 16.30 | 18.8 | 0.019 | 0.099 |
 
-| Crossing | Narrowest clk high (ns) | Stops, restarts | Wake-up (us) | Standby (nA) | Duty (%) | clk rise (ns) | clk fall (ns) | Glitches taken of 8, narrowest (ns) | Fewest glitches of a width while clk is low |
+| Crossing | Narrowest clk high (ns) | Stops, restarts | Wake-up (us) | Standby, `en` low and `byp` high (nA) | Duty (%) | clk rise (ns) | clk fall (ns) | Glitches taken of 8, narrowest (ns) | Fewest glitches of a width while clk is low |
 |---|---|---|---|---|---|---|---|---|---|
 | ff_low_supply | 29.3 | yes, yes | 1.53 | 5.4 | 57.9 | 0.073 | 0.062 | 4, 3 | 2 |
 | ss_hot | 38.9 | yes, yes | 1.83 | 0.29 | 55.4 | 0.098 | 0.080 | 5, 3 | 2 |
@@ -239,7 +239,7 @@ Every glitch run stopped and restarted the clock, and every drop of `en` stopped
 
 ## Notes on the enable figures
 
-- The standby current is the supply current over the last 5 us of a 20 us low of `en`. It is still falling there, roughly as 1/t, so it bounds the settled leakage from above.
+- The standby current is the supply current over the last 5 us of a 20 us low of `en` with `byp` held high through the low. It is still falling there, roughly as 1/t, so it bounds the settled leakage with `byp` high from above. With `byp` low they are no bound: at ff_hot and fs_hot the supply current is then higher than the `enable` figures (datasheet, "Enable and bypass").
 - A glitch that falls while clk is high is held off by the enable latch and does not restart the ring. A glitch counts as taken when clk then misses two periods. In the schematic runs each width (3 ns and 10 ns) was tried twice, the second half a nominal period later after the rise before it, and where the narrowest glitch taken is 10 ns both 3 ns glitches fell while clk was high. In the extracted runs each width is tried at four phases a quarter of the nominal 62.5 ns apart (five phases a fifth apart since the glitch bench was split), each after an identical restart.
 - The wake-up time runs from the rise of `en` to the first clk rising edge, with `byp` held high as the chip holds it.
 
