@@ -92,7 +92,7 @@ The same run gives these figures, which no row bounds:
 | Bias-induced phase noise at 10 kHz, estimate, filtered (dBc/Hz) | -65.4 | -64.0 | -65.2 | -66.1 | estimate, `phase` |
 | The same with both filters bypassed, estimate (dBc/Hz) | -44.7 | -43.9 | -45.7 | -45.1 | estimate, `phase` |
 
-The buffer's current misses its 1.0 uA row at tt, ff_hot and fs_hot. Drawn, its nets carry 4 to 5 fF of wiring each, and charging them takes most of that current (`doc/design_notes.md`, "Macro drawn around the core"). It stands in `signoff/pending`. The supply-step row holds at every corner, at fs_hot with 0.34 % to spare. The step moves `vdd` by 0.36 V at ss_cold, ff_hot and fs_hot and by 0.18 V at tt. The noise reduction of the worse path is the NMOS path (`vssr`) at every corner, because the pull-ups' gate has its own filter, and the NMOS path's 20 dB goal is missed at every corner since the `vbn` capacitor went from 1.5 to 1 pF for the trim (`doc/design_notes.md`, "Wake-up and supply step with the trim drawn"). The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low of `en` with `byp` held high through the low, and is still falling there, so it is an upper bound for `byp` high. With `byp` low the supply current at ff_hot and fs_hot is higher, and these figures do not bound it. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. The corner crossings are in `doc/crossings.md`. On the macro with the trim every row holds at all ten except the three 25 ns pulse rows at ff, 1.62 V, 70 C (24.55 ns), which stand in `signoff/pending`. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
+The buffer's current misses its 1.0 uA row at tt, ff_hot and fs_hot. Drawn, its nets carry 4 to 5 fF of wiring each, and charging them takes most of that current (`doc/design_notes.md`, "Macro drawn around the core"). It stands in `signoff/pending`. The supply-step row holds at every corner, at fs_hot with 0.34 % to spare. The step moves `vdd` by 0.36 V at ss_cold, ff_hot and fs_hot and by 0.18 V at tt. The noise reduction of the worse path is the NMOS path (`vssr`) at every corner, because the pull-ups' gate has its own filter, and the NMOS path's 20 dB goal is missed at every corner since the `vbn` capacitor went from 1.5 to 1 pF for the trim (`doc/design_notes.md`, "Wake-up and supply step with the trim drawn"). The noise figures come from `.noise` of the starving currents with the ring held still, since ngspice has no periodic noise analysis, so they are an estimate of the running circuit. The standby current into `iref` is the bench reference's current with the pin pulled to `vss`, its 1 uA and the held current of its 1 MOhm. A chip bias that stays on while `en` is low therefore costs at least 1.8 uW (pin table). The standby current from `vdd` is the mean over the last 5 us of a 20 us low of `en` with `byp` held high through the low, and is still falling there, so it is an upper bound for `byp` high. With `byp` low the supply current at ff_hot and fs_hot is higher (a DC operating point of the extracted macro, run by hand outside the benches), and these figures do not bound it. The phase-noise figures are an estimate by `model/phase_noise.py`, whose method, with the measured weights of both paths, is in the datasheet. The corner crossings are in `doc/crossings.md`. On the macro with the trim every row holds at all ten except the three 25 ns pulse rows at ff, 1.62 V, 70 C (24.55 ns), which stand in `signoff/pending`. The flow times the test-mode logic at the kit's ss view (100 C, 1.60 V) and ff view (-40 C, 1.95 V).
 
 `signoff run signoff/macro.toml` passes DRC (KLayout's deck and Magic's full rules), LVS, extraction and the LEF check on the macro and on the buffer alone, holds the macro's frequency row and catches its planted fault. `signoff run signoff/core.toml` does the same for the core and holds the noise row on the core alone.
 

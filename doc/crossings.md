@@ -239,7 +239,7 @@ Every glitch run stopped and restarted the clock, and every drop of `en` stopped
 
 ## Notes on the enable figures
 
-- The standby current is the supply current over the last 5 us of a 20 us low of `en` with `byp` held high through the low. It is still falling there, roughly as 1/t, so it bounds the settled leakage with `byp` high from above. With `byp` low they are no bound: at ff_hot and fs_hot the supply current is then higher than the `enable` figures (datasheet, "Enable and bypass").
+- The standby current is the supply current over the last 5 us of a 20 us low of `en` with `byp` held high through the low. It is still falling there, roughly as 1/t, so it bounds the settled leakage with `byp` high from above. The figures do not bound the current with `byp` low, which at ff_hot and fs_hot is higher (datasheet, "Enable and bypass").
 - A glitch that falls while clk is high is held off by the enable latch and does not restart the ring. A glitch counts as taken when clk then misses two periods. In the schematic runs each width (3 ns and 10 ns) was tried twice, the second half a nominal period later after the rise before it, and where the narrowest glitch taken is 10 ns both 3 ns glitches fell while clk was high. In the extracted runs each width is tried at four phases a quarter of the nominal 62.5 ns apart (five phases a fifth apart since the glitch bench was split), each after an identical restart.
 - The wake-up time runs from the rise of `en` to the first clk rising edge, with `byp` held high as the chip holds it.
 

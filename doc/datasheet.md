@@ -33,7 +33,7 @@ The macro is 115.14 by 105.235 um in its LEF (`build/layout/subring.lef`, writte
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
-| Reference current | 1 uA. The model is fitted from 0.5 to 2 uA and checked at 0.7 and 1.4 uA. `make model` accepts 0.25 to 4 uA, but outside 0.5 to 2 uA it is not checked, and at 4 uA at ss_cold the macro gives no clock |
+| Reference current | 1 uA. The model is fitted from 0.5 to 2 uA and checked at 0.7 and 1.4 uA. `make model` accepts 0.25 to 4 uA, but outside 0.5 to 2 uA it is not checked, and at 4 uA at ss_cold the macro gives no clock (the `clock` deck on the extracted macro with a 4 uA reference, run by hand outside the benches) |
 | Reference output resistance | 1 MOhm or more |
 | Load on `clk` | one `sky130_fd_sc_hd__dfxtp_1` clock pin |
 
@@ -54,7 +54,7 @@ The same holds at power-up. Where `en` is already high while the supply ramps, t
 | Glitches of `en` (3 ns and 10 ns) taken, of 10 | 6 | 6 | 7 | 4 | extracted macro, `enable_glitch` |
 | Power-up error, 10 to 12 us after `byp` falls (%) | 0.493 | 0.042 | 0.182 | 0.391 | extracted macro, `powerup` |
 
-After every low of `en` the `vbp` filter's transmission gate carries `vbp` to `vdd`, so each wake-up starts from the same state. The first periods after the wake-up are slow (at ss_cold 234, 148 and 124 ns against 80 ns) while the starving gates settle through the bypass, and the tenth `clk` pulse comes about 3.6 us after `en` at ss_cold. A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby currents are the means over the last 5 us of a 20 us low of `en` with `byp` held high through the low. The supply current is still falling there, so it is an upper bound for `byp` high. With `byp` low the supply current at ff_hot and fs_hot is higher than these figures (an operating point of the extracted macro), which do not bound it. The current into `iref` is the bench reference's with the pin at `vss`, its 1 uA and the held current of its 1 MOhm, so a chip bias that stays on costs at least 1.8 uW while `en` is low.
+After every low of `en` the `vbp` filter's transmission gate carries `vbp` to `vdd`, so each wake-up starts from the same state. The first periods after the wake-up are slow (at ss_cold 234, 148 and 124 ns against 80 ns) while the starving gates settle through the bypass, and the tenth `clk` pulse comes about 3.6 us after `en` at ss_cold. A glitch of `en` that falls while `clk` is high is held off by the enable latch. One that falls while `clk` is low stops the ring and is followed by a cold start, with no runt pulse in either case. The standby currents are the means over the last 5 us of a 20 us low of `en` with `byp` held high through the low. The supply current is still falling there, so it is an upper bound for `byp` high. With `byp` low the supply current at ff_hot and fs_hot is higher than these figures (a DC operating point of the extracted macro, run by hand outside the benches), which do not bound it. The current into `iref` is the bench reference's with the pin at `vss`, its 1 uA and the held current of its 1 MOhm, so a chip bias that stays on costs at least 1.8 uW while `en` is low.
 
 ## Results
 
